@@ -1,0 +1,46 @@
+* quad: one x port (quad + xmirror), biased by pbias and qref as in the filter.
+* Ix (out of x, x held at vcm) against Vz swept from 0 V to vdd: gm at rest, linear range,
+* monotonic rail to rail (design review F3); then gm at -40 C and at 85 C, same process and
+* supply, each around that temperature's own vzq (F1: the bias slope).
+xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias
+xqr vzq vbq vdd 0 qref
+xq z vzq da x vbq vdd 0 quad
+xm da x vbp vbpc vbnc vdd 0 xmirror
+vdd vdd 0 {vdd}
+vvcm vcm 0 {vcm}
+iiref iref 0 20u
+vc4 code4 0 {vdd}
+vc3 code3 0 0
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
+vz z 0 {vcm}
+vx x vcm 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vtop = v(vdd)
+dc vz 0 $&vtop 0.002
+let ix = i(vx)
+let vq = v(vzq)
+wrdata quad_dc.txt ix vq
+option temp=-40
+op
+let lo = v(vzq) - 0.02
+let hi = v(vzq) + 0.02
+dc vz $&lo $&hi 0.001
+let ix = i(vx)
+let vq = v(vzq)
+wrdata quad_cold.txt ix vq
+option temp=85
+op
+let lo = v(vzq) - 0.02
+let hi = v(vzq) + 0.02
+dc vz $&lo $&hi 0.001
+let ix = i(vx)
+let vq = v(vzq)
+wrdata quad_hot.txt ix vq
+.endc
+.end

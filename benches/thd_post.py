@@ -1,0 +1,9 @@
+"""thd bench, after each run: THD of the load current by FFT over 8 whole periods."""
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+import meas  # noqa: E402
+
+d = meas.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "thd.txt"), ["iload"])
+print(f"thd_pct = {meas.thd_pct(d['scale'], d['iload'], 1e6, 4e-6, 8):.4f}")

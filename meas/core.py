@@ -1,0 +1,374 @@
+"""Measurements on ngspice results (numpy and scipy).
+
+Conventions: frequencies in Hz, times in s, currents in A, gains in dB.
+A magnitude response is given as dB over a frequency grid that rises.
+"""
+import math
+
+import numpy as np
+from scipy import integrate, interpolate
+
+
+class MeasError(Exception):
+    """The input cannot give the figure asked for."""
+
+
+# ---------------------------------------------------------------- input
+
+def read_wrdata(path, names):
+    """Read a file written by ngspice `wrdata` with wr_singlescale and wr_vecnames.
+
+    Returns a dict: the scale (first column) under "scale", and each name of
+    `names` as a column. Fails on a missing file, a missing name, a row of
+    another length, or a value that is not a finite number.
+    """
+    try:
+        with open(path) as fh:
+            lines = [ln for ln in fh.read().splitlines() if ln.strip()]
+    except OSError as err:
+        raise MeasError(f"cannot read {path}: {err}") from err
+    if len(lines) < 3:
+        raise MeasError(f"{path}: fewer than two data rows")
+    head = lines[0].split()
+    if any(_is_number(h) for h in head):
+        raise MeasError(f"{path}: first line is not a header of vector names")
+    rows = []
+    for k, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(head):
+            raise MeasError(f"{path}:{k}: {len(parts)} columns, header has {len(head)}")
+        try:
+            vals = [float(p) for p in parts]
+        except ValueError as err:
+            raise MeasError(f"{path}:{k}: not a number: {ln!r}") from err
+        rows.append(vals)
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasError(f"{path}: a value is not finite")
+    out = {"scale": data[:, 0]}
+    for name in names:
+        if head.count(name) != 1:
+            raise MeasError(f"{path}: vector {name!r} is not one column of {head}")
+        out[name] = data[:, head.index(name)]
+    return out
+
+
+def _is_number(text):
+    try:
+        float(text)
+        return True
+    except ValueError:
+        return False
+
+
+def _check_response(freq, mag_db):
+    freq = np.asarray(freq, dtype=float)
+    mag_db = np.asarray(mag_db, dtype=float)
+    if freq.ndim != 1 or freq.shape != mag_db.shape or freq.size < 2:
+        raise MeasError("frequency and magnitude must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(mag_db))):
+        raise MeasError("response holds a value that is not finite")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasError("frequencies must be positive and rising")
+    return freq, mag_db
+
+
+# ---------------------------------------------------------------- AC
+
+def interp_db(freq, mag_db, f):
+    """Magnitude in dB at f, linear in dB over log frequency; f must lie in the grid."""
+    freq, mag_db = _check_response(freq, mag_db)
+    if not freq[0] <= f <= freq[-1]:
+        raise MeasError(f"{f:g} Hz lies outside the swept {freq[0]:g}..{freq[-1]:g} Hz")
+    return float(np.interp(math.log10(f), np.log10(freq), mag_db))
+
+
+def gain_db(freq, mag_db, f=None):
+    """Gain at f, or at the lowest swept frequency (the DC value) when f is None."""
+    freq, mag_db = _check_response(freq, mag_db)
+    return float(mag_db[0]) if f is None else interp_db(freq, mag_db, f)
+
+
+def f3db(freq, mag_db, ref_db=None):
+    """First frequency at which the response falls 3 dB below ref_db (default: its DC value).
+
+    The crossing is interpolated between the two grid points around it; a
+    response that never falls 3 dB below the reference fails.
+    """
+    freq, mag_db = _check_response(freq, mag_db)
+    ref = float(mag_db[0]) if ref_db is None else float(ref_db)
+    level = ref - 3.0103
+    below = np.nonzero(mag_db < level)[0]
+    if below.size == 0:
+        raise MeasError("the response never falls 3 dB below its reference")
+    k = int(below[0])
+    if k == 0:
+        raise MeasError("the response starts below the -3 dB level")
+    lf = np.log10(freq[k - 1:k + 1])
+    m = mag_db[k - 1:k + 1]
+    frac = (m[0] - level) / (m[0] - m[1])
+    return float(10 ** (lf[0] + frac * (lf[1] - lf[0])))
+
+
+def atten_db(freq, mag_db, f, ref_db=None):
+    """Attenuation at f relative to ref_db (default: the DC value), positive when lower."""
+    freq, mag_db = _check_response(freq, mag_db)
+    ref = float(mag_db[0]) if ref_db is None else float(ref_db)
+    return ref - interp_db(freq, mag_db, f)
+
+
+def peak_db(freq, mag_db, ref_db=None):
+    """Largest rise of the response above ref_db (default: its DC value); 0 when it never rises."""
+    freq, mag_db = _check_response(freq, mag_db)
+    ref = float(mag_db[0]) if ref_db is None else float(ref_db)
+    return max(0.0, float(np.max(mag_db)) - ref)
+
+
+# ---------------------------------------------------------------- transient
+
+def uniform(t, x, t0, periods, f0, points_per_period=256):
+    """Resample x(t) onto a uniform grid of whole periods of f0 starting at t0."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 4:
+        raise MeasError("time and signal must be equal 1-D arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasError("time must rise")
+    if periods < 1 or int(periods) != periods:
+        raise MeasError("a whole number of periods is needed")
+    t1 = t0 + periods / f0
+    if t0 < t[0] or t1 > t[-1] * (1 + 1e-9):
+        raise MeasError(f"window {t0:g}..{t1:g} s is not inside the run {t[0]:g}..{t[-1]:g} s")
+    n = int(periods * points_per_period)
+    grid = t0 + np.arange(n) / (f0 * points_per_period)
+    return grid, interpolate.interp1d(t, x, kind="cubic", assume_sorted=True)(grid)
+
+
+def spectrum(x, fs):
+    """One-sided amplitude spectrum (peak amplitudes) of a record of whole periods, no window."""
+    x = np.asarray(x, dtype=float)
+    n = x.size
+    if n < 8:
+        raise MeasError("record too short for a spectrum")
+    c = np.fft.rfft(x) / n
+    amp = np.abs(c) * 2.0
+    amp[0] = abs(c[0])
+    freq = np.arange(amp.size) * fs / n
+    return freq, amp
+
+
+def _bin(freq, f):
+    k = int(round(f / (freq[1] - freq[0])))
+    if k <= 0 or k >= freq.size:
+        raise MeasError(f"{f:g} Hz is not inside the spectrum")
+    if abs(freq[k] - f) > 1e-6 * f:
+        raise MeasError(f"{f:g} Hz does not fall on a bin: the record is not of whole periods")
+    return k
+
+
+def tone(t, x, f, t0, periods, f_base=None):
+    """Peak amplitude of the component at f, over `periods` whole periods of f_base (default f)."""
+    f_base = f if f_base is None else f_base
+    _, y = uniform(t, x, t0, periods, f_base)
+    freq, amp = spectrum(y, f_base * 256)
+    return float(amp[_bin(freq, f)])
+
+
+def thd_pct(t, x, f0, t0, periods, harmonics=9):
+    """Total harmonic distortion of x at fundamental f0, in percent of the fundamental.
+
+    Harmonics 2..harmonics are summed in power; the record is `periods` whole
+    periods from t0, resampled uniformly, with no window.
+    """
+    if harmonics < 2:
+        raise MeasError("at least the second harmonic is needed")
+    _, y = uniform(t, x, t0, periods, f0)
+    freq, amp = spectrum(y, f0 * 256)
+    a1 = amp[_bin(freq, f0)]
+    if a1 <= 0:
+        raise MeasError("no fundamental")
+    h = [amp[_bin(freq, k * f0)] for k in range(2, harmonics + 1)]
+    return float(100.0 * math.sqrt(sum(a * a for a in h)) / a1)
+
+
+def spur_dbc(t, x, f_carrier, f_base, t0, periods, f_max):
+    """Largest component other than DC and the carrier, up to f_max, in dB below the carrier.
+
+    The record is `periods` whole periods of f_base (every tone of the input
+    falls on a bin). Returns a negative number when every spur is smaller than
+    the carrier.
+    """
+    _, y = uniform(t, x, t0, periods, f_base)
+    freq, amp = spectrum(y, f_base * 256)
+    kc = _bin(freq, f_carrier)
+    top = int(np.searchsorted(freq, f_max, side="right"))
+    if top <= kc + 1:
+        raise MeasError("f_max leaves no band for spurs")
+    a = amp[1:top].copy()
+    a[kc - 1] = 0.0
+    worst = float(np.max(a))
+    if worst <= 0 or amp[kc] <= 0:
+        raise MeasError("no carrier or an empty spectrum")
+    return float(20 * math.log10(worst / amp[kc]))
+
+
+def overshoot_pct(t, x, t_step, t_end):
+    """Overshoot of a step response, in percent of the step.
+
+    The level before the step is the mean over the tenth of the window
+    before t_step, the final level the mean over the last tenth before t_end.
+    The overshoot is the largest excursion past the final level, in the
+    step's direction, between t_step and t_end; 0 when there is none.
+    """
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 8:
+        raise MeasError("time and signal must be equal 1-D arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasError("waveform holds a value that is not finite")
+    if not t[0] < t_step < t_end <= t[-1] * (1 + 1e-9):
+        raise MeasError("step and end must lie inside the run, in order")
+    span = (t_end - t_step) / 10
+    before = x[(t >= t_step - span) & (t < t_step)]
+    after = x[(t > t_end - span) & (t <= t_end)]
+    during = x[(t >= t_step) & (t <= t_end)]
+    if before.size < 2 or after.size < 2:
+        raise MeasError("too few points before the step or at its end")
+    x0, x1 = float(np.mean(before)), float(np.mean(after))
+    step = x1 - x0
+    if step == 0:
+        raise MeasError("no step in the response")
+    past = (during - x1) / step
+    return max(0.0, 100.0 * float(np.max(past)))
+
+
+def settle_time(t, x, final, tol, t_from):
+    """Time after t_from until x stays within tol (a fraction) of final; fails if it never does."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
+        raise MeasError("time and signal must be equal 1-D arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasError("waveform holds a value that is not finite")
+    if final == 0 or tol <= 0:
+        raise MeasError("need a non-zero final value and a positive tolerance")
+    if not t[0] <= t_from < t[-1]:
+        raise MeasError("t_from lies outside the run")
+    out = np.nonzero((np.abs(x - final) > tol * abs(final)) & (t >= t_from))[0]
+    if out.size == 0:
+        return 0.0
+    k = int(out[-1])
+    if k == t.size - 1:
+        raise MeasError("the signal is still outside the band at the end of the run")
+    return float(t[k + 1] - t_from)
+
+
+# ---------------------------------------------------------------- transfer curves
+
+def _check_curve(v, i):
+    v = np.asarray(v, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if v.ndim != 1 or v.shape != i.shape or v.size < 5:
+        raise MeasError("sweep and response must be equal 1-D arrays of five or more points")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise MeasError("curve holds a value that is not finite")
+    if np.any(np.diff(v) <= 0):
+        raise MeasError("the swept value must rise")
+    return v, i
+
+
+def slope_at(v, i, v0):
+    """dI/dV at v0 from the sampled curve (central differences, interpolated)."""
+    v, i = _check_curve(v, i)
+    if not v[0] < v0 < v[-1]:
+        raise MeasError(f"{v0:g} lies outside the sweep")
+    return float(np.interp(v0, v, np.gradient(i, v)))
+
+
+def linear_range(v, i, v0, tol=0.05):
+    """Half-width of the widest range v0 - w .. v0 + w over which dI/dV stays within tol of its value at v0."""
+    v, i = _check_curve(v, i)
+    g = np.gradient(i, v)
+    g0 = slope_at(v, i, v0)
+    if g0 == 0:
+        raise MeasError("no slope at the rest point")
+    bad = np.abs(g / g0 - 1) > tol
+    lo = v[(v < v0) & bad]
+    hi = v[(v > v0) & bad]
+    w_lo = v0 - lo.max() if lo.size else v0 - v[0]
+    w_hi = hi.min() - v0 if hi.size else v[-1] - v0
+    return float(min(w_lo, w_hi))
+
+
+def monotonic(v, i, rel=1e-6):
+    """True when I never falls as v rises, by more than rel of the curve's span."""
+    v, i = _check_curve(v, i)
+    span = float(np.max(i) - np.min(i))
+    if span <= 0:
+        raise MeasError("the curve is flat")
+    return bool(np.all(np.diff(i) >= -rel * span))
+
+
+# ---------------------------------------------------------------- noise
+
+def integrated_noise(freq, density, f1, f2):
+    """rms of a noise density (unit/rtHz) integrated over f1..f2 (the grid must cover it)."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise MeasError("frequency and density must be equal 1-D arrays")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise MeasError("noise density holds a value that is not finite")
+    if np.any(density < 0):
+        raise MeasError("a noise density is negative")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasError("frequencies must rise")
+    if f1 < freq[0] * (1 - 1e-9) or f2 > freq[-1] * (1 + 1e-9) or f2 <= f1:
+        raise MeasError(f"band {f1:g}..{f2:g} Hz is not inside {freq[0]:g}..{freq[-1]:g} Hz")
+    inside = (freq > f1) & (freq < f2)
+    grid = np.concatenate(([f1], freq[inside], [f2]))
+    psd = np.interp(grid, freq, density ** 2)
+    return float(math.sqrt(integrate.trapezoid(psd, grid)))
+
+
+def dr_db(peak_at_1pct, noise_rms):
+    """Dynamic range: rms of a sine of the given peak over the rms noise, in dB."""
+    if not (peak_at_1pct > 0 and noise_rms > 0):
+        raise MeasError("amplitude and noise must both be positive")
+    return float(20 * math.log10(peak_at_1pct / math.sqrt(2) / noise_rms))
+
+
+# ---------------------------------------------------------------- search
+
+def bisect_threshold(f, lo, hi, target, runs=6):
+    """Amplitude at which the rising figure f(amplitude) reaches target, in at most `runs` calls.
+
+    f(lo) must lie below the target and f(hi) at or above it, else this fails
+    (it never extrapolates). After the two ends, each call halves the bracket
+    (geometrically); the answer is interpolated in log-log between the last
+    bracket's ends. Returns (amplitude, calls made).
+    """
+    if runs < 2:
+        raise MeasError("at least two runs are needed to bracket")
+    if not 0 < lo < hi:
+        raise MeasError("need 0 < lo < hi")
+    flo, fhi = f(lo), f(hi)
+    calls = 2
+    if not flo < target:
+        raise MeasError(f"not bracketed: {flo:g} at the low end {lo:g} is not below {target:g}")
+    if not fhi >= target:
+        raise MeasError(f"not bracketed: {fhi:g} at the high end {hi:g} is below {target:g}")
+    while calls < runs:
+        mid = math.sqrt(lo * hi)
+        fm = f(mid)
+        calls += 1
+        if fm < target:
+            lo, flo = mid, fm
+        else:
+            hi, fhi = mid, fm
+    if flo <= 0:
+        return lo + (hi - lo) * (target - flo) / (fhi - flo), calls
+    w = (math.log(target) - math.log(flo)) / (math.log(fhi) - math.log(flo))
+    return float(math.exp(math.log(lo) + w * (math.log(hi) - math.log(lo)))), calls

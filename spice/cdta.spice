@@ -1,0 +1,31 @@
+* cdta: current differencing transconductance amplifier of pawl-ladder
+*
+*   Iz  = Ip - In                 out of z, into the grounded integrating capacitor
+*   Ixk = gm (Vz - Vzq)           out of each x port, k = 1, 2, o1, o2
+*
+* The current differencing unit (cdu: two flipped-voltage-follower current
+* cells) feeds z; four x ports (quad + xmirror each) read z. x1 and x2 are
+* always biased (vbq, vbp). The output pair xo1, xo2 takes its bias from the
+* port pair vbqo/vbpo: tied to vbq/vbp it is on (the last CDTA of the ladder,
+* which drives the filter's output with 2 gm); with vbqo at vss, vbpo at vdd and
+* xo1, xo2 tied to vdd it is off and draws nothing (an off pair whose xo sits low
+* would pass current from the quad's small device through its wide one), so that one drawn cell serves all four places and z carries
+* the same gate load in each (Xu et al., "Low-Voltage High-Linearity Wideband
+* Current Differencing Transconductance Amplifier and Its Application on
+* Current-Mode Active Filter", Radioengineering 2014, section 3.3: several
+* identical transconductance stages may hang on one z).
+*
+.subckt cdta p n z x1 x2 xo1 xo2 vbq vbp vbqo vbpo vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss
+xcdu p n z vcm vbpf vbpcf vbnf vbncf vdd vss cdu
+* x1 (the quad's db drain sinks I(db) straight from the port)
+xq1 z vzq da1 x1 vbq vdd vss quad
+xm1 da1 x1 vbp vbpc vbnc vdd vss xmirror
+* x2
+xq2 z vzq da2 x2 vbq vdd vss quad
+xm2 da2 x2 vbp vbpc vbnc vdd vss xmirror
+* output pair, biased through vbqo/vbpo
+xq3 z vzq da3 xo1 vbqo vdd vss quad
+xm3 da3 xo1 vbpo vbpc vbnc vdd vss xmirror
+xq4 z vzq da4 xo2 vbqo vdd vss quad
+xm4 da4 xo2 vbpo vbpc vbnc vdd vss xmirror
+.ends cdta

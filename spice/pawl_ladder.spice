@@ -1,0 +1,51 @@
+* pawl_ladder: current-mode 4th-order Butterworth lowpass, leapfrog of four CDTAs
+*
+* Doubly terminated LC prototype, current driven, R = 1/gm:
+*   Iin || Ri -> C1 shunt -> L2 series -> C3 shunt -> L4 series -> RL
+*   Butterworth n = 4: g1..g4 = 0.7654, 1.8478, 1.8478, 0.7654
+* Each element becomes a grounded MIM at a CDTA's z node, Ci = gi gm / wc:
+*   z1: C1 dV1/dt = Iin  - gm V1 - gm V2     p1 = iin,   n1 = x1(1) + x1(2)
+*   z2: C2 dV2/dt = gm V1 - gm V3            p2 = x2(1), n2 = x1(3)
+*   z3: C3 dV3/dt = gm V2 - gm V4            p3 = x2(2), n3 = x1(4)
+*   z4: C4 dV4/dt = gm V3 - gm V4            p4 = x2(3), n4 = x2(4)
+*   Iout = xo1(4) + xo2(4) = 2 gm V4         (DC: Iout = Iin, 0 dB)
+* Vi is z_i less its rest value Vzq. The prototype gives -6 dB; CDTA4 drives
+* iout with its output pair (2 gm) to scale to 0 dB.
+*
+.subckt pawl_ladder iin iout vcm iref code4 code3 code2 code1 code0 vdd vss
+* bias: coded, temperature-sloped lines for the x ports, fixed lines for the cdu
+xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd vss pbias
+* the quads' reference gate voltage, one replica for all four CDTAs
+xqr vzq vbq vdd vss qref
+*      p    n    z   x1   x2   xo1   xo2   vbq vbp vbqo vbpo vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss
+xc1   iin   n1   z1  n1   p2   vdd   vdd   vbq vbp vss  vdd  vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss cdta
+xc2   p2    n2   z2  n1   p3   vdd   vdd   vbq vbp vss  vdd  vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss cdta
+xc3   p3    n3   z3  n2   p4   vdd   vdd   vbq vbp vss  vdd  vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss cdta
+xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss cdta
+* integrating capacitors: MIM, top plate on z, bottom plate to vss
+* C1 = C4 = 0.7654 gm/wc, C2 = C3 = 1.8478 gm/wc at gm = 250 uS, fc = 4.6 MHz (6.62 pF, 15.98 pF),
+* less about 0.3 pF that each z already carries (four quads' gates, the cdu's output, wiring).
+* Units of 40 um x 39.4 um (3.15 pF at 2 fF/um2), repeated: no m= on a subcircuit.
+xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
+xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
+xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
+xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
+xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
+xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
+xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
+xc3a z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
+xc3b z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
+xc3c z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
+xc3d z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
+xc3e z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
+xc4a z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
+xc4b z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
+* estimated wire loads of the nets that run between CDTAs (about 150 um of metal 2 each, 0.1 fF/um)
+cw_n1 n1 vss 15f
+cw_p2 p2 vss 15f
+cw_n2 n2 vss 15f
+cw_p3 p3 vss 15f
+cw_n3 n3 vss 15f
+cw_p4 p4 vss 15f
+cw_n4 n4 vss 15f
+.ends pawl_ladder

@@ -1,0 +1,280 @@
+"""Tests of the measurement code on signals with known answers."""
+import math
+import os
+
+import numpy as np
+import pytest
+
+import meas
+from meas import MeasError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+FC_RC = 1 / (2 * math.pi * 1e3 * 1e-9)          # 159.155 kHz
+
+
+def rc_response(f, fc=FC_RC, order=1):
+    h = 1 / (1 + 1j * np.asarray(f) / fc) ** order
+    return 20 * np.log10(np.abs(h))
+
+
+# ------------------------------------------------------------ reading
+
+def test_read_rc_case():
+    d = meas.read_wrdata(os.path.join(CASES, "ac_rc.txt"), ["mag_db", "phase_deg"])
+    assert d["scale"][0] == 1e3
+    assert d["mag_db"].size == 9
+    assert meas.f3db(d["scale"], d["mag_db"]) == pytest.approx(FC_RC, rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["ac_garbled.txt", "ac_short_row.txt", "no_such_file.txt"])
+def test_read_bad_case_fails(name):
+    with pytest.raises(MeasError):
+        meas.read_wrdata(os.path.join(CASES, name), ["mag_db"])
+
+
+def test_read_missing_vector_fails():
+    with pytest.raises(MeasError):
+        meas.read_wrdata(os.path.join(CASES, "ac_rc.txt"), ["gain"])
+
+
+# ------------------------------------------------------------ AC
+
+def test_f3db_of_rc():
+    f = np.logspace(2, 8, 601)
+    assert meas.f3db(f, rc_response(f)) == pytest.approx(FC_RC, rel=2e-3)
+
+
+def test_f3db_catches_factor_two_and_order():
+    f = np.logspace(2, 8, 601)
+    # a second-order RC falls 3 dB at 0.6436 fc, not at fc
+    assert meas.f3db(f, rc_response(f, order=2)) == pytest.approx(0.6436 * FC_RC, rel=3e-3)
+    assert meas.f3db(f, rc_response(f, fc=2 * FC_RC)) == pytest.approx(2 * FC_RC, rel=2e-3)
+
+
+def test_f3db_relative_to_dc_gain():
+    f = np.logspace(2, 8, 601)
+    assert meas.f3db(f, rc_response(f) - 6.0) == pytest.approx(FC_RC, rel=2e-3)
+
+
+def test_f3db_never_falls_fails():
+    f = np.logspace(2, 4, 21)
+    with pytest.raises(MeasError):
+        meas.f3db(f, rc_response(f))
+
+
+def test_response_must_rise_in_frequency():
+    f = np.logspace(2, 8, 61)[::-1]
+    with pytest.raises(MeasError):
+        meas.f3db(f, rc_response(f))
+
+
+def test_gain_and_attenuation():
+    f = np.logspace(2, 8, 601)
+    m = rc_response(f) + 1.5
+    assert meas.gain_db(f, m) == pytest.approx(1.5, abs=1e-4)
+    # tenfold above fc a first-order lowpass is down 20.04 dB
+    assert meas.atten_db(f, m, 10 * FC_RC) == pytest.approx(20.04, abs=0.02)
+    assert meas.atten_db(f, m, 10 * FC_RC) > 0          # sign: lower is positive attenuation
+    with pytest.raises(MeasError):
+        meas.atten_db(f, m, 1e9)                          # outside the sweep
+
+
+def test_peak_picks_the_larger_in_either_order():
+    f = np.logspace(3, 8, 501)
+    base = np.zeros_like(f)
+    small = base + 0.3 * np.exp(-((np.log10(f) - 5) / 0.1) ** 2)
+    large = base + 1.2 * np.exp(-((np.log10(f) - 6.5) / 0.1) ** 2)
+    assert meas.peak_db(f, small + large) == pytest.approx(1.2, abs=0.01)
+    large_first = base + 1.2 * np.exp(-((np.log10(f) - 5) / 0.1) ** 2)
+    small_last = base + 0.3 * np.exp(-((np.log10(f) - 6.5) / 0.1) ** 2)
+    assert meas.peak_db(f, large_first + small_last) == pytest.approx(1.2, abs=0.01)
+    assert meas.peak_db(f, rc_response(f)) == 0.0
+
+
+# ------------------------------------------------------------ transient
+
+def sampled(f0, comps, periods=10, jitter=True):
+    """A non-uniform time grid (as a transient's) over `periods` periods of f0."""
+    n = periods * 400
+    t = np.linspace(0, periods / f0, n)
+    if jitter:
+        rng = np.random.default_rng(7)
+        t[1:-1] += rng.uniform(-0.2, 0.2, n - 2) * (t[1] - t[0])
+    x = sum(a * np.sin(2 * np.pi * f * t + p) for f, a, p in comps)
+    return t, x
+
+
+def test_thd_known_harmonics():
+    f0 = 1e6
+    t, x = sampled(f0, [(f0, 30e-6, 0), (2 * f0, 0.15e-6, 0.3), (3 * f0, 0.3e-6, 1.0)])
+    # sqrt(0.5^2 + 1^2) % = 1.118 %
+    assert meas.thd_pct(t, x, f0, 0.0, 8) == pytest.approx(1.118, rel=0.01)
+
+
+def test_thd_catches_factor_two_and_dc():
+    f0 = 1e6
+    t, x = sampled(f0, [(f0, 30e-6, 0), (3 * f0, 0.6e-6, 0)])
+    assert meas.thd_pct(t, x + 5e-6, f0, 0.0, 8) == pytest.approx(2.0, rel=0.01)
+    t, x = sampled(f0, [(f0, 60e-6, 0), (3 * f0, 0.6e-6, 0)])
+    assert meas.thd_pct(t, x, f0, 0.0, 8) == pytest.approx(1.0, rel=0.01)
+
+
+def test_thd_window_outside_run_fails():
+    f0 = 1e6
+    t, x = sampled(f0, [(f0, 1.0, 0)], periods=4)
+    with pytest.raises(MeasError):
+        meas.thd_pct(t, x, f0, 1e-6, 8)
+
+
+def test_thd_garbled_waveform_fails():
+    f0 = 1e6
+    t, x = sampled(f0, [(f0, 1.0, 0)])
+    x[100] = np.nan
+    with pytest.raises(MeasError):
+        meas.thd_pct(t, x, f0, 0.0, 8)
+    with pytest.raises(MeasError):
+        meas.thd_pct(t[::-1], x, f0, 0.0, 8)
+
+
+def test_tone_amplitude():
+    t, x = sampled(1e6, [(1e6, 10e-6, 0.2), (20e6, 0.5e-6, 0)], periods=10)
+    assert meas.tone(t, x, 1e6, 0.0, 8) == pytest.approx(10e-6, rel=1e-3)
+    assert meas.tone(t, x, 20e6, 0.0, 8, f_base=1e6) == pytest.approx(0.5e-6, rel=1e-2)
+
+
+def test_spur_picks_the_larger_in_either_order():
+    f0 = 1e6
+    a = [(f0, 10e-6, 0), (7e6, 0.1e-6, 0), (20e6, 0.4e-6, 0)]
+    b = [(f0, 10e-6, 0), (7e6, 0.4e-6, 0), (20e6, 0.1e-6, 0)]
+    for comps in (a, b):
+        t, x = sampled(f0, comps)
+        assert meas.spur_dbc(t, x, f0, f0, 0.0, 8, 50e6) == pytest.approx(-27.96, abs=0.1)
+
+
+# ------------------------------------------------------------ noise and range
+
+def test_integrated_white_noise():
+    f = np.logspace(3, 8, 501)
+    d = np.full_like(f, 10e-12)                            # 10 pA/rtHz
+    expect = 10e-12 * math.sqrt(5e6 - 1e4)                # 22.34 nA
+    assert meas.integrated_noise(f, d, 1e4, 5e6) == pytest.approx(expect, rel=1e-3)
+    # twice the density is twice the rms, not four times
+    assert meas.integrated_noise(f, 2 * d, 1e4, 5e6) == pytest.approx(2 * expect, rel=1e-3)
+
+
+def test_integrated_noise_band_and_input():
+    f = np.logspace(3, 8, 501)
+    d = np.full_like(f, 10e-12)
+    with pytest.raises(MeasError):
+        meas.integrated_noise(f, d, 100.0, 5e6)             # band below the sweep
+    bad = d.copy()
+    bad[3] = -1e-12
+    with pytest.raises(MeasError):
+        meas.integrated_noise(f, bad, 1e4, 5e6)
+
+
+def test_dr():
+    # 45 uA peak is 31.82 uA rms; over 35 nA rms that is 59.17 dB
+    assert meas.dr_db(45e-6, 35e-9) == pytest.approx(59.17, abs=0.01)
+    with pytest.raises(MeasError):
+        meas.dr_db(45e-6, 0.0)
+
+
+def test_bisect_threshold_finds_and_counts():
+    calls = []
+
+    def thd(a):                                            # 1 % at 40 uA, rising as a^2
+        calls.append(a)
+        return (a / 40e-6) ** 2
+
+    a, n = meas.bisect_threshold(thd, 10e-6, 160e-6, 1.0, runs=6)
+    assert a == pytest.approx(40e-6, rel=1e-6)
+    assert n == 6 and len(calls) == 6
+
+
+def test_bisect_threshold_not_bracketed_fails():
+    def thd(a):
+        return (a / 40e-6) ** 2
+    with pytest.raises(MeasError):
+        meas.bisect_threshold(thd, 10e-6, 30e-6, 1.0)       # never reaches 1 %
+    with pytest.raises(MeasError):
+        meas.bisect_threshold(thd, 50e-6, 160e-6, 1.0)      # already over at the low end
+
+
+# ------------------------------------------------------------ steps and settling
+
+def second_order_step(t, t0, zeta, x0, x1, wn=2 * np.pi * 20e6):
+    """Step from x0 to x1 at t0 of a second-order system (known overshoot)."""
+    tau = np.clip(t - t0, 0, None)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    y = 1 - np.exp(-zeta * wn * tau) * (np.cos(wd * tau) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * tau))
+    return x0 + (x1 - x0) * np.where(t >= t0, y, 0.0)
+
+
+def test_overshoot_known_second_order_both_directions():
+    t = np.linspace(0, 2e-6, 4001)
+    zeta = 0.5                                             # overshoot exp(-pi z / sqrt(1-z^2)) = 16.3 %
+    expect = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    up = second_order_step(t, 0.5e-6, zeta, 2e-6, 3e-6)
+    down = second_order_step(t, 0.5e-6, zeta, 3e-6, 2e-6)
+    assert meas.overshoot_pct(t, up, 0.5e-6, 2e-6) == pytest.approx(expect, rel=0.02)
+    assert meas.overshoot_pct(t, down, 0.5e-6, 2e-6) == pytest.approx(expect, rel=0.02)
+    damped = second_order_step(t, 0.5e-6, 1 / math.sqrt(2) + 0.29, 2e-6, 3e-6)
+    assert meas.overshoot_pct(t, damped, 0.5e-6, 2e-6) < 0.5
+
+
+def test_overshoot_no_step_fails():
+    t = np.linspace(0, 2e-6, 401)
+    with pytest.raises(MeasError):
+        meas.overshoot_pct(t, np.ones_like(t), 0.5e-6, 2e-6)
+
+
+def test_settle_time_exponential():
+    t = np.linspace(0, 20e-6, 20001)
+    x = 1e-3 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / 1e-6))
+    # within 2 % after 1 us * ln(50) = 3.912 us from the start at 1 us
+    assert meas.settle_time(t, x, 1e-3, 0.02, 1e-6) == pytest.approx(3.912e-6, rel=0.01)
+    # from overshooting above as well
+    y = 1e-3 * (1 + np.exp(-np.clip(t - 1e-6, 0, None) / 1e-6))
+    assert meas.settle_time(t, y, 1e-3, 0.02, 1e-6) == pytest.approx(3.912e-6, rel=0.01)
+
+
+def test_settle_time_never_settles_fails():
+    t = np.linspace(0, 5e-6, 501)
+    x = 1e-3 * t / 5e-6
+    with pytest.raises(MeasError):
+        meas.settle_time(t, x, 2e-3, 0.02, 0.0)
+
+
+# ------------------------------------------------------------ transfer curves
+
+def test_slope_and_linear_range_of_known_cubic():
+    v = np.linspace(0, 1.8, 1801)
+    g0, a = 250e-6, 2.0
+    i = g0 * (v - 0.8) * (1 - a * (v - 0.8) ** 2)          # slope g0 (1 - 3 a x^2)
+    assert meas.slope_at(v, i, 0.8) == pytest.approx(g0, rel=1e-3)
+    # within 5 % while 3 a x^2 <= 0.05: x = 0.0913 V
+    assert meas.linear_range(v, i, 0.8) == pytest.approx(0.0913, abs=0.002)
+    # twice the cubic term: the range shrinks by sqrt(2)
+    i2 = g0 * (v - 0.8) * (1 - 2 * a * (v - 0.8) ** 2)
+    assert meas.linear_range(v, i2, 0.8) == pytest.approx(0.0645, abs=0.002)
+
+
+def test_linear_range_takes_the_narrower_side_either_way():
+    v = np.linspace(0, 1.8, 1801)
+    x = v - 0.8
+    left_narrow = 250e-6 * x * (1 - np.where(x < 0, 8.0, 2.0) * x ** 2)
+    right_narrow = 250e-6 * x * (1 - np.where(x > 0, 8.0, 2.0) * x ** 2)
+    assert meas.linear_range(v, left_narrow, 0.8) == pytest.approx(0.0456, abs=0.002)
+    assert meas.linear_range(v, right_narrow, 0.8) == pytest.approx(0.0456, abs=0.002)
+
+
+def test_monotonic():
+    v = np.linspace(0, 1.8, 181)
+    rising = np.tanh(4 * (v - 0.9))
+    assert meas.monotonic(v, rising)
+    folded = rising - 0.5 * np.exp(-((v - 1.5) / 0.1) ** 2)  # a dip near the top rail
+    assert not meas.monotonic(v, folded)
+    assert not meas.monotonic(v, -rising)                    # a sign swap is caught
+    with pytest.raises(MeasError):
+        meas.monotonic(v, np.zeros_like(v))

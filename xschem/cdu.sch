@@ -1,0 +1,237 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cdu: current differencing unit of the pawl-ladder CDTA. Iz = Ip - In flows out of z.} -400 -700 0 0 0.25 0.25 {}
+T {Two flipped-voltage-follower (FVF) current cells, p and n. In each: MT (vbpf units) feeds the follower M1,} -400 -670 0 0 0.25 0.25 {}
+T {whose source is the input; the shunt M2 sinks Ib + Iin; MO copies M2 (shared gate, both cascoded at vcn).} -400 -640 0 0 0.25 0.25 {}
+T {Level shift in the loop: the follower drain d drives the shunt gate g through the source follower ML,} -400 -610 0 0 0.25 0.25 {}
+T {so d = g + VGS(ML) sits above vcm + VDS(sat) at 1.98 V and below vdd - VSD(sat, MT) at 1.62 V.} -400 -580 0 0 0.25 0.25 {}
+T {ML runs from MK, whose gate is vcm: more shift at 1.98 V, less at 1.62 V, tracking the supply.} -400 -550 0 0 0.25 0.25 {}
+T {The n copy sinks Ib + In from z; the p copy is turned by a PMOS low-voltage cascode mirror (vcp) to source Ib + Ip into z.} -400 -520 0 0 0.25 0.25 {}
+T {Follower gate vg = vcm + VGS(M1) from the replica MR1 at 1/14 of M1 current density (width trimmed for its larger VDS);} -400 -490 0 0 0.25 0.25 {}
+T {its 5 uA goes into vcm and MRS/MRC take it back out: the net vcm current is the unit mismatch only.} -400 -460 0 0 0.25 0.25 {}
+T {Loop compensation: MCD on d (dominant pole), CF across ML (its pole becomes a close doublet).} -400 -430 0 0 0.25 0.25 {}
+T {Ports: p n z vcm vbpf vbpcf vbnf vbncf vdd vss. Bias drawn: vbpf 30 units (2 x 14 + 2), vbnf 2 units, vbpcf 1 cascode (MBTC), vbncf 1 cascode (MRC).} -400 -400 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=p}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=n}
+C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=z}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=vcm}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vbpf}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vbpcf}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vbnf}
+C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vbncf}
+C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=vg}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbpf}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {MRT W=4 L=1 nf=1: 1 vbpf unit (5 uA) into the follower replica} -60 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MR1 L=0.35 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=vg}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=vg}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=vcm}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
+T {MR1 W=4.8 L=0.35 nf=1: follower replica: one M1 finger, 4.8/5.6 narrower to cancel its larger VDS (DIBL): p, n rest at vcm within 4 mV} 340 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MRC L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=vrs}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=vbncf}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=vcm}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
+T {MRC W=2 L=0.5 nf=1: cascode of the return unit} 740 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MRS L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vrs}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=vbnf}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
+T {MRS W=2 L=1 nf=1: 1 vbnf unit returns the replica current: net vcm current ~ 0} 1140 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MBT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l17 lab=vbt}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=vbpf}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdd}
+T {MBT W=4 L=1 nf=1: 1 vbpf unit for the cascode gate} 1540 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MBTC L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l21 lab=vcn}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbpcf}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l23 lab=vbt}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=vdd}
+T {MBTC W=4 L=0.5 nf=1: its vbpcf cascode} 1940 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MBD L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l25 lab=vcn}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=vcn}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l28 lab=vss}
+T {MBD W=0.5 L=2 nf=1: weak lvt diode: vcn puts the shunt and mirror VDS at 0.22-0.34 V over the corners} -60 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MTp L=1 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l29 lab=dp}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=vbpf}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l32 lab=vdd}
+T {MTp W=56 L=1 nf=14: 14 vbpf units: follower bias 70 uA, no cascode (headroom at 1.62 V)} 340 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M1p L=0.35 W=78.4 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l33 lab=dp}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=vg}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l35 lab=p}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l36 lab=vss}
+T {M1p W=78.4 L=0.35 nf=14: follower, weak inversion: VDS(sat) ~ 0.1 V at ff, 1.98 V} 740 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MLp L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=dp}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l39 lab=gp}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l40 lab=vss}
+T {MLp W=2.5 L=0.5 nf=1: level shift in the loop: d = g + VGS, closes the FVF headroom at both supply ends} 1140 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MKp L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l41 lab=gp}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l42 lab=vcm}
+C {devices/lab_pin.sym} 1620 330 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 1620 300 0 1 {name=l44 lab=vss}
+T {MKp W=1 L=1 nf=1: shift current follows vcm: more shift at 1.98 V, less at 1.62 V} 1540 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=MC2p L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l45 lab=p}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 lab=vcn}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l47 lab=sp}
+C {devices/lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
+T {MC2p W=40 L=0.5 nf=4: cascode: shunt VDS = mirror VDS} 1940 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M2p L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=sp}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=gp}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
+T {M2p W=40 L=1 nf=4: FVF shunt, carries Ib + Iin} -60 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MOp L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=qp}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=gp}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=vss}
+T {MOp W=40 L=1 nf=4: 1:1 copy of the shunt} 340 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MCOp L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l57 lab=pg}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=vcn}
+C {devices/lab_pin.sym} 820 630 0 1 {name=l59 lab=qp}
+C {devices/lab_pin.sym} 820 600 0 1 {name=l60 lab=vss}
+T {MCOp W=40 L=0.5 nf=4: output cascode} 740 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MTn L=1 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l61 lab=dn}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=vbpf}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 lab=vdd}
+T {MTn W=56 L=1 nf=14: 14 vbpf units: follower bias 70 uA, no cascode (headroom at 1.62 V)} 1140 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=M1n L=0.35 W=78.4 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 570 0 1 {name=l65 lab=dn}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 lab=vg}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l67 lab=n}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l68 lab=vss}
+T {M1n W=78.4 L=0.35 nf=14: follower, weak inversion: VDS(sat) ~ 0.1 V at ff, 1.98 V} 1540 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MLn L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 1 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=dn}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l71 lab=gn}
+C {devices/lab_pin.sym} 2020 600 0 1 {name=l72 lab=vss}
+T {MLn W=2.5 L=0.5 nf=1: level shift in the loop: d = g + VGS, closes the FVF headroom at both supply ends} 1940 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MKn L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l73 lab=gn}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=vcm}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l76 lab=vss}
+T {MKn W=1 L=1 nf=1: shift current follows vcm: more shift at 1.98 V, less at 1.62 V} -60 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=MC2n L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l77 lab=n}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=vcn}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l79 lab=sn}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l80 lab=vss}
+T {MC2n W=40 L=0.5 nf=4: cascode: shunt VDS = mirror VDS} 340 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=M2n L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l81 lab=sn}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l82 lab=gn}
+C {devices/lab_pin.sym} 820 930 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 820 900 0 1 {name=l84 lab=vss}
+T {M2n W=40 L=1 nf=4: FVF shunt, carries Ib + Iin} 740 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MOn L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l85 lab=qn}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=gn}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=l88 lab=vss}
+T {MOn W=40 L=1 nf=4: 1:1 copy of the shunt} 1140 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=MCOn L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=l89 lab=z}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l90 lab=vcn}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l91 lab=qn}
+C {devices/lab_pin.sym} 1620 900 0 1 {name=l92 lab=vss}
+T {MCOn W=40 L=0.5 nf=4: output cascode} 1540 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MBS L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 870 0 1 {name=l93 lab=vcp}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l94 lab=vbnf}
+C {devices/lab_pin.sym} 2020 930 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 2020 900 0 1 {name=l96 lab=vss}
+T {MBS W=2 L=1 nf=1: 1 vbnf unit for the PMOS cascode gate} 1940 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MBP L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l97 lab=vcp}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=vcp}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l99 lab=vdd}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l100 lab=vdd}
+T {MBP W=1 L=1 nf=1: weak diode: vcp puts the PMOS mirror VSD near 0.2 V} -60 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPD L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l101 lab=pd}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=pg}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l104 lab=vdd}
+T {MPD W=80 L=0.5 nf=8: p inversion mirror, wide: low VSG keeps pg high enough for the NMOS cascode at 1.62 V} 340 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPDC L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l105 lab=pg}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=vcp}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=l107 lab=pd}
+C {devices/lab_pin.sym} 820 1200 0 1 {name=l108 lab=vdd}
+T {MPDC W=80 L=0.5 nf=8: low-voltage cascode diode} 740 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MPO L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l109 lab=po}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=pg}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l112 lab=vdd}
+T {MPO W=80 L=0.5 nf=8: 1:1 output, same VSD as MPD} 1140 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MPOC L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1230 0 1 {name=l113 lab=z}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l114 lab=vcp}
+C {devices/lab_pin.sym} 1620 1170 0 1 {name=l115 lab=po}
+C {devices/lab_pin.sym} 1620 1200 0 1 {name=l116 lab=vdd}
+T {MPOC W=80 L=0.5 nf=8: output cascode: z resistance} 1540 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MCDp L=5 W=28.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l118 lab=dp}
+C {devices/lab_pin.sym} 2020 1230 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 2020 1200 0 1 {name=l120 lab=vss}
+T {MCDp W=28.6 L=5 nf=1: MOS cap ~1200 fF on d (inverted: d > 1 V): dominant pole of the FVF loop} 1940 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCDn L=5 W=28.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l121 lab=vss}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=dn}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l124 lab=vss}
+T {MCDn W=28.6 L=5 nf=1: MOS cap ~1200 fF on d (inverted: d > 1 V): dominant pole of the FVF loop} -60 1560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CFp model=cap_mim_m3_1 W=31.623 L=31.623 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1770 0 1 {name=l125 lab=dp}
+C {devices/lab_pin.sym} 0 1830 0 1 {name=l126 lab=gp}
+T {CFp 2000 fF: feed-forward around the level shift: its pole becomes a doublet} -60 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CFn model=cap_mim_m3_1 W=31.623 L=31.623 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1770 0 1 {name=l127 lab=dn}
+C {devices/lab_pin.sym} 400 1830 0 1 {name=l128 lab=gn}
+T {CFn 2000 fF: feed-forward around the level shift: its pole becomes a doublet} 340 1860 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1600 1800 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1600 1770 0 1 {name=l129 lab=vg}
+C {devices/lab_pin.sym} 1600 1830 0 1 {name=l130 lab=vss}
+T {Cw1 20 fF: estimated wire load: follower gate shared by both cells} 1540 1860 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2000 1800 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 2000 1770 0 1 {name=l131 lab=vcn}
+C {devices/lab_pin.sym} 2000 1830 0 1 {name=l132 lab=vss}
+T {Cw2 20 fF: estimated wire load: cascode gate line to both cells} 1940 1860 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2400 1800 0 0 {name=Cw3 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 2400 1770 0 1 {name=l133 lab=vcp}
+C {devices/lab_pin.sym} 2400 1830 0 1 {name=l134 lab=vss}
+T {Cw3 10 fF: estimated wire load: PMOS cascode gate line} 2340 1860 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2800 1800 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 2800 1770 0 1 {name=l135 lab=pg}
+C {devices/lab_pin.sym} 2800 1830 0 1 {name=l136 lab=vss}
+T {Cw4 10 fF: estimated wire load: PMOS mirror gate across the p path} 2740 1860 0 0 0.15 0.15 {}

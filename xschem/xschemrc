@@ -1,0 +1,3 @@
+# xschem set-up for pawl-ladder: the kit's symbols, then the project's own cells.
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
