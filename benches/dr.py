@@ -1,6 +1,6 @@
 """dr bench: dynamic range at 1 MHz.
 
-Output noise: .noise on the load current (sensed by a 0 V source and a CCVS,
+Output noise: .noise on the load current (swept to 10 MHz, integrated to 5 MHz) (sensed by a 0 V source and a CCVS,
 so the load resistor's own noise is not counted; the 20 kOhm source stays
 noisy), integrated from 10 kHz to 5 MHz. The 1%-THD amplitude: at most six
 transient runs, bisecting the input's peak between 10 and 160 uA; the bench
@@ -19,7 +19,7 @@ from benches import cmdbench as cb  # noqa: E402
 NOMINAL = 16
 
 cb.run("dr_noise", cb.sources(NOMINAL) + ["isig vcm iin dc 0 ac 1"],
-       ["noise v(nsense) isig dec 50 10k 5meg 1",
+       ["noise v(nsense) isig dec 50 10k 10meg 1",
         "setplot noise1",
         "let onoise = onoise_spectrum",
         "wrdata dr_noise.txt onoise"])

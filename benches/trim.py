@@ -31,7 +31,9 @@ for code in CODES:
 if not fc:
     sys.exit("no code gives a -3 dB point")
 best = min(fc, key=lambda c: abs(fc[c] - 5e6))
-steps = [abs(fc[c + 1] / fc[c] - 1) * 100 for c in sorted(fc) if c + 1 in fc]
+# the trim's resolution: the largest step between neighbouring codes inside the 3.5-6.5 MHz window
+steps = [abs(fc[c + 1] / fc[c] - 1) * 100 for c in sorted(fc)
+         if c + 1 in fc and 3.5e6 <= fc[c] <= 6.5e6 and 3.5e6 <= fc[c + 1] <= 6.5e6]
 
 cb.run("trim_thd", cb.sources(best) + ["isig vcm iin dc 0 sin(0 30u 1meg)", ".options reltol=1e-4",
                                        ".save i(vsense)"],

@@ -22,10 +22,15 @@ xc1   iin   n1   z1  n1   p2   vdd   vdd   vbq vbp vss  vdd  vbpc vbnc vzq vcm v
 xc2   p2    n2   z2  n1   p3   vdd   vdd   vbq vbp vss  vdd  vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss cdta
 xc3   p3    n3   z3  n2   p4   vdd   vdd   vbq vbp vss  vdd  vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss cdta
 xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss cdta
-* integrating capacitors: MIM, top plate on z, bottom plate to vss
-* C1 = C4 = 0.7654 gm/wc, C2 = C3 = 1.8478 gm/wc at gm = 250 uS, fc = 4.6 MHz (6.62 pF, 15.98 pF),
-* less about 0.3 pF that each z already carries (four quads' gates, the cdu's output, wiring).
-* Units of 40 um x 39.4 um (3.15 pF at 2 fF/um2), repeated: no m= on a subcircuit.
+* integrating capacitors: MIM, top plate on z, bottom plate to vss.
+* Textbook values at gm = 250 uS: C1 = C4 = 0.7654 gm/wc, C2 = C3 = 1.8478 gm/wc.
+* Set here for fc = 4.95 MHz at tt (the centre that the corners' spread allows) and
+* pre-distorted for the excess phase of each integrator loop (cdu and x port, about
+* -5 degrees at fc), which would peak the textbook ladder by 0.7 dB: C1 = C4 = 4.72 pF,
+* C2 = C3 = 16.4 pF, C2/C1 = 3.47 against the textbook 2.41 (docs/failures.md).
+* Each z also carries about 0.25 pF of its own (four quads' gates, the cdu's output,
+* wiring). Units of 40 um x 29.5 um (2.36 pF) and 40 um x 41 um (3.28 pF) at 2 fF/um2,
+* repeated: no m= on a subcircuit.
 xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
 xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
 xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41

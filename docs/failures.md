@@ -1,0 +1,133 @@
+# Design failures
+
+Each failure met while designing, with its symptom, cause and fix. Figures are from the
+schematic; a block's figures come from its block bench (benches/blocks) or a run of the
+named signoff bench.
+
+## cdu (current differencing unit)
+
+1. A plain flipped-voltage follower (FVF) can't rest at vcm at both supply ends.
+   - Symptom: the follower's drain sits at the shunt device's VGS, about 0.6 V. At 1.98 V it
+     needs vcm + VDS(sat), about 1.09 V.
+   - Cause: the loop ties that drain to the shunt's gate, with no level shift.
+   - Fix: a source-follower level shift inside the loop. Its current comes from a device gated
+     by vcm, so the shift grows with the supply. The follower's margin is now at least 31 mV
+     (ff, 1.98 V, 85 C), and the bias source's at least 66 mV (ss, 1.62 V, -40 C).
+2. A folded PMOS common-gate level shift doesn't work here.
+   - Symptom: no bias point exists at 1.62 V.
+   - Cause: pfet_01v8 needs a VSG of 1.1 to 1.28 V when cold, so its gate would have to sit
+     below 0 V.
+   - Fix: the NMOS source follower of item 1.
+3. The p path's output cascode was in triode at ss, -40 C.
+   - Cause: the PMOS inversion mirror ran at unit density, which put its gate at 0.34 V.
+   - Fix: a wide L = 0.5 PMOS mirror with its own cascode gate generator. The margin is now
+     78 mV.
+4. The FVF loop was unstable.
+   - Symptom: 47 dB of loop gain, with phase at -222 degrees at the 264 MHz crossover.
+   - Cause: the level shifter's pole, 150 uS into 0.5 pF of gate, at about 40 MHz.
+   - Fix: a 1.2 pF MOS capacitor on the follower drain as the dominant pole, and 2 pF (MIM)
+     across the shifter to make a close pole-zero pair. The phase margin is now 70 degrees.
+5. p and n rested 5 to 9 mV below vcm.
+   - Cause: the replica is diode-connected, so its VDS is VGS, while the cell's follower runs
+     at 0.2 to 0.5 V. Drain-induced barrier lowering then moves VGS.
+   - Fix: a narrower replica finger (4.8 um instead of 5.6 um). The rest offset is now -3.7 to
+     +2.8 mV.
+6. The shunt and mirror VDS were wrong.
+   - Symptom: 0.44 to 0.54 V at first, then 0.14 V.
+   - Cause: the lvt diode of the cascode gate generator was first too narrow, then too wide.
+   - Fix: W = 0.5, L = 2, which gives 0.22 to 0.34 V across the corners.
+7. The block benches gave other figures when run from a new folder.
+   - Symptom: p rested 8 mV off, and the cell drew 288 uA instead of 308 uA.
+   - Cause: without the kit's ngspice settings, nf and W are read in another compatibility
+     mode.
+   - Fix: the block benches run with the kit's spinit as .spiceinit. The command benches copy
+     it into their run folder at run time, and signoff's own runs already use that mode.
+8. THD is 0.2 % where the block budget was 0.1 % (open).
+   - Cause: the follower drain follows the shunt's nonlinear VGS, and the compensation
+     capacitance on that node carries C dV/dt of it.
+   - It trades against overshoot. Lighter compensation gave 0.07 to 0.11 % THD with 11 to 41 %
+     overshoot.
+
+## quad, xmirror, qref
+
+9. The tails drew 159 uA instead of 100 uA.
+   - Cause: in the block bench's bias stand-in, the cascode-bias diode was too strong. The vbq
+     unit sat at a VDS of 0.07 V, in triode, which raised vbq.
+   - Fix: W = 0.42, L = 2 for that diode, giving a unit VDS of 0.27 V. pbias holds the unit at
+     0.19 to 0.38 V.
+10. The quad's wide device was in triode.
+    - Cause: qref's headroom device (W = 1, L = 4) left the source node at 0.63 V and vzq at
+      1.25 V.
+    - Fix: W = 2, which gives a source node of 0.32 to 0.42 V over the corners.
+11. HD2 was 1 % at a low vzq.
+    - Cause: with the source node near 0.28 V, tail B went near triode at the trough of z.
+    - Fix: the source node now rests at 0.35 to 0.4 V. HD2 is 0.04 to 0.14 %.
+12. The quad's db drain couldn't be joined to x inside xmirror.
+    - Cause: one xschem net can't carry two port names. A first cut bridged them with a triode
+      device of about 60 Ohm.
+    - Fix: xmirror has no db port. The cdta level wires the quad's db straight to x.
+13. The off output pair drew 290 uA in each of CDTA1-3.
+    - Symptom: the filter drew 4.71 mA (8.5 mW) at tt.
+    - Cause: xo1 and xo2 were tied to vss. The quad's small device (drain at vdd) then fed its
+      wide device, whose drain sat at 0 V, through the shared source node.
+    - Fix: the off ports are tied to vdd. The filter now draws 3.94 mA (power bench, tt:
+      7.09 mW).
+14. The x port's noise is 17 pA/rtHz at 1 MHz, where the block budget was 4 (open).
+    - Cause: mostly the L = 1 tails. Their flicker reaches Ix scaled by n/(n+1).
+    - Fix still to come: a longer-L vbq unit, and longer L in the PMOS sources and the NMOS
+      mirror.
+
+## pbias
+
+15. The fixed lines were dead at start-up.
+    - Symptom: the iref pin went to -125 V.
+    - Cause: the iref diode and every fixed leg ran through cascodes whose gate came from a
+      generator that those same legs fed.
+    - Fix: a plain PMOS diode at iref, with plain iref copies feeding the vbnf diode and the
+      vbncf generator.
+16. The coded lines were partly dead at -40 C (0.9 uA).
+    - Cause: the vbnc generator was fed through a vbp copy and its cascode.
+    - Fix: the generator is fed straight from a core copy.
+17. The start-up device stayed on at ff, adding 22 % to the coded current.
+    - Fix: two L = 20 pull-ups in series and a W = 16 pull-down.
+18. The iref pin sat at 0.343 V at ss, -40 C (limit 0.4 V).
+    - Fix: the iref diode runs 16 fingers at 1.25 uA each, which gives 0.441 V.
+19. The current fell with temperature (ratio 0.89) when the triode resistor's gate sat at a
+    fixed voltage.
+    - Cause: mobility falls faster than the PTAT voltage rises.
+    - Fix: that gate is driven from a similar NMOS diode at 7/4 of the core current.
+20. The near-unity loop gave a false operating point.
+    - Symptom: the DC solve failed gmin stepping. Below a 7/4 mirror ratio, the start-up
+      device set the current.
+    - Fix: every operating point is checked by a transient from 0 V, and the ratio stays at
+      7/4.
+21. The current moved 5 % with the supply.
+    - Cause: drain-induced barrier lowering in the pair's wide device, and unequal drain
+      voltages across the mirror.
+    - Fix: a cascode on that device, and one cascode gate for the core mirror and the DAC.
+22. Start-up took 5 to 8 us after a 100 ns ramp.
+    - Cause: a 17.6 uA overshoot, 3 to 6 pF of DAC gate on the loop node, and 20 pF slewed by
+      5 uA.
+    - Fix: reference diodes of 2 to 4 units, small DAC fingers and a weaker start-up injector.
+23. Widening the DAC fingers from 2 to 2.2 um gave +4.5 % of current instead of +10 %.
+    - Cause: the narrow-width effect.
+    - Fix: identical fingers, with the current set by the triode resistor's length.
+24. The coded current spreads with sigma 38 % over 30 mismatch samples at tt (open).
+    - Cause: the temperature slope comes from running the core loop near unity gain, and that
+      loop amplifies mismatch. A 1 % change in the width of the triode gate's diode moves the
+      current by 5 %.
+    - Fix still to come: a large mirror kept apart from the DAC, or a slope that doesn't rely
+      on near-unity loop gain.
+
+## filter
+
+25. The response peaked by 0.6 to 0.7 dB near 3.5 MHz with the textbook capacitor ratio.
+    - Cause: excess phase in each integrator loop: the cdu's -3 to -5 degrees at 5 MHz, plus
+      about -1.2 degrees in each x port.
+    - Fix: C1 = C4 smaller and C2 = C3 larger than the textbook ratio (C2/C1 about 2.8 instead
+      of 2.41). This pre-distortion brings the peak to 0.21 to 0.34 dB over the four corners
+      (ac bench).
+26. The cutoff at ss_cold was 3.48 MHz, under the 3.5 MHz limit.
+    - Cause: the corner ordering isn't the one the plan assumed. The bias's temperature slope
+      brings ss_hot up, which leaves ss_cold (cold and slow, with the cap high) lowest.
+    - Fix: the capacitors shrank by 8 %. tt now sits at 4.95 MHz and ss_cold at 3.75 MHz.
