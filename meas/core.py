@@ -302,13 +302,18 @@ def linear_range(v, i, v0, tol=0.05):
     return float(min(w_lo, w_hi))
 
 
-def monotonic(v, i, rel=1e-6):
-    """True when I never falls as v rises, by more than rel of the curve's span."""
+def monotonic(v, i, rel=1e-4):
+    """True when I never falls below its running maximum, as v rises, by more than rel of its span.
+
+    rel sits below what a fold that could latch an integrator looks like and above
+    the DC solver's own step-to-step scatter in a cut-off region (its relative
+    tolerance is 1e-3 of the branch currents).
+    """
     v, i = _check_curve(v, i)
     span = float(np.max(i) - np.min(i))
     if span <= 0:
         raise MeasError("the curve is flat")
-    return bool(np.all(np.diff(i) >= -rel * span))
+    return bool(np.all(np.maximum.accumulate(i) - i <= rel * span))
 
 
 # ---------------------------------------------------------------- noise

@@ -278,3 +278,14 @@ def test_monotonic():
     assert not meas.monotonic(v, -rising)                    # a sign swap is caught
     with pytest.raises(MeasError):
         meas.monotonic(v, np.zeros_like(v))
+
+
+def test_monotonic_slow_fold_and_scatter():
+    v = np.linspace(0, 1.8, 901)
+    rising = np.tanh(4 * (v - 0.9))
+    # a slow fold: each step falls by less than 1e-4 of the span, the whole by 1 %
+    slow = rising - np.where(v > 1.4, 0.02 * (v - 1.4) / 0.4, 0.0)
+    assert not meas.monotonic(v, slow)
+    # scatter of 1e-6 of the span in a flat, cut-off region is no fold
+    flat = rising + np.where(v < 0.3, 2e-6 * np.sin(50 * v), 0.0)
+    assert meas.monotonic(v, flat)
