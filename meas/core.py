@@ -61,15 +61,23 @@ def _is_number(text):
         return False
 
 
+def _pair(x, y, least, what):
+    """x and y as equal 1-D float arrays of at least `least` finite points, x rising."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < least:
+        raise MeasError(f"{what}: need two equal 1-D arrays of {least} or more points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasError(f"{what}: a value is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasError(f"{what}: the first array must rise")
+    return x, y
+
+
 def _check_response(freq, mag_db):
-    freq = np.asarray(freq, dtype=float)
-    mag_db = np.asarray(mag_db, dtype=float)
-    if freq.ndim != 1 or freq.shape != mag_db.shape or freq.size < 2:
-        raise MeasError("frequency and magnitude must be equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(mag_db))):
-        raise MeasError("response holds a value that is not finite")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise MeasError("frequencies must be positive and rising")
+    freq, mag_db = _pair(freq, mag_db, 2, "response")
+    if np.any(freq <= 0):
+        raise MeasError("response: frequencies must be positive")
     return freq, mag_db
 
 
@@ -128,14 +136,7 @@ def peak_db(freq, mag_db, ref_db=None):
 
 def uniform(t, x, t0, periods, f0, points_per_period=256):
     """Resample x(t) onto a uniform grid of whole periods of f0 starting at t0."""
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.ndim != 1 or t.shape != x.shape or t.size < 4:
-        raise MeasError("time and signal must be equal 1-D arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
-        raise MeasError("waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasError("time must rise")
+    t, x = _pair(t, x, 4, "waveform")
     if periods < 1 or int(periods) != periods:
         raise MeasError("a whole number of periods is needed")
     t1 = t0 + periods / f0
@@ -222,12 +223,7 @@ def overshoot_pct(t, x, t_step, t_end):
     The overshoot is the largest excursion past the final level, in the
     step's direction, between t_step and t_end; 0 when there is none.
     """
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.ndim != 1 or t.shape != x.shape or t.size < 8:
-        raise MeasError("time and signal must be equal 1-D arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
-        raise MeasError("waveform holds a value that is not finite")
+    t, x = _pair(t, x, 8, "step response")
     if not t[0] < t_step < t_end <= t[-1] * (1 + 1e-9):
         raise MeasError("step and end must lie inside the run, in order")
     span = (t_end - t_step) / 10
@@ -246,12 +242,7 @@ def overshoot_pct(t, x, t_step, t_end):
 
 def settle_time(t, x, final, tol, t_from):
     """Time after t_from until x stays within tol (a fraction) of final; fails if it never does."""
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
-        raise MeasError("time and signal must be equal 1-D arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
-        raise MeasError("waveform holds a value that is not finite")
+    t, x = _pair(t, x, 2, "settling waveform")
     if final == 0 or tol <= 0:
         raise MeasError("need a non-zero final value and a positive tolerance")
     if not t[0] <= t_from < t[-1]:
@@ -268,15 +259,7 @@ def settle_time(t, x, final, tol, t_from):
 # ---------------------------------------------------------------- transfer curves
 
 def _check_curve(v, i):
-    v = np.asarray(v, dtype=float)
-    i = np.asarray(i, dtype=float)
-    if v.ndim != 1 or v.shape != i.shape or v.size < 5:
-        raise MeasError("sweep and response must be equal 1-D arrays of five or more points")
-    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
-        raise MeasError("curve holds a value that is not finite")
-    if np.any(np.diff(v) <= 0):
-        raise MeasError("the swept value must rise")
-    return v, i
+    return _pair(v, i, 5, "transfer curve")
 
 
 def slope_at(v, i, v0):
@@ -320,16 +303,9 @@ def monotonic(v, i, rel=1e-4):
 
 def integrated_noise(freq, density, f1, f2):
     """rms of a noise density (unit/rtHz) integrated over f1..f2 (the grid must cover it)."""
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
-        raise MeasError("frequency and density must be equal 1-D arrays")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
-        raise MeasError("noise density holds a value that is not finite")
+    freq, density = _pair(freq, density, 2, "noise density")
     if np.any(density < 0):
         raise MeasError("a noise density is negative")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasError("frequencies must rise")
     if f1 < freq[0] * (1 - 1e-9) or f2 > freq[-1] * (1 + 1e-9) or f2 <= f1:
         raise MeasError(f"band {f1:g}..{f2:g} Hz is not inside {freq[0]:g}..{freq[-1]:g} Hz")
     inside = (freq > f1) & (freq < f2)
