@@ -6,7 +6,7 @@ CONFIG   := signoff/pawl_ladder.toml
 XSCHEM   := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON   ?= python3
 
-.PHONY: all netlists sim test pytest signoff clean
+.PHONY: all netlists sim test pytest signoff crossings clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -28,6 +28,12 @@ signoff: netlists
 	signoff run $(CONFIG)
 
 test: netlists pytest signoff
+
+# the specification's crossings, run once outside CI (docs/crossings.md): fast and hot at the
+# low supply for the short benches, and the passives against the transistors for ac
+crossings: netlists
+	for b in ac thd stab func quad; do signoff sim $(CONFIG) $$b --corner ff_cold --at temp=85 --at vdd=1.62 --at vcm=0.81 --samples 0 --out build/cross_$$b || exit 1; done
+	tools/cross_passives.sh
 
 clean:
 	rm -rf build

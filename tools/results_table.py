@@ -1,0 +1,53 @@
+"""Print README's results table from a signoff run's spec/values.csv (schematic figures).
+
+usage: python3 tools/results_table.py build/signoff/pawl_ladder/spec/values.csv "RUN NAME"
+"""
+import csv
+import sys
+import tomllib
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+
+
+def main(path, run):
+    limits = {}
+    for name in ("signoff/pawl_ladder.limits.toml", "signoff/pawl_ladder.toml"):
+        with open(name, "rb") as fh:
+            for row in tomllib.load(fh).get("spec", []):
+                limits[row["name"]] = row
+    vals = {}
+    with open(path) as fh:
+        for r in csv.DictReader(fh):
+            vals.setdefault(r["row"], []).append(r)
+    print(f"Figures from {run}, all from the schematic (no layout is extracted yet). "
+          "Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.")
+    print()
+    print("| row | limit | unit | " + " | ".join(CORNERS) + " | met |")
+    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    for name, spec in limits.items():
+        lim = []
+        if "min" in spec:
+            lim.append(f">= {spec['min']}")
+        if "max" in spec:
+            lim.append(f"<= {spec['max']}")
+        limit = ", ".join(lim) + (" (stretch)" if spec.get("stretch") else "")
+        rows = vals.get(name, [])
+        cells = []
+        for c in CORNERS:
+            got = [r for r in rows if r["where"] == c or r["where"].startswith(c + " ")]
+            if not got:
+                cells.append("-")
+                continue
+            v = [float(r["value"]) for r in got]
+            cells.append(f"{min(v):.4g}" if len(v) == 1 else f"{min(v):.4g} to {max(v):.4g}")
+        ok = "not measured"
+        if rows:
+            v = [float(r["value"]) for r in rows]
+            good = all(("min" not in spec or x >= spec["min"]) and ("max" not in spec or x <= spec["max"])
+                       for x in v)
+            ok = "yes" if good else "no"
+        print(f"| {name} | {limit} | {spec.get('unit', '')} | " + " | ".join(cells) + f" | {ok} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
