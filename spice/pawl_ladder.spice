@@ -24,27 +24,27 @@ xc3   p3    n3   z3  n2   p4   vdd   vdd   vbq vbp vss  vdd  vbpc vbnc vzq vcm v
 xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss cdta
 * integrating capacitors: MIM, top plate on z, bottom plate to vss.
 * Textbook values at gm = 250 uS: C1 = C4 = 0.7654 gm/wc, C2 = C3 = 1.8478 gm/wc.
-* Set here for fc = 4.95 MHz at tt (the centre that the corners' spread allows) and
+* Set here for fc = 4.87 MHz at tt (the centre that the corners' spread allows) and
 * pre-distorted for the excess phase of each integrator loop (cdu and x port, about
-* -5 degrees at fc), which would peak the textbook ladder by 0.7 dB: C1 = C4 = 4.72 pF,
-* C2 = C3 = 16.4 pF, C2/C1 = 3.47 against the textbook 2.41 (docs/failures.md).
-* Each z also carries about 0.25 pF of its own (four quads' gates, the cdu's output,
-* wiring). Units of 40 um x 29.5 um (2.36 pF) and 40 um x 41 um (3.28 pF) at 2 fF/um2,
-* repeated: no m= on a subcircuit.
-xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
-xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
-xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc3a z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc3b z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc3c z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc3d z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc3e z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc4a z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
-xc4b z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
+* -5 degrees at fc), which would peak the textbook ladder by 0.7 dB, and by more fast
+* and hot: C1 = C4 = 4.26 pF, C2 = C3 = 16.5 pF, C2/C1 = 3.87 against the textbook 2.41
+* (docs/failures.md). Each z also carries about 0.25 pF of its own (four quads' gates,
+* the cdu's output, wiring). Units of 40 um x 26.6 um (2.13 pF) and 40 um x 41.2 um
+* (3.30 pF) at 2 fF/um2, repeated: no m= on a subcircuit.
+xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=26.6
+xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=26.6
+xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41.2
+xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41.2
+xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41.2
+xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41.2
+xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41.2
+xc3a z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41.2
+xc3b z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41.2
+xc3c z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41.2
+xc3d z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41.2
+xc3e z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41.2
+xc4a z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=26.6
+xc4b z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=26.6
 * estimated wire loads of the nets that run between CDTAs (about 150 um of metal 2 each, 0.1 fF/um)
 cw_n1 n1 vss 15f
 cw_p2 p2 vss 15f
