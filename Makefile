@@ -20,6 +20,7 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 # the main job: the whole filter at typical, its table
 sim: netlists
 	for b in ac thd power func; do signoff sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
+	@for b in ac thd power func; do cat build/signoff/pawl_ladder.sim.$$b/spec/table.md; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
