@@ -112,12 +112,21 @@ named signoff bench.
 23. Widening the DAC fingers from 2 to 2.2 um gave +4.5 % of current instead of +10 %.
     - Cause: the narrow-width effect.
     - Fix: identical fingers, with the current set by the triode resistor's length.
-24. The coded current spreads with sigma 38 % over 30 mismatch samples at tt (open).
-    - Cause: the temperature slope comes from running the core loop near unity gain, and that
-      loop amplifies mismatch. A 1 % change in the width of the triode gate's diode moves the
-      current by 5 %.
-    - Fix still to come: a large mirror kept apart from the DAC, or a slope that doesn't rely
-      on near-unity loop gain.
+24. The coded current spread with sigma 38 % over 30 mismatch samples at tt (1.5 to 10.4 uA per
+    unit); the cutoff over the same samples ran from 2.1 to 8.2 MHz.
+    - Cause: the temperature slope comes from running the core loop near unity gain (the current
+      moves 4.8 % for 1 % of triode length), and that loop amplifies mismatch. The .sens of the
+      unit current against a gate offset on each device, times the kit's sigma(VT), put 30 % on
+      the core mirror diode alone: W = 1, L = 1 fingers at 0.31 uA sit in moderate inversion
+      (high gm/I) on 1 um2 each.
+    - Fix: mirror, DAC and core-copy fingers of W = 1, L = 4 (strong inversion, 4x the area),
+      and eight copies of every core device in parallel at the same current density, so the
+      slope stays. Sigma is now 5.7 %, and the cutoff over the samples runs from 4.60 to 5.74 MHz.
+    - On the way: doubling W and L of the core NMOS lowered the slope to 1.20, because it moved
+      their inversion level. L = 8 fingers slowed start-up to 7 to 16 us: the loop node carries
+      their gate and the loop's gain is near unity. Longer mirror L widened the process spread
+      from -4 % to -6 % at ss. The triode length was trimmed 5.85 -> 5.81 um (+3 %) to win back
+      the ss_cold cutoff.
 
 ## filter
 
