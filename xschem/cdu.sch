@@ -13,8 +13,9 @@ T {ML runs from MK, whose gate is vcm: more shift at 1.98 V, less at 1.62 V, tra
 T {The n copy sinks Ib + In from z; the p copy is turned by a PMOS low-voltage cascode mirror (vcp) to source Ib + Ip into z.} -400 -520 0 0 0.25 0.25 {}
 T {Follower gate vg = vcm + VGS(M1) from the replica MR1 at 1/14 of M1 current density (width trimmed for its larger VDS);} -400 -490 0 0 0.25 0.25 {}
 T {its 5 uA goes into vcm and MRS/MRC take it back out: the net vcm current is the unit mismatch only.} -400 -460 0 0 0.25 0.25 {}
-T {Loop compensation: MCD on d (dominant pole), CF across ML (its pole becomes a close doublet).} -400 -430 0 0 0.25 0.25 {}
-T {Ports: p n z vcm vbpf vbpcf vbnf vbncf vdd vss. Bias drawn: vbpf 30 units (2 x 14 + 2), vbnf 2 units, vbpcf 1 cascode (MBTC), vbncf 1 cascode (MRC).} -400 -400 0 0 0.25 0.25 {}
+T {Loop compensation: MCD on d (dominant pole), CF across ML (its pole becomes a close doublet). MCD is the least that keeps} -400 -430 0 0 0.25 0.25 {}
+T {the step overshoot under 10 %: d swings with VGS(M2), and the current of MCD is lost from the input current (HD2 at 1 MHz).} -400 -400 0 0 0.25 0.25 {}
+T {Ports: p n z vcm vbpf vbpcf vbnf vbncf vdd vss. Bias drawn: vbpf 30 units (2 x 14 + 2), vbnf 2 units, vbpcf 1 cascode (MBTC), vbncf 1 cascode (MRC).} -400 -370 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=p}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=n}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=z}
@@ -169,12 +170,12 @@ C {devices/lab_pin.sym} 1980 900 0 0 {name=l94 lab=vbnf}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l96 lab=vss}
 T {MBS W=2 L=1 nf=1: 1 vbnf unit for the PMOS cascode gate} 1940 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MBP L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MBP L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l97 lab=vcp}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=vcp}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l100 lab=vdd}
-T {MBP W=1 L=1 nf=1: weak diode: vcp puts the PMOS mirror VSD near 0.2 V} -60 1260 0 0 0.15 0.15 {}
+T {MBP W=1 L=2 nf=1: weak diode, L=2: vcp puts the PMOS mirror VSD at 0.27-0.39 V over the corners: out of triode at a +60 uA peak at ss, -40 C (static HD2)} -60 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPD L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l101 lab=pd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=pg}
@@ -199,18 +200,18 @@ C {devices/lab_pin.sym} 1580 1200 0 0 {name=l114 lab=vcp}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l115 lab=po}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l116 lab=vdd}
 T {MPOC W=80 L=0.5 nf=8: output cascode: z resistance} 1540 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MCDp L=5 W=28.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MCDp L=5 W=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1170 0 1 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l118 lab=dp}
 C {devices/lab_pin.sym} 2020 1230 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l120 lab=vss}
-T {MCDp W=28.6 L=5 nf=1: MOS cap ~1200 fF on d (inverted: d > 1 V): dominant pole of the FVF loop} 1940 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCDn L=5 W=28.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MCDp W=19 L=5 nf=1: MOS cap ~800 fF on d (inverted: d > 1 V): dominant pole of the FVF loop; no larger: its C dVd/dt is taken from the follower current and is the HD2 of the cell at 1 MHz} 1940 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCDn L=5 W=11.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l121 lab=vss}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=dn}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l124 lab=vss}
-T {MCDn W=28.6 L=5 nf=1: MOS cap ~1200 fF on d (inverted: d > 1 V): dominant pole of the FVF loop} -60 1560 0 0 0.15 0.15 {}
+T {MCDn W=11.9 L=5 nf=1: MOS cap ~500 fF on d (inverted: d > 1 V): dominant pole of the FVF loop; no larger: its C dVd/dt is taken from the follower current and is the HD2 of the cell at 1 MHz; n smaller than p: the n loop (x-port source) has the margin} -60 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CFp model=cap_mim_m3_1 W=31.623 L=31.623 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l125 lab=dp}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l126 lab=gp}

@@ -42,11 +42,20 @@ named signoff bench.
      mode.
    - Fix: the block benches run with the kit's spinit as .spiceinit. The command benches copy
      it into their run folder at run time, and signoff's own runs already use that mode.
-8. THD is 0.2 % where the block budget was 0.1 % (open).
-   - Cause: the follower drain follows the shunt's nonlinear VGS, and the compensation
-     capacitance on that node carries C dV/dt of it.
-   - It trades against overshoot. Lighter compensation gave 0.07 to 0.11 % THD with 11 to 41 %
-     overshoot.
+8. THD was 0.23 % at 30 uA, 1 MHz, where the block budget was 0.1 %; the filter's thd_1m
+   was 1.06 % at ss_cold (limit 1).
+   - Cause, static part (0.12 % of HD2 at ss, -40 C): the PMOS mirror's VSD was 0.21 V at rest
+     and 0.14 V at the +40 uA peak, against a VDSAT of 0.13 V.
+   - Cause, dynamic part: the follower drain follows the shunt's nonlinear VGS, and the
+     compensation capacitance on that node (MCD) carries C dV/dt of it out of the follower
+     current. This part is the larger one at 1 MHz.
+   - Fix: the vcp diode MBP at L=2 (MPD and MPO VSD 0.27 to 0.39 V over the corners), and
+     MCD 1.2 pF -> 0.8 pF on p and 0.5 pF on n. The n loop, fed by x ports, keeps 1 to 2 %
+     overshoot at every MCD tried; the p loop sets the limit. Block THD at ss, -40 C is now
+     0.167 % (30 uA) and the filter's thd_1m 0.84 % at ss_cold. The step overshoot rose to
+     5.5 % (tt) and 7.1 % (ff_cold).
+   - It trades against overshoot: MCD 0.6 pF gave 0.15 % and 8.8 %; 0.3 pF gave 0.12 % and
+     16 % with 1.3 dB peaking.
 
 ## quad, xmirror, qref
 
@@ -131,3 +140,21 @@ named signoff bench.
     - Cause: the corner ordering isn't the one the plan assumed. The bias's temperature slope
       brings ss_hot up, which leaves ss_cold (cold and slow, with the cap high) lowest.
     - Fix: the capacitors shrank by 8 %. tt now sits at 4.95 MHz and ss_cold at 3.75 MHz.
+
+## cdu, second pass
+
+27. A higher-VDSAT shunt and copy (W=20 L=2 instead of W=40 L=1) cut the cdu's noise by 13 %
+    but broke the passband (peak 0.88 dB, limit 0.5) and raised thd_1m to 1.28 %.
+    - Cause: gm of the shunt fell by three times against the same drain capacitance. The FVF loop
+      slows (phase at 5 MHz -4.2 -> -7.2 deg) and the drain swings more for the same current.
+    - Fix: none kept. The noise and the THD of this cell trade through gm(M2)/C(d).
+28. Cascoding the follower's bias source (vbpcf units) made the THD worse (0.30 % at tt), not
+    better.
+    - Cause: the THD is not set by the loop gain. The static transfer is linear to 0.01 % at tt;
+      the distortion is the drain capacitance's current (see 8).
+    - Fix: reverted. The cascode also leaves the follower with 0.1 V of VDS at ff, 85 C.
+29. A larger shunt and copy at the same W/L (W=56 L=1.4) cut the n gain spread
+    (sigma 0.11 -> 0.08 dB) but peaked the ff_cold step response by 0.64 dB (limit 0.5).
+    - Cause: the added gate capacitance on g lowers the second pole of the FVF loop.
+    - Fix: reverted.
+
