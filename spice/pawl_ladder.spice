@@ -27,24 +27,28 @@ xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vbpc vbnc vzq vcm v
 * Set here for fc = 4.95 MHz at tt (the centre that the corners' spread allows) and
 * pre-distorted for the excess phase of each integrator loop (cdu and x port, about
 * -5 degrees at fc), which would peak the textbook ladder by 0.7 dB: C1 = C4 = 4.72 pF,
-* C2 = C3 = 16.4 pF, C2/C1 = 3.47 against the textbook 2.41 (docs/failures.md).
-* Each z also carries about 0.25 pF of its own (four quads' gates, the cdu's output,
-* wiring). Units of 40 um x 29.5 um (2.36 pF) and 40 um x 41 um (3.28 pF) at 2 fF/um2,
+* C2 = C3 = 16.4 pF, C2/C1 = 3.47 against the textbook 2.41 (docs/failures.md), at
+* gm = 253 uS and a quad gate load of 0.16 pF per z. With the L = 1.5 quad each live quad
+* adds 0.13 pF to its z and each biased-off one (xo1, xo2 of CDTA1-3, wide device weakly
+* inverted) 0.38 pF: z1-z3 carry 1.03 pF more, z4 0.53 pF more. The MIMs give that back at
+* the quad's 249 uS: C1 = 3.62 pF, C2 = C3 = 15.1 pF, C4 = 4.11 pF.
+* Units of 40 um x 22.6 um (1.81 pF), 40 um x 37.8 um (3.02 pF), 40 um x 25.7 um (2.06 pF)
+* at 2 fF/um2,
 * repeated: no m= on a subcircuit.
-xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
-xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
-xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc3a z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc3b z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc3c z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc3d z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc3e z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=41
-xc4a z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
-xc4b z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=29.5
+xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=22.6
+xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=22.6
+xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
+xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
+xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
+xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
+xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
+xc3a z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
+xc3b z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
+xc3c z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
+xc3d z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
+xc3e z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
+xc4a z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=25.7
+xc4b z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=25.7
 * estimated wire loads of the nets that run between CDTAs (about 150 um of metal 2 each, 0.1 fF/um)
 cw_n1 n1 vss 15f
 cw_p2 p2 vss 15f

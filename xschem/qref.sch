@@ -11,45 +11,45 @@ C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vzq}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vbq}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN0 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN0 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l1 lab=pg}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l2 lab=vbq}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l4 lab=vss}
-T {2 vbq units: 10 uA reference, follows code and T as the tails} 140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MP0 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8 vbq units (W=4 L=4 each): 40 uA reference, follows code and T as the tails; 40 uA slews the 34 pF on vzq in 1 us and settles it (R out ~9 kOhm) before 5 us} 140 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MP0 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l6 lab=pg}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l7 lab=pg}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l8 lab=vdd}
 T {PMOS diode: self-biased, no other line needed; starts with vbq} 540 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MP1 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MP1 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l10 lab=pg}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l11 lab=vzq}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l12 lab=vdd}
-T {copy: 10 uA into the replica stack} 940 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=MR L=0.5 W=3.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {copy: 40 uA into the replica stack} 940 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=MR L=1.5 W=33.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l13 lab=vzq}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l14 lab=vzq}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l15 lab=a}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l16 lab=a}
-T {replica of the quad small device at its rest density (W 3.25 at 10 uA = 2.5 at 7.7 uA); body=source} 1340 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MB L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica of the quad small device at its rest density (W 33.6 at 40 uA = 7.3 at 8.7 uA), L=1.5, 8 fingers; body=source} 1340 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MB L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l17 lab=a}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l18 lab=vzq}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l20 lab=vss}
-T {triode replica of the tail headroom: V(a) = tail Vdsat + half the swing window} 1740 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MC1 L=20 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {triode replica of the tail headroom: V(a) = tail Vdsat + half the swing window (W=8 at 40 uA: the same V(a) as W=2 at 10 uA)} 1740 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MC1 L=20 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 170 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 2180 200 0 0 {name=l22 lab=vzq}
 C {devices/lab_pin.sym} 2220 230 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2220 200 0 1 {name=l24 lab=vss}
-T {decoupling MOS cap ~4 pF: noise on vzq enters every integrator} 2140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 550 0 0 {name=MC2 L=20 W=25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {decoupling MOS cap ~17 pF (4 x 25 x 20): noise on vzq enters every integrator, and every quad's gate-source capacitance couples its z into vzq (z1 to iout: 20 MHz stopband)} 2140 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 550 0 0 {name=MC2 L=20 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 520 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 180 550 0 0 {name=l26 lab=vzq}
 C {devices/lab_pin.sym} 220 580 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 220 550 0 1 {name=l28 lab=vss}
-T {decoupling MOS cap ~4 pF} 140 600 0 0 0.2 0.2 {}
+T {decoupling MOS cap ~17 pF: 34 pF in all keeps the z-to-vzq-to-iout path 50 dB down at 20 MHz} 140 600 0 0 0.2 0.2 {}

@@ -9,9 +9,9 @@
 Vddp vddp 0 {vdd}
 Vddb vdd 0 {vdd}
 Vss vss 0 0
-* bench stand-in for pbias: unit diodes (5 uA each) with simple cascode-bias diodes
+* bench stand-in for pbias: unit diodes (5 uA each; vbq unit W=4 L=4, vbp unit W=4 L=1) with simple cascode-bias diodes
 Iq vdd vbq {iu}
-XU1 u1 vbq vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XU1 u1 vbq vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU1C vbq vbnc u1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Iqc vdd vbnc {iu}
 XBC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

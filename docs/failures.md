@@ -72,10 +72,32 @@ named signoff bench.
       wide device, whose drain sat at 0 V, through the shared source node.
     - Fix: the off ports are tied to vdd. The filter now draws 3.94 mA (power bench, tt:
       7.09 mW).
-14. The x port's noise is 17 pA/rtHz at 1 MHz, where the block budget was 4 (open).
-    - Cause: mostly the L = 1 tails. Their flicker reaches Ix scaled by n/(n+1).
-    - Fix still to come: a longer-L vbq unit, and longer L in the PMOS sources and the NMOS
-      mirror.
+14. The x port's noise is 17 pA/rtHz at 1 MHz, where the block budget was 4 (open, now 11.9).
+    - Cause: mostly the L = 1 tails: their flicker and thermal noise reach Ix whole (scaled by
+      n/(n+1)). Then the xmirror's PMOS sources (thermal) and NMOS mirror (flicker).
+    - Fix so far: the vbq unit is W = 4, L = 4 (tails W = 80, L = 4): 11.9 pA/rtHz at 1 MHz and
+      18 at 100 kHz. What is left is mostly white: tails 5.3, PMOS sources 4.1, NMOS mirror 2.6
+      pA/rtHz each. A tail or source of lower gm needs more headroom than ss_cold leaves.
+14a. dc_gain_mismatch spread -1.18 to +1.02 dB over 30 samples.
+    - Cause: Vth mismatch between the quad's small device (1.25 um2) and its wide partner
+      splits each tail anew, and gm follows the split: sigma(gm) 3.1 % a port. A model of the
+      ladder with ten such ports gives the 0.43 dB sigma seen.
+    - Fix: small devices W = 7.3, L = 1.5 (11 um2), wide 21 fingers: sigma(gm) 1.08 %,
+      -0.58 to +0.54 dB. The rest (0.20 dB sigma, seen with ideal x ports) is outside the x ports.
+14b. The quad's linear range at ss_cold was 93 mV (gm rising 5 % at +-93 mV).
+    - Cause: n = 12 over-corrects at the lower inversion level of ss, -40 C.
+    - Fix: n = 10.5 at L = 1.5: gm within 5 % over +-124 mV at ss_cold, +-300 mV at tt.
+14c. The larger quad cut the 20 MHz attenuation from 52 to 35 dB.
+    - Cause: each quad's gate-source capacitance couples its z into vzq, and vzq moves every
+      x port's current, the output pair's too: a path from z1 to iout around the ladder.
+    - Fix: 34 pF of MOS capacitance on vzq in qref (45 dB at tt, 41 at ff_cold).
+14d. With 34 pF on vzq, the func run's output had not settled at 5 us (spur -30.7 dBc).
+    - Cause: qref's 10 uA slewed vzq in about 3 us, and its 18 kOhm output settled it slowly.
+    - Fix: qref runs at 40 uA (8 vbq units): spur -38.8 dBc, startup 3.2 us.
+14e. The larger quad loads z with more capacitance, most of all where it is biased off.
+    - Cause: an off quad's wide device sits weakly inverted, with no current to bootstrap its
+      gate: 0.38 pF more per off quad, 0.13 pF more per live one.
+    - Fix: the MIMs give it back (z1-z3 1.03 pF, z4 0.53 pF less).
 
 ## pbias
 
