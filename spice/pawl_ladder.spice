@@ -35,20 +35,20 @@ xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vbpc vbnc vzq vcm v
 * Units of 40 um x 22.6 um (1.81 pF), 40 um x 37.8 um (3.02 pF), 40 um x 25.7 um (2.06 pF)
 * at 2 fF/um2,
 * repeated: no m= on a subcircuit.
-xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=22.6
-xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=22.6
-xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
-xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
-xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
-xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
-xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
-xc3a z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
-xc3b z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
-xc3c z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
-xc3d z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
-xc3e z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=37.8
-xc4a z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=25.7
-xc4b z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=25.7
+xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=24.2
+xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=24.2
+xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
+xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
+xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
+xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
+xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
+xc3a z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
+xc3b z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
+xc3c z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
+xc3d z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
+xc3e z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
+xc4a z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=27.5
+xc4b z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=27.5
 * estimated wire loads of the nets that run between CDTAs (about 150 um of metal 2 each, 0.1 fF/um)
 cw_n1 n1 vss 15f
 cw_p2 p2 vss 15f
