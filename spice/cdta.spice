@@ -15,6 +15,15 @@
 * Current-Mode Active Filter", Radioengineering 2014, section 3.3: several
 * identical transconductance stages may hang on one z).
 *
+* Bias lines (gate-only nets from pbias). Each is the gate of a diode-connected unit
+* device; a block draws bias by copying the unit, same L, W a whole multiple:
+*   vbq   nfet_01v8 W=4 L=4, source vss, 5 uA x code/16 x t(T)  (t rises with T, t(27 C) = 1)
+*   vbp   pfet_01v8 W=4 L=1, source vdd, the same coded current
+*   vbnc, vbpc  cascode gates over those units (L=0.5 cascodes)
+*   vbnf  nfet_01v8 W=2 L=1, vbpf pfet_01v8 W=4 L=1: 5 uA from iref, no code, no slope
+*   vbncf, vbpcf  cascode gates over the fixed units
+* vzq: the quads' reference gate, from the replica qref, shared by all four CDTAs.
+*
 .subckt cdta p n z x1 x2 xo1 xo2 vbq vbp vbqo vbpo vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss
 xcdu p n z vcm vbpf vbpcf vbnf vbncf vdd vss cdu
 * x1 (the quad's db drain sinks I(db) straight from the port)

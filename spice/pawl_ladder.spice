@@ -24,17 +24,17 @@ xc3   p3    n3   z3  n2   p4   vdd   vdd   vbq vbp vss  vdd  vbpc vbnc vzq vcm v
 xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss cdta
 * integrating capacitors: MIM, top plate on z, bottom plate to vss.
 * Textbook values at gm = 250 uS: C1 = C4 = 0.7654 gm/wc, C2 = C3 = 1.8478 gm/wc.
-* Set here for fc = 4.95 MHz at tt (the centre that the corners' spread allows) and
-* pre-distorted for the excess phase of each integrator loop (cdu and x port, about
-* -5 degrees at fc), which would peak the textbook ladder by 0.7 dB: C1 = C4 = 4.72 pF,
-* C2 = C3 = 16.4 pF, C2/C1 = 3.47 against the textbook 2.41 (docs/failures.md), at
-* gm = 253 uS and a quad gate load of 0.16 pF per z. With the L = 1.5 quad each live quad
-* adds 0.13 pF to its z and each biased-off one (xo1, xo2 of CDTA1-3, wide device weakly
-* inverted) 0.38 pF: z1-z3 carry 1.03 pF more, z4 0.53 pF more. The MIMs give that back at
-* the quad's 249 uS: C1 = 3.62 pF, C2 = C3 = 15.1 pF, C4 = 4.11 pF.
-* Units of 40 um x 22.6 um (1.81 pF), 40 um x 37.8 um (3.02 pF), 40 um x 25.7 um (2.06 pF)
-* at 2 fF/um2,
-* repeated: no m= on a subcircuit.
+* Here: C1 = 3.87 pF, C2 = C3 = 16.2 pF, C4 = 4.40 pF (MIM alone), fc = 4.36 MHz at tt.
+* - Pre-distorted for the excess phase of each integrator loop (cdu and x port, about
+*   -5 degrees at fc), which peaks the textbook ladder by 0.7 dB, more when fast and hot:
+*   C2 is made large against C1 and C4 (docs/failures.md).
+* - Each z carries gate load of its own: a live quad about 0.18 pF, a biased-off one (xo1,
+*   xo2 of CDTA1-3, its wide device weakly inverted) 0.38 pF, plus the cdu's output, so
+*   z1-z3 carry about 0.5 pF more than z4; C4 is larger than C1 by that much.
+* - Centred below 5 MHz: a feedthrough floor near -47 dB (the quads' gate capacitance
+*   into vzq and x) leaves the 20 MHz attenuation at ff_cold little room above 38 dB.
+* Units of 40 um x 24.2 um (1.94 pF), 40 um x 40.4 um (3.23 pF) and 40 um x 27.5 um
+* (2.20 pF) at 2 fF/um2, repeated: no m= on a subcircuit.
 xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=24.2
 xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=24.2
 xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4

@@ -16,7 +16,7 @@ Vc1 code1 0 {c1*vsup}
 Vc0 code0 0 {c0*vsup}
 Xb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd vss pbias
 * gate loads of the blocks: 20 pF on vbq and vbp, 5 pF on the others
-Cq vbq 0 20p
+Cq vbq 0 45p
 Cp vbp vdd 20p
 Cnc vbnc 0 5p
 Cpc vbpc vdd 5p
@@ -25,7 +25,7 @@ Cpf vbpf vdd 5p
 Cncf vbncf 0 5p
 Cpcf vbpcf vdd 5p
 * unit copies (as the blocks draw them), on their own supply vddm
-XUq1 uq1 vbq 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUq1 uq1 vbq 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XUq2 uq2 vbnc uq1 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vaq vcm uq2 0
 XUp1 up1 vbp vddm vddm sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

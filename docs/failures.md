@@ -189,3 +189,22 @@ named signoff bench.
     - Cause: the added gate capacitance on g lowers the second pole of the FVF loop.
     - Fix: reverted.
 
+
+## filter, after the blocks' second pass
+
+30. The 20 MHz attenuation at ff_cold fell to 38.9 dB, just above its 38 dB limit.
+    - Symptom: above 20 MHz the response sits on a floor near -47 dB at every corner (ac bench),
+      where the first cut fell to -60 dB and below.
+    - Cause: the larger quads' gate capacitance couples z into vzq and x. vzq is shared, so
+      every x port passes the ripple on, CDTA4's output pair included. A diagnostic run with
+      CDTA4 on an ideal vzq removed the floor above 30 MHz, but not at 20 MHz, where another
+      feedthrough path partly cancels it.
+    - Fix, partial: the capacitors are re-centred lower (item 31). The floor stays open: the
+      architecture's budget of -50 dB feedthrough at 20 MHz isn't met.
+31. The merged blocks moved the cutoff, and the floor of item 30 set where it could sit.
+    - Symptom: f3db ranged from 3.99 to 5.91 MHz, with the attenuation at ff_cold at 38.9 dB.
+    - Cause: pbias's current rose 3 %, the lighter cdu compensation changed the phase, and the
+      quads' own gate load grew.
+    - Fix: every MIM grew by 7 %. The four corners now give 3.68 to 5.50 MHz, with 40.6 dB at
+      ff_cold and a passband peak of 0.24 dB at most, fast and hot included (signoff run of
+      2026-12-23, 06:08 UTC, schematic).

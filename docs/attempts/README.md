@@ -1,0 +1,26 @@
+# Recorded attempts on the missed rows
+
+The first full sign-off run on 2026-12-23 missed seven rows, all on the schematic. Each block's
+attempts are written up in its own file here, as dated notes, newest last: what changed, and the
+figure it gave, whether it helped or not.
+
+- `xport.txt`: quad, xmirror and qref, and the vbq unit in pbias
+- `cdu.txt`: the current differencing unit
+- `pbias.txt`: pbias's temperature core and its DAC
+
+Figures marked "block" come from single-block decks. Figures marked "whole filter" or with a
+bench name come from `signoff sim signoff/pawl_ladder.toml BENCH --corner C`. The scratch decks
+named there under /tmp were working decks, and are not kept. After the three blocks' changes
+were merged, the capacitors were re-centred (docs/failures.md, items 30 and 31) and the whole
+sign-off was run again on 2026-12-23 at 06:08 UTC. Its figures, all from the schematic, are in
+README.md's table.
+
+| row (limit) | first run | attempts, by block | after the merge (06:08 run) |
+|---|---|---|---|
+| dynamic_range (>= 54 dB) | 42.5 dB ss_cold, 46.7 tt | pbias 6: 47.6 tt (bias-line noise 74 to 37 nA). cdu N1-N5, T1-T3: 48.6 tt, 44.2 ss_cold. x port A4-A6 (vbq unit at L = 4): 50.0 tt, 46.1 ss_cold | 46.6 ss_hot, 47.1 ss_cold, 50.8 ff_cold, 51.1 tt: still missed, pending |
+| dc_gain_mismatch (+-0.5 dB, 30 samples) | -1.18 to +1.02 | x port A1-A3, A8 (quad area x 9): -0.58 to +0.54. cdu N3, M2, M3: block spread down, but each broke the peak, THD or stability, so reverted | -0.54 to +0.62, 2 of 30 outside: still missed, pending |
+| thd_1m (<= 1 %) | 1.06 % ss_cold | cdu T0-T3: 0.84 %. x port A3, A7: 0.98 % | 0.93 % ss_cold: met |
+| quad_linear_range (>= 100 mV) | 92.8 mV ss_cold | x port A1-A3 (n = 10.5, L = 1.5) | 111 mV ss_hot, 125 ss_cold: met |
+| f3db_mismatch (3.5-6.5 MHz, 30 samples) | 2.08 to 8.16 MHz | pbias 1-6 (L = 4 mirror fingers, core copied eight times): sigma of the coded current 38 % to 5.7 % | 4.11 to 4.76 MHz: met |
+| passband_peak_hot (<= 0.5 dB) | 0.547 dB at ff, 85 C | capacitor ratio (docs/failures.md, item 25) | 0.24 dB: met |
+| model_f3db | no model | not attempted: the model isn't built yet | pending |
