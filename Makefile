@@ -32,9 +32,12 @@ test: netlists pytest signoff
 
 # the specification's crossings, run once outside CI (docs/crossings.md): fast and hot at the
 # low supply for the short benches, and the passives against the transistors for ac
+# (every run is made; a missed row or a failed run fails the target at the end)
 crossings: netlists
-	for b in ac thd stab func quad; do signoff sim $(CONFIG) $$b --corner ff_cold --at temp=85 --at vdd=1.62 --at vcm=0.81 --samples 0 --out build/cross_$$b || exit 1; done
-	tools/cross_passives.sh
+	status=0; \
+	for b in ac thd stab func quad; do signoff sim $(CONFIG) $$b --corner ff_cold --at temp=85 --at vdd=1.62 --at vcm=0.81 --samples 0 --out build/cross_$$b || status=1; done; \
+	tools/cross_passives.sh || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

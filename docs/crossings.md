@@ -7,32 +7,34 @@ so every bench already runs there in CI. All figures below are from the schemati
 
 ## Fast, hot, low supply (ff, 85 C, 1.62 V, vcm 0.81 V)
 
-Run: `signoff sim signoff/pawl_ladder.toml BENCH --corner ff_cold --at temp=85 --at vdd=1.62 --at vcm=0.81`,
-2026-12-23, on the cells of the first cut.
+Run: `make crossings`, 2026-12-23 at about 06:20 UTC, on the cells after their second pass
+(`signoff sim signoff/pawl_ladder.toml BENCH --corner ff_cold --at temp=85 --at vdd=1.62 --at vcm=0.81`).
 
 | bench | figures |
 |---|---|
-| ac | f3db 5.87 MHz, DC gain -0.168 dB, 20 MHz attenuation 44.6 dB, passband peak **0.547 dB** (project limit 0.5), iin rest +2.5 mV |
-| thd | 0.554 % |
-| stab | overshoot 1.44 %, peaking 0.084 dB |
-| func | gain at 1 MHz -0.061 dB, largest spur -39.0 dBc |
-| quad | gm 258 uS, linear range 313 mV, monotonic |
+| ac | f3db 4.98 MHz, DC gain -0.133 dB, 20 MHz attenuation 45.9 dB, passband peak 0.228 dB, iin rest +2.5 mV |
+| thd | 0.599 % |
+| stab | overshoot 4.74 %, peaking 0.107 dB |
+| func | gain at 1 MHz -0.040 dB, largest spur -40.1 dBc |
+| quad | gm 256 uS, linear range **91.4 mV** (project limit 100), monotonic, gm(-40 C)/gm(85 C) 0.995 |
 
-The passband peak misses its limit here and at ff, 1.98 V, 85 C (0.547 dB in the dc_gain_hot
-run). The case is kept as the project row passband_peak_hot, which runs every corner hot; it is
-on the pending list.
+The quad's linear range misses its limit at this crossing. The case is kept as the project row
+quad_linear_range_lowhot, which takes every corner to 85 C at 1.62 V. It is on the pending
+list. The first cut's cells passed the linear range here (313 mV), but missed the passband
+peak (0.547 dB). Its second pass fixed the peak and narrowed the range: the larger quad's
+square law is set for the cold corners.
 
 ## Passives against transistors
 
-Run: `tools/cross_passives.sh`, 2026-12-23, on the cells of the first cut: the ac bench with the
-MIM and resistor corner set against the transistor corner.
+Run: `tools/cross_passives.sh` (in `make crossings`), 2026-12-23 at about 06:25 UTC, on the
+same cells: the ac bench with the MIM and resistor corner set against the transistor corner.
 
 | transistors, R and C, temperature, supply | f3db (MHz) | DC gain (dB) | 20 MHz attenuation (dB) | peak (dB) |
 |---|---|---|---|---|
-| ff, high, -40 C, 1.98 V | 4.34 | -0.102 | 59.3 | 0.242 |
-| ff, high, 85 C, 1.98 V | 4.60 | -0.082 | 58.1 | 0.364 |
-| ss, low, -40 C, 1.62 V | 4.86 | -0.221 | 55.2 | 0.295 |
-| ss, low, 85 C, 1.62 V | 5.38 | -0.166 | 49.0 | 0.478 |
+| ff, high, -40 C, 1.98 V | 4.29 | -0.076 | 44.3 | 0.013 |
+| ff, high, 85 C, 1.98 V | 4.05 | -0.065 | 47.6 | 0.197 |
+| ss, low, -40 C, 1.62 V | 4.78 | -0.143 | 44.3 | 0.133 |
+| ss, low, 85 C, 1.62 V | 4.61 | -0.133 | 46.3 | 0.149 |
 
 Every row holds at these crossings. They lie inside the spread of the locked corners, which
 pair slow transistors with high capacitance and fast transistors with low capacitance.
