@@ -1,12 +1,12 @@
 """dr bench: dynamic range at 1 MHz.
 
-Output noise: .noise on the load current (swept to 10 MHz, integrated to 5 MHz) (sensed by a 0 V source and a CCVS,
-so the load resistor's own noise is not counted; the 20 kOhm source stays
-noisy), integrated from 10 kHz to 5 MHz. The 1%-THD amplitude: at most six
-transient runs, bisecting the input's peak between 10 and 160 uA; the bench
-fails when that range does not bracket 1 %. DR is the rms output at that
-amplitude over the rms noise. (ngspice's devices are silent in a transient;
-the noise comes from .noise alone.)
+Output noise: .noise on the load current, sensed by a 0 V source and a CCVS so
+that the load resistor's own noise is not counted (the 20 kOhm source stays
+noisy); swept to 10 MHz and integrated from 10 kHz to 5 MHz. The 1%-THD
+amplitude: at most six transient runs, bisecting the input's peak between 10
+and 160 uA; the bench fails when that range does not bracket 1 %. DR is the rms
+output at that amplitude over the rms noise. (ngspice's devices are silent in a
+transient; the noise comes from .noise alone.)
 """
 import math
 import os
