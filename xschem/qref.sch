@@ -52,4 +52,4 @@ C {devices/lab_pin.sym} 220 520 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 180 550 0 0 {name=l26 lab=vzq}
 C {devices/lab_pin.sym} 220 580 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 220 550 0 1 {name=l28 lab=vss}
-T {decoupling MOS cap ~17 pF: 34 pF in all keeps the z-to-vzq-to-iout path 50 dB down at 20 MHz} 140 600 0 0 0.2 0.2 {}
+T {decoupling MOS cap ~17 pF: 34 pF in all; with 8 pF the z-to-vzq-to-iout path cut the 20 MHz attenuation to 35 dB. A floor near -47 dB above 20 MHz remains (docs/failures.md, item 30)} 140 600 0 0 0.2 0.2 {}

@@ -66,7 +66,7 @@ Figures from the signoff run of 2026-12-23, 06:08 UTC, on commit 391f28f, all fr
 
 The curves come from the same run's ac bench (schematic, drawn by `tools/plot_ac.py`). Above 20 MHz the response rests on a feedthrough floor near -47 dB. The quads' gate capacitance couples z into the shared vzq and into x (docs/failures.md, item 30). The floor leaves the 20 MHz attenuation at ff_cold 2.6 dB above its limit.
 
-Open: dynamic range (46.6 dB at worst, limit 54) and the DC gain over mismatch (2 of 30 samples outside +-0.5 dB). The Verilog-A model and its rows, the drawn and extracted CDTA, the layout and model faults, and the datasheet aren't built yet. `signoff/pending` lists each of these.
+Open: dynamic range (46.6 dB at worst, limit 54), the DC gain over mismatch (2 of 30 samples outside +-0.5 dB), and the project row quad_linear_range_lowhot (91.4 mV at fast, 85 C, 1.62 V, limit 100; found by the crossing runs in docs/crossings.md). The Verilog-A model and its rows, the drawn and extracted CDTA, the layout and model faults, and the datasheet aren't built yet. `signoff/pending` lists each of these.
 
 ## Set-up
 
@@ -92,5 +92,5 @@ the list in `signoff/pending`.
 | `docs/` | the review table (`review.md`), the design failures met (`failures.md`), the crossing runs (`crossings.md`), the recorded attempts on missed rows (`attempts/`), and the main curve (`ac_response.png`) |
 | `tools/` | the README table's writer, the plot's writer and the passives-against-transistors crossing run |
 
-`make netlists` writes the cells' netlists into `build/netlists/`. Nothing under `build/`
+The `.sch` files are the cells' sources. Short working scripts, not kept, placed the labelled devices of each schematic's first cut and of some later revisions of `cdu` and `pbias`. No schematic is rebuilt from a script, and changes are made in the `.sch` files. `make netlists` writes the cells' netlists into `build/netlists/`. Nothing under `build/`
 is committed.
