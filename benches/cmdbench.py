@@ -25,14 +25,18 @@ def sources(code):
     return lines
 
 
+# the netlists every deck includes after the corner's header: the cells signoff hands over,
+# the SPICE levels above them, and the bench's drive and load
+NETLISTS = [os.environ["SIGNOFF_NETLIST"],
+            f"{ROOT}/spice/cdta.spice",
+            f"{ROOT}/spice/pawl_ladder.spice",
+            f"{ROOT}/benches/dut.spice"]
+
+
 def run(name, body, control):
     """Run one ngspice deck named NAME in the run folder; return its log text."""
-    deck = [f"* {name}",
-            f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {ROOT}/spice/cdta.spice",
-            f".include {ROOT}/spice/pawl_ladder.spice",
-            f".include {ROOT}/benches/dut.spice"]
+    deck = [f"* {name}", f".include {os.environ['SIGNOFF_HEADER']}"]
+    deck += [f".include {path}" for path in NETLISTS]
     deck += body
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     deck += control

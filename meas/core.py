@@ -6,7 +6,7 @@ A magnitude response is given as dB over a frequency grid that rises.
 import math
 
 import numpy as np
-from scipy import integrate, interpolate
+from scipy import integrate, interpolate, signal
 
 
 class MeasError(Exception):
@@ -130,6 +130,43 @@ def peak_db(freq, mag_db, ref_db=None):
     freq, mag_db = _check_response(freq, mag_db)
     ref = float(mag_db[0]) if ref_db is None else float(ref_db)
     return max(0.0, float(np.max(mag_db)) - ref)
+
+
+def butterworth_db(freq, f3, order=4):
+    """Ideal Butterworth lowpass of the given order and -3 dB frequency, in dB (scipy.signal)."""
+    if not (f3 > 0 and order >= 1):
+        raise MeasError("need f3 > 0 and order >= 1")
+    b, a = signal.butter(order, 2 * math.pi * f3, analog=True)
+    _, h = signal.freqs(b, a, worN=2 * math.pi * np.asarray(freq, dtype=float))
+    return 20 * np.log10(np.abs(h))
+
+
+def shape_dev_db(freq, mag_db, order=4, span=2.0):
+    """Largest deviation, in dB, of the response (relative to its DC value) from an ideal
+    Butterworth of the given order placed at the response's own -3 dB frequency, over DC to
+    span x f3db. The sweep must reach span x f3db."""
+    freq, mag_db = _check_response(freq, mag_db)
+    f3 = f3db(freq, mag_db)
+    f_end = span * f3
+    if f_end > freq[-1]:
+        raise MeasError(f"the sweep ends at {freq[-1]:g} Hz, below {span:g} x f3db = {f_end:g} Hz")
+    grid = np.concatenate((freq[freq < f_end], [f_end]))
+    rel = np.interp(np.log10(grid), np.log10(freq), mag_db) - mag_db[0]
+    return float(np.max(np.abs(rel - butterworth_db(grid, f3, order))))
+
+
+def floor_db(freq, mag_db, f1, f2):
+    """Largest response from f1 to f2 relative to the DC value, in dB (negative below DC).
+    The sweep must cover f1..f2."""
+    freq, mag_db = _check_response(freq, mag_db)
+    if not 0 < f1 < f2:
+        raise MeasError("need 0 < f1 < f2")
+    if f1 < freq[0] or f2 > freq[-1] * (1 + 1e-9):
+        raise MeasError(f"band {f1:g}..{f2:g} Hz is not inside {freq[0]:g}..{freq[-1]:g} Hz")
+    f2 = min(f2, freq[-1])
+    grid = np.concatenate(([f1], freq[(freq > f1) & (freq < f2)], [f2]))
+    band = np.interp(np.log10(grid), np.log10(freq), mag_db)
+    return float(np.max(band) - mag_db[0])
 
 
 # ---------------------------------------------------------------- transient
@@ -312,6 +349,119 @@ def integrated_noise(freq, density, f1, f2):
     grid = np.concatenate(([f1], freq[inside], [f2]))
     psd = np.interp(grid, freq, density ** 2)
     return float(math.sqrt(integrate.trapezoid(psd, grid)))
+
+
+_NOISE_GENERATORS = {"id", "1overf", "igs", "igd", "igb", "rg", "rd", "rs",
+                     "rbps", "rbpd", "rbpb", "rbsb", "rbdb", "thermal"}
+
+
+def read_noise_totals(path):
+    """Per-device integrated output noise from an ngspice `print all` of the noise2 plot.
+
+    Reads the lines `onoise_total.<device> = <rms>` (one a device; the per-generator lines
+    `onoise_total.<device>.<generator>` and the input-referred ones are skipped) and
+    `onoise_total_<resistor> = <rms>` (its `_thermal` and `_1overf` parts skipped). A MOS
+    device of the kit is named m.<instance path>.<model>. Returns (total, {device: rms}). Fails on a missing
+    file, no total, no device, or a line of that form whose value is not a number.
+    """
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as err:
+        raise MeasError(f"cannot read {path}: {err}") from err
+    total, devices = None, {}
+    for ln in lines:
+        if not ln.startswith("onoise_total"):
+            continue
+        name, sep, value = ln.partition("=")
+        name = name.strip()
+        try:
+            val = float(value)
+        except ValueError as err:
+            raise MeasError(f"{path}: not a number: {ln!r}") from err
+        if not sep or not math.isfinite(val) or val < 0:
+            raise MeasError(f"{path}: garbled line {ln!r}")
+        if name == "onoise_total":
+            total = val
+        elif name.startswith("onoise_total."):
+            parts = name[len("onoise_total."):].split(".")
+            # a device's line, not one of its generators' (BSIM4: id, 1overf, rg, rd, ...)
+            if parts[-1] not in _NOISE_GENERATORS:
+                devices[".".join(parts)] = val
+        elif name.startswith("onoise_total_"):
+            rest = name[len("onoise_total_"):]
+            if not rest.endswith(("_thermal", "_1overf")):
+                devices[rest] = val
+    if total is None:
+        raise MeasError(f"{path}: no onoise_total line")
+    if not devices:
+        raise MeasError(f"{path}: no device contributions")
+    return total, devices
+
+
+def read_subckts(text):
+    """Instances of each subcircuit in a SPICE netlist: {subckt: {instance: (nodes, master)}}.
+
+    Continuation lines are joined, comments dropped and names lower-cased. An instance
+    line (X or M) gives its nodes up to the master's name, the first word without '='
+    that is followed only by parameters. Fails on a .subckt without .ends, or an
+    instance line with no master."""
+    lines = []
+    for raw in text.splitlines():
+        ln = raw.strip()
+        if not ln or ln.startswith("*"):
+            continue
+        if ln.startswith("+"):
+            if not lines:
+                raise MeasError("a continuation line opens the netlist")
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    subckts, current = {}, None
+    for ln in lines:
+        words = ln.split(";")[0].lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            if current is not None:
+                raise MeasError(f".subckt {words[1]} opens inside {current}")
+            current = words[1]
+            subckts[current] = {}
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasError(".ends without .subckt")
+            current = None
+        elif current is not None and words[0][0] in "xm":
+            # parameters follow the master; a bare word after the first parameter is part of a
+            # parameter's expression, so cut at the first word that holds '='
+            head = []
+            for w in words[1:]:
+                if "=" in w:
+                    break
+                head.append(w)
+            if len(head) < 2:
+                raise MeasError(f"instance with no master: {ln!r}")
+            subckts[current][words[0]] = (head[:-1], head[-1])
+    if current is not None:
+        raise MeasError(f".subckt {current} has no .ends")
+    return subckts
+
+
+def noise_by_role(devices, role_of):
+    """Sum per-device rms noise by role (root of the summed squares), largest first.
+
+    `role_of(device)` names each device's role. Returns a list of (role, rms, devices)."""
+    if not devices:
+        raise MeasError("no devices to sum")
+    power, count = {}, {}
+    for dev, rms in devices.items():
+        if not (math.isfinite(rms) and rms >= 0):
+            raise MeasError(f"{dev}: noise {rms!r} is not a finite non-negative number")
+        role = role_of(dev)
+        power[role] = power.get(role, 0.0) + rms * rms
+        count[role] = count.get(role, 0) + 1
+    rows = [(role, math.sqrt(p), count[role]) for role, p in power.items()]
+    return sorted(rows, key=lambda r: -r[1])
 
 
 def dr_db(peak_at_1pct, noise_rms):

@@ -289,3 +289,132 @@ def test_monotonic_slow_fold_and_scatter():
     # scatter of 1e-6 of the span in a flat, cut-off region is no fold
     flat = rising + np.where(v < 0.3, 2e-6 * np.sin(50 * v), 0.0)
     assert meas.monotonic(v, flat)
+
+
+# ------------------------------------------------------------ shape and floor
+
+def butter4_db(f, fc):
+    return -10 * np.log10(1 + (np.asarray(f) / fc) ** 8)
+
+
+F_SWEEP = np.logspace(3, 8, 251)          # 1 kHz to 100 MHz, 50 points a decade, as the ac bench
+
+
+def test_butterworth_db_known_points():
+    got = meas.butterworth_db([1e6, 2e6, 4e6], 1e6, order=4)
+    assert got == pytest.approx([-3.0103, -10 * math.log10(257), -10 * math.log10(1 + 4 ** 8)], abs=1e-3)
+
+
+def test_shape_dev_of_ideal_is_near_zero_and_gain_free():
+    m = butter4_db(F_SWEEP, 5e6) - 0.3                     # a DC gain of -0.3 dB does not count
+    assert meas.shape_dev_db(F_SWEEP, m) < 0.03
+
+
+def test_shape_dev_catches_order_two():
+    # a 2nd-order Butterworth at the same f3db: -12.30 dB at 2 f3db against -24.10
+    m = -10 * np.log10(1 + (F_SWEEP / 5e6) ** 4)
+    assert meas.shape_dev_db(F_SWEEP, m) == pytest.approx(10 * math.log10(257 / 17), abs=0.05)
+
+
+def test_shape_dev_takes_the_larger_error_in_either_order():
+    base = butter4_db(F_SWEEP, 5e6)
+    bump = np.exp(-((np.log10(F_SWEEP) - np.log10(1e6)) / 0.05) ** 2)
+    dip = np.exp(-((np.log10(F_SWEEP) - np.log10(8e6)) / 0.05) ** 2)
+    assert meas.shape_dev_db(F_SWEEP, base + 0.4 * bump - 0.9 * dip) == pytest.approx(0.9, abs=0.05)
+    assert meas.shape_dev_db(F_SWEEP, base + 0.9 * bump - 0.4 * dip) == pytest.approx(0.9, abs=0.05)
+
+
+def test_shape_dev_sweep_too_short_fails():
+    f = F_SWEEP[F_SWEEP <= 8e6]
+    with pytest.raises(MeasError):
+        meas.shape_dev_db(f, butter4_db(f, 5e6))
+
+
+def test_floor_takes_the_highest_point_in_either_order():
+    m = np.where(F_SWEEP > 25e6, -60.0, butter4_db(F_SWEEP, 5e6)) + 1.0   # DC at +1 dB
+    k1, k2 = np.argmin(abs(F_SWEEP - 40e6)), np.argmin(abs(F_SWEEP - 80e6))
+    a, b = m.copy(), m.copy()
+    a[k1], a[k2] = -44.0, -52.0
+    b[k1], b[k2] = -52.0, -44.0
+    assert meas.floor_db(F_SWEEP, a, 30e6, 100e6) == pytest.approx(-45.0)
+    assert meas.floor_db(F_SWEEP, b, 30e6, 100e6) == pytest.approx(-45.0)
+
+
+def test_floor_band_outside_sweep_fails():
+    with pytest.raises(MeasError):
+        meas.floor_db(F_SWEEP, butter4_db(F_SWEEP, 5e6), 30e6, 200e6)
+
+
+# ------------------------------------------------------------ per-device noise table
+
+NOISE2 = """onoise_total = 5.000000e-09
+onoise_total.m.xdut.xc1.xq1.xmta.msky130_fd_pr__nfet_01v8 = 3.000000e-09
+onoise_total.m.xdut.xc1.xq1.xmta.msky130_fd_pr__nfet_01v8.id = 2.900000e-09
+onoise_total.m.xdut.xc1.xq1.xmta.msky130_fd_pr__nfet_01v8.1overf = 7.000000e-10
+onoise_total.m.xdut.xc1.xm1.xmp1.msky130_fd_pr__pfet_01v8 = 4.000000e-09
+onoise_total_rsrc = 1.000000e-12
+onoise_total_rsrc_thermal = 1.000000e-12
+inoise_total.m.xdut.xc1.xq1.xmta.msky130_fd_pr__nfet_01v8 = 9.000000e-10
+"""
+
+
+def test_read_noise_totals_skips_generators(tmp_path):
+    p = tmp_path / "n2.txt"
+    p.write_text(NOISE2)
+    total, dev = meas.read_noise_totals(str(p))
+    assert total == pytest.approx(5e-9)
+    assert dev == {"m.xdut.xc1.xq1.xmta.msky130_fd_pr__nfet_01v8": pytest.approx(3e-9),
+                   "m.xdut.xc1.xm1.xmp1.msky130_fd_pr__pfet_01v8": pytest.approx(4e-9),
+                   "rsrc": pytest.approx(1e-12)}
+
+
+@pytest.mark.parametrize("text", [NOISE2.replace("4.000000e-09", "4.0O0e-09"),
+                                  NOISE2.replace("onoise_total = 5.000000e-09\n", ""),
+                                  "onoise_total = 1e-9\n"])
+def test_read_noise_totals_garbled_or_empty_fails(tmp_path, text):
+    p = tmp_path / "n2.txt"
+    p.write_text(text)
+    with pytest.raises(MeasError):
+        meas.read_noise_totals(str(p))
+
+
+def test_noise_by_role_sums_powers_largest_first_either_order():
+    for devs in ({"a": 3e-9, "b": 4e-9, "c": 6e-9}, {"c": 6e-9, "b": 4e-9, "a": 3e-9}):
+        rows = meas.noise_by_role(devs, lambda d: "tail" if d in "ab" else "mirror")
+        assert [r[0] for r in rows] == ["mirror", "tail"]
+        assert rows[1][1] == pytest.approx(5e-9)
+        assert rows[1][2] == 2
+
+
+def test_noise_by_role_rejects_bad_values():
+    with pytest.raises(MeasError):
+        meas.noise_by_role({"a": float("nan")}, lambda d: d)
+    with pytest.raises(MeasError):
+        meas.noise_by_role({}, lambda d: d)
+
+
+NETLIST = """* two levels
+.subckt quad z vzq da db vbq vdd vss
+XMTA a vbq vss vss sky130_fd_pr__nfet_01v8 L=4 W=80
++ nf=20 ad='W*0.29'
+XM1 vdd z a a sky130_fd_pr__nfet_01v8_lvt L=1.5 W=7.3 nf=2
+Cw1 z vss 20f
+.ends
+.subckt cdta z vzq x1 vbq vdd vss
+xq1 z vzq da1 x1 vbq vdd vss quad
+.ends
+"""
+
+
+def test_read_subckts_nodes_and_masters():
+    s = meas.read_subckts(NETLIST)
+    assert s["quad"]["xmta"] == (["a", "vbq", "vss", "vss"], "sky130_fd_pr__nfet_01v8")
+    assert s["cdta"]["xq1"][1] == "quad"
+    assert "cw1" not in s["quad"]
+
+
+@pytest.mark.parametrize("text", [NETLIST.replace(".ends\n.subckt cdta", ".subckt cdta"),
+                                  NETLIST + ".subckt broken a b\nx1 W=2\n.ends\n"])
+def test_read_subckts_broken_fails(text):
+    with pytest.raises(MeasError):
+        meas.read_subckts(text)
