@@ -6,7 +6,7 @@ CONFIG   := signoff/pawl_ladder.toml
 XSCHEM   := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON   ?= python3
 
-.PHONY: all netlists sim test pytest signoff crossings clean
+.PHONY: all netlists sim test pytest signoff crossings gradient clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -38,6 +38,12 @@ crossings: netlists
 	for b in ac thd stab func quad; do signoff sim $(CONFIG) $$b --corner ff_cold --at temp=85 --at vdd=1.62 --at vcm=0.81 --samples 0 --out build/cross_$$b || status=1; done; \
 	tools/cross_passives.sh || status=1; \
 	exit $$status
+
+# the threshold gradient across the four CDTA instances, run once outside CI (docs/placement.md);
+# PITCH is the drawn cdta's width in um
+PITCH ?= 200
+gradient: netlists
+	$(PYTHON) tools/gradient_run.py $(PITCH)
 
 clean:
 	rm -rf build
