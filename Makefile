@@ -6,7 +6,7 @@ CONFIG   := signoff/pawl_ladder.toml
 XSCHEM   := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON   ?= python3
 
-.PHONY: all netlists sim test pytest signoff crossings gradient clean
+.PHONY: all netlists sim test pytest signoff crossings gradient thd-freq clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -44,6 +44,11 @@ crossings: netlists
 PITCH ?= 200
 gradient: netlists
 	$(PYTHON) tools/gradient_run.py $(PITCH)
+
+# THD with HD2 and HD3 apart at 250 kHz, 500 kHz and 1 MHz, outside CI (docs/dr-budget.md)
+CORNER ?= ss_cold
+thd-freq: netlists
+	$(PYTHON) tools/thd_freq.py $(CORNER)
 
 clean:
 	rm -rf build

@@ -94,16 +94,22 @@ def thd_at(peak):
     d = meas.read_wrdata(os.path.join(cb.RUN, f"dr_tran{k}.txt"), ["iload"])
     thd = meas.thd_pct(d["scale"], d["iload"], 1e6, 4e-6, 8)
     out = meas.tone(d["scale"], d["iload"], 1e6, 4e-6, 8)
-    runs.append((peak, thd, out / peak))
-    print(f"# run {k}: input {peak * 1e6:.2f} uA peak, output {out * 1e6:.2f} uA peak, THD {thd:.4f} %")
+    hd = [100 * meas.tone(d["scale"], d["iload"], h * 1e6, 4e-6, 8, f_base=1e6) / out for h in (2, 3)]
+    runs.append((peak, thd, out / peak, hd))
+    print(f"# run {k}: input {peak * 1e6:.2f} uA peak, output {out * 1e6:.2f} uA peak, THD {thd:.4f} %"
+          f" (HD2 {hd[0]:.4f} %, HD3 {hd[1]:.4f} %)")
     return thd
 
 
 a_in, n = meas.bisect_threshold(thd_at, 10e-6, 160e-6, 1.0, runs=6)
 # the output's amplitude at that point: the input's, times the 1 MHz gain of the nearest run
-gain = min(runs, key=lambda r: abs(math.log(r[0] / a_in)))[2]
+nearest = min(runs, key=lambda r: abs(math.log(r[0] / a_in)))
+gain = nearest[2]
 a_out = a_in * gain
 print(f"noise_na = {noise * 1e9:.3f}")
 print(f"a1pct_ua = {a_out * 1e6:.3f}")
 print(f"dr_db = {meas.dr_db(a_out, noise):.3f}")
 print(f"dr_runs = {n}")
+# the harmonics of the run nearest the 1 % point: which order sets the amplitude
+print(f"hd2_at_a1pct_pct = {nearest[3][0]:.4f}")
+print(f"hd3_at_a1pct_pct = {nearest[3][1]:.4f}")
