@@ -6,7 +6,7 @@ CONFIG   := signoff/pawl_ladder.toml
 XSCHEM   := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON   ?= python3
 
-.PHONY: all netlists sim test pytest signoff crossings gradient thd-freq clean
+.PHONY: all netlists sim test pytest signoff crossings gradient thd-freq zcap clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -45,10 +45,14 @@ PITCH ?= 200
 gradient: netlists
 	$(PYTHON) tools/gradient_run.py $(PITCH)
 
-# THD with HD2 and HD3 apart at 250 kHz, 500 kHz and 1 MHz, outside CI (docs/dr-budget.md)
 CORNER ?= ss_cold
+# THD with HD2 and HD3 apart at 250 kHz, 500 kHz and 1 MHz, outside CI (docs/dr-budget.md)
 thd-freq: netlists
 	$(PYTHON) tools/thd_freq.py $(CORNER)
+
+# the effective capacitance at each z node and the ratios against the prototype, outside CI
+zcap: netlists
+	$(PYTHON) tools/zcap.py $(CORNER)
 
 clean:
 	rm -rf build
