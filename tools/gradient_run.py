@@ -13,6 +13,8 @@ Placements, each with the instances' centres in um:
   reversed: the row with CDTA4 beside the bias (order 4-3-2-1);
   centred:  the row in ladder order with the bias at its middle.
 It prints the DC gain and f3db of each placement against the run without a gradient.
+The kit's models carry their corner and mismatch offsets in delvto, which alter replaces:
+both are zero at tt without mismatch samples, so the run is made at tt alone.
 Usage: tools/gradient_run.py PITCH_UM
 """
 import os
