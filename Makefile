@@ -6,7 +6,7 @@ CONFIG   := signoff/pawl_ladder.toml
 XSCHEM   := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON   ?= python3
 
-.PHONY: all netlists sim test pytest signoff crossings clean
+.PHONY: all netlists layout sim test pytest signoff crossings clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -16,6 +16,21 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/netlists "$(HOME)/.xschem"
 	cd xschem && $(XSCHEM) -o ../build/netlists $*.sch > ../build/netlists/$*.log 2>&1 || { cat ../build/netlists/$*.log; exit 1; }
 	@grep -qi '^.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/netlists/$*.log; exit 1; }
+
+# the CDTA with its children in one netlist, as LVS and the drawn cell's configuration read it
+build/netlists/cdta.spice: build/netlists/cdu.spice build/netlists/quad.spice build/netlists/xmirror.spice spice/cdta.spice
+	cat $^ > $@
+
+netlists: build/netlists/cdta.spice
+
+# the drawn CDTA: build/layout/cdta.gds and .mag from the Magic script (sizes in its table)
+MAGIC := magic -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole
+layout: build/layout/cdta.gds
+build/layout/cdta.gds: layout/cdta.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/cdta.tcl > build/layout/cdta.log 2>&1 || { tail -20 build/layout/cdta.log; exit 1; }
+	@grep '^cdta:' build/layout/cdta.log
+	@test -s $@ || { echo "no $@"; exit 1; }
 
 # the main job: the whole filter at typical, its table
 sim: netlists

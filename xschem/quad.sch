@@ -51,11 +51,9 @@ C {devices/lab_pin.sym} 2180 200 0 0 {name=l22 lab=vbq}
 C {devices/lab_pin.sym} 2220 230 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2220 200 0 1 {name=l24 lab=vss}
 T {tail of node b: own IB, never shared with node a} 2140 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 550 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 200 520 0 1 {name=l25 lab=z}
 C {devices/lab_pin.sym} 200 580 0 1 {name=l26 lab=vss}
 T {estimated wire load on z (route to the cdu and the MIM)} 140 600 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 550 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 600 520 0 1 {name=l27 lab=vzq}
 C {devices/lab_pin.sym} 600 580 0 1 {name=l28 lab=vss}
 T {estimated wire load on vzq (shared line from qref)} 540 600 0 0 0.2 0.2 {}

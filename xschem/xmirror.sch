@@ -62,7 +62,6 @@ C {devices/lab_pin.sym} 580 550 0 0 {name=l30 lab=da}
 C {devices/lab_pin.sym} 620 580 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l32 lab=vss}
 T {copy of MN1 (1:1): sinks Ip - I(da) from x} 540 600 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 550 0 0 {name=Cw1 m=1 value=30f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 1400 520 0 1 {name=l37 lab=x}
 C {devices/lab_pin.sym} 1400 580 0 1 {name=l38 lab=vss}
 T {estimated wire load on x (route to the next p/n input)} 1340 600 0 0 0.2 0.2 {}

@@ -1,0 +1,577 @@
+# cdta.tcl: draws the CDTA of pawl-ladder (cdu + four x ports) in Magic, SKY130.
+#
+#   magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole layout/cdta.tcl
+#
+# writes build/layout/cdta.mag (with its row cells) and build/layout/cdta.gds.
+# Sizes: edit the device table below only; every row is measured after it is drawn.
+#
+# Plan. Each device is drawn as fingers of the kit's generator (one finger a cell),
+# placed at the measured finger pitch so that neighbours share a diffusion contact;
+# a row cell holds one or more such finger groups inside a tap ring. Inside a row:
+# gates are contacted on top and joined by metal1 along runs of one gate net; every
+# diffusion contact drops a metal1 stripe to a metal2 bar of its net below the row;
+# the gate runs rise to metal2 bars above the row. Every bar leaves the row to the
+# left. The top cell stacks the rows in one column and joins the bars of each net
+# with a metal3 trunk in the channel left of the column (metal4 for the MIMs).
+# The quads' lvt devices have their bodies on their own source nodes a and b: each
+# node sits in isolated p-wells (deep n-well), two half pockets per node, placed
+# a b b a in one deep n-well (docs/layout.md gives the reason).
+
+set ROOT [file normalize [file join [file dirname [info script]] ..]]
+set OUT  [file join $ROOT build layout]
+file mkdir $OUT
+cd $OUT
+foreach f [glob -nocomplain *.mag *.gds] {file delete $f}
+
+# ---------------------------------------------------------------- device table
+# name   kind  W(total) L   nf    drain gate source  (kind: n nfet_01v8, nl nfet_01v8_lvt,
+# p pfet_01v8). W, L and nf are the schematics' (xschem/cdu.sch, quad.sch, xmirror.sch);
+# a finger is W/nf wide. Quad and xmirror nets are local to one x port.
+set DEVICES {
+  MRT   p   4     1     1   vg   vbpf  vdd
+  MBT   p   4     1     1   vbt  vbpf  vdd
+  MTp   p   56    1     14  dp   vbpf  vdd
+  MTn   p   56    1     14  dn   vbpf  vdd
+  MBTC  p   4     0.5   1   vcn  vbpcf vbt
+  MBP   p   1     2     1   vcp  vcp   vdd
+  MPD   p   80    0.5   8   pd   pg    vdd
+  MPDC  p   80    0.5   8   pg   vcp   pd
+  MPO   p   80    0.5   8   po   pg    vdd
+  MPOC  p   80    0.5   8   z    vcp   po
+  MR1   nl  4.8   0.35  1   vg   vg    vcm
+  MBD   nl  0.5   2     1   vcn  vcn   vss
+  M1p   nl  78.4  0.35  14  dp   vg    p
+  M1n   nl  78.4  0.35  14  dn   vg    n
+  MLp   nl  2.5   0.5   1   vdd  dp    gp
+  MLn   nl  2.5   0.5   1   vdd  dn    gn
+  MC2p  nl  40    0.5   4   p    vcn   sp
+  MCOp  nl  40    0.5   4   pg   vcn   qp
+  MC2n  nl  40    0.5   4   n    vcn   sn
+  MCOn  nl  40    0.5   4   z    vcn   qn
+  M2p   nl  40    1     4   sp   gp    vss
+  MOp   nl  40    1     4   qp   gp    vss
+  M2n   nl  40    1     4   sn   gn    vss
+  MOn   nl  40    1     4   qn   gn    vss
+  MRC   n   2     0.5   1   vrs  vbncf vcm
+  MRS   n   2     1     1   vrs  vbnf  vss
+  MBS   n   2     1     1   vcp  vbnf  vss
+  MKp   n   1     1     1   gp   vcm   vss
+  MKn   n   1     1     1   gn   vcm   vss
+  MCDp  n   19    5     1   vss  dp    vss
+  MCDn  n   11.9  5     1   vss  dn    vss
+  M1    nl  7.3   1.5   2   vdd  z     a
+  M3    nl  76.65 1.5   21  db   vzq   a
+  M2    nl  7.3   1.5   2   vdd  vzq   b
+  M4    nl  76.65 1.5   21  da   z     b
+  MTA   n   80    4     20  a    vbq   vss
+  MTB   n   80    4     20  b    vbq   vss
+  MP1   p   92    1     23  p1   vbp   vdd
+  MP1C  p   92    0.5   23  da   vbpc  p1
+  MP2   p   92    1     23  p2   vbp   vdd
+  MP2C  p   92    0.5   23  x    vbpc  p2
+  MN1C  n   10    0.5   5   da   vbnc  n1
+  MN1   n   8     2     2   n1   da    vss
+  MN2C  n   10    0.5   5   x    vbnc  n2
+  MN2   n   8     2     2   n2   da    vss
+}
+# MIMs: name W L top bottom (top plate first, as the kit's LVS reads it)
+set MIMS {
+  CFp 31.623 31.623 dp gp
+  CFn 31.623 31.623 dn gn
+}
+
+# ---------------------------------------------------------------- pitches and spacings (um)
+set BARW   0.40    ;# metal2 bar width (via1 0.26 and via2 0.28 inside with their surround)
+set BARP   0.80    ;# metal2 bar pitch
+set TRKW   0.40    ;# metal3 trunk width
+set TRKP   0.80    ;# metal3 trunk pitch
+set GGAP   1.00    ;# diffusion gap between finger groups in one row
+set RGAP   0.80    ;# gap between stacked rows (ring to ring)
+set PGAP   3.00    ;# gap between the half pockets of a quad (n-well between)
+
+foreach {n k w l nf d g s} $DEVICES {
+  set D($n) [list $k $w $l $nf $d $g $s]
+  set D($n,nf) $nf
+}
+
+proc g5 {v} {return [expr {round($v / 0.005) * 0.005}]}
+proc um {v} {return "[g5 $v]um"}
+proc rect {layer x1 y1 x2 y2} {
+  box values [um $x1] [um $y1] [um $x2] [um $y2]
+  paint $layer
+}
+proc i2um {v} {return [expr {$v * 0.005}]}
+# bounding box of the cell being edited, in um
+proc bbox {} {
+  select top cell
+  set b [box values]
+  select clear
+  return [lmap v $b {i2um $v}]
+}
+# a via between metal a and metal a+1 at (x, y), with both metals around it
+proc via {kind x y} {
+  switch $kind {
+    1 {rect m1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+       rect m2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+       rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]}
+    2 {rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+       rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+       rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]}
+    3 {rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+       rect m4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+       rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]}
+  }
+}
+
+# ---------------------------------------------------------------- one finger, from the kit's generator
+# Returns the finger cell's name; the cell's origin is the centre of its diffusion.
+proc finger {kind w l} {
+  global FING
+  set key "${kind}_[string map {. p} [g5 $w]]_[string map {. p} [g5 $l]]"
+  if {[info exists FING($key)]} {return $key}
+  set gen [dict get {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8} $kind]
+  load f_$key -silent
+  set p [dict merge [sky130::${gen}_defaults] [list w [g5 $w] l [g5 $l] nf 1 m 1 guard 0 topc 1 botc 0]]
+  sky130::${gen}_draw $p
+  # the row paints the well; without the generator's own n-well the cell's box is the device's
+  select top cell
+  erase nwell
+  select clear
+  save f_$key
+  # measured: the diffusion spans the cell's width; neighbours overlap by one contact
+  # (contact 0.17 and 0.06 of diffusion around it)
+  set b [bbox]
+  set fw [expr {[lindex $b 2] - [lindex $b 0]}]
+  set gpc [expr {$kind eq "p" ? 0.32 : 0.275}]
+  set FING($key) [dict create pitch [g5 [expr {$fw - 0.29}]] half [expr {$fw / 2.0}] \
+      cx [expr {$l / 2.0 + 0.145}] pady [expr {$w / 2.0 + $gpc}] padx [expr {$l / 2.0 - 0.02}] \
+      w $w l $l kind $kind]
+  return $key
+}
+
+# ---------------------------------------------------------------- finger sequences
+# A group is a list of fingers: a device name, or {dummy NET} (an idle finger at a group's
+# end, source, drain and gate on NET). Helpers build matched orders.
+proc seq {dev n} {return [lrepeat $n $dev]}
+# devices sharing a source, interleaved pair by pair A B B A A B ...; a device's odd finger
+# goes to an end of the group, the first device's to the left, the second's to the right
+proc abba {a na b nb} {
+  set out {}
+  if {$na % 2} {lappend out $a}
+  set pa [expr {$na / 2}]; set pb [expr {$nb / 2}]
+  set order {}
+  set k 0
+  while {$pa > 0 || $pb > 0} {
+    set first [expr {($k % 2) == 0 ? "a" : "b"}]
+    foreach who [list $first [expr {$first eq "a" ? "b" : "a"}]] {
+      if {$who eq "a" && $pa > 0} {lappend out $a $a; incr pa -1}
+      if {$who eq "b" && $pb > 0} {lappend out $b $b; incr pb -1}
+    }
+    incr k
+  }
+  if {$nb % 2} {lappend out $b}
+  return $out
+}
+
+# kind, finger width, L and nets of finger i of a group (a dummy takes the size of the
+# group's first device)
+proc fnets {grp i} {
+  global D
+  set f [lindex $grp $i]
+  if {[lindex $f 0] eq "dummy"} {
+    set cnet [lindex $f 1]
+    set gnet "=$cnet"
+    foreach r $grp {if {[lindex $r 0] ne "dummy"} {set real $r; break}}
+    lassign $D($real) k w l nf
+    return [list $k [expr {double($w) / $nf}] $l [expr {double($w) / $nf}] $cnet $gnet $cnet]
+  }
+  lassign $D($f) k w l nf d g s
+  return [list $k [expr {double($w) / $nf}] $l [expr {double($w) / $nf}] $d $g $s]
+}
+
+# ---------------------------------------------------------------- one row cell
+# groups: list of {fingers}; nets: map of local device net -> row net (for x-port rows);
+# ring: the tap ring's net, or "pockets" with one net per group (isolated p-wells).
+# Returns a dict: bars {net y xright ...} in row coordinates, and the row's bbox.
+proc row {name kind groups ringnets {pocket 0}} {
+  global D GGAP BARW BARP PGAP
+  # the finger cells first (drawing one changes the edit cell)
+  foreach grp $groups {
+    for {set i 0} {$i < [llength $grp]} {incr i} {
+      lassign [fnets $grp $i] dkind w l fw
+      finger $dkind $fw $l
+    }
+  }
+  load $name -silent
+  set x 0.0
+  set topy 0.0
+  set contacts {}   ;# {x net}
+  set segs {}       ;# {x1 x2 y net} gate runs
+  set gx {}         ;# per group: {xleft xright}
+  set maxw 0
+  set gi 0
+  foreach grp $groups {
+    if {$gi > 0} {set x [expr {$x + ($pocket ? $PGAP + 2.0 : $GGAP)}]}
+    set x0 $x
+    set prev ""    ;# net of the last contact on the right
+    set xc ""      ;# centre of the last finger
+    set run {}
+    set nf_ [llength $grp]
+    for {set i 0} {$i < $nf_} {incr i} {
+      lassign [fnets $grp $i] dkind w l fw dn gnet sn
+      set key [finger $dkind $fw $l]
+      global FING
+      set F $FING($key)
+      set pitch [dict get $F pitch]
+      set half [dict get $F half]
+      set cx [dict get $F cx]
+      if {$fw > $maxw} {set maxw $fw}
+      # orientation: left contact equal to the last right contact, else a diffusion break
+      if {$prev ne "" && $prev eq $sn} {
+        set lc $sn; set rc $dn; set xc [expr {$xc + $pitch}]
+      } elseif {$prev ne "" && $prev eq $dn} {
+        set lc $dn; set rc $sn; set xc [expr {$xc + $pitch}]
+      } else {
+        set xc [expr {$xc eq "" ? $x0 + $half : $xc + 2 * $half + 0.28}]
+        set lc $sn; set rc $dn
+        if {$i + 1 < $nf_} {
+          lassign [fnets $grp [expr {$i + 1}]] _ _ _ _ ndn _ nsn
+          if {$sn eq $nsn || $sn eq $ndn} {set lc $dn; set rc $sn}
+        }
+        lappend contacts [list [expr {$xc - $cx}] $lc]
+      }
+      getcell f_$key child 0 0 parent [um $xc] [um [expr {$fw / 2.0}]]
+      lappend contacts [list [expr {$xc + $cx}] $rc]
+      set padx [dict get $F padx]
+      set pady [expr {[dict get $F pady] + $fw / 2.0}]
+      if {[string index $gnet 0] eq "="} {
+        # a dummy: its gate tied to its outer contact (source = drain = gate: dropped by LVS)
+        set xs [expr {$i == 0 ? $xc - $cx : $xc + $cx}]
+        set xp [expr {$i == 0 ? $xc - $padx + 0.1 : $xc + $padx - 0.1}]
+        rect m1 [expr {$xs - 0.115}] [expr {$fw - 0.2}] [expr {$xs + 0.115}] [expr {$pady + 0.115}]
+        rect m1 [expr {min($xs, $xp) - 0.115}] [expr {$pady - 0.115}] [expr {max($xs, $xp) + 0.115}] [expr {$pady + 0.115}]
+      } else {
+        lappend run [list [expr {$xc - $padx}] [expr {$xc + $padx}] $pady $gnet]
+      }
+      if {$pady + 0.115 > $topy} {set topy [expr {$pady + 0.115}]}
+      set prev $rc
+    }
+    set x [expr {$xc + $half}]
+    lappend gx [list $x0 $x]
+    # gate runs: merge neighbours of one net at one height
+    set cur {}
+    foreach r $run {
+      lassign $r a b y n
+      if {$cur ne "" && [lindex $cur 3] eq $n && [lindex $cur 2] == $y} {
+        lset cur 1 $b
+      } else {
+        if {$cur ne ""} {lappend segs $cur}
+        set cur $r
+      }
+    }
+    lappend segs $cur
+    incr gi
+  }
+  # ---- bars: diffusion nets below, gate nets above, in order of first use
+  set bnets {}
+  foreach c $contacts {if {[lsearch -exact $bnets [lindex $c 1]] < 0} {lappend bnets [lindex $c 1]}}
+  foreach r $ringnets {if {[lsearch -exact $bnets $r] < 0} {lappend bnets $r}}
+  set gnets {}
+  foreach s $segs {if {[lsearch -exact $gnets [lindex $s 3]] < 0} {lappend gnets [lindex $s 3]}}
+  set bars {}
+  set i 0
+  foreach n $bnets {dict set by $n [expr {-0.70 - $i * $BARP}]; incr i}
+  set ybot [expr {-0.70 - ($i - 1) * $BARP - $BARW / 2.0 - 0.45}]
+  set i 0
+  foreach n $gnets {dict set ty $n [expr {$topy + 0.60 + $i * $BARP}]; incr i}
+  set ytop [expr {$topy + 0.60 + ($i - 1) * $BARP + $BARW / 2.0 + 0.45}]
+  set xl -1.4
+  set xr [expr {$x + 0.6}]
+  # contact stripes down to their bars
+  set xmax [dict create]
+  foreach c $contacts {
+    lassign $c cx n
+    set y [dict get $by $n]
+    rect m1 [expr {$cx - 0.115}] [expr {$y - 0.16}] [expr {$cx + 0.115}] 0.3
+    via 1 $cx $y
+    if {![dict exists $xmax $n] || [dict get $xmax $n] < $cx} {dict set xmax $n $cx}
+  }
+  # gate runs and their rises
+  set gmax [dict create]
+  foreach s $segs {
+    lassign $s a b y n
+    rect m1 $a [expr {$y - 0.115}] $b [expr {$y + 0.115}]
+    set sx [expr {($a + $b) / 2.0}]
+    set yb [dict get $ty $n]
+    rect m1 [expr {$sx - 0.115}] $y [expr {$sx + 0.115}] $yb
+    via 1 $sx $yb
+    if {![dict exists $gmax $n] || [dict get $gmax $n] < $sx} {dict set gmax $n $sx}
+  }
+  # ---- tap rings: one around the row, or one around each group (pockets)
+  if {$pocket} {
+    set rings {}
+    foreach r $gx n $ringnets {lappend rings [list [expr {[lindex $r 0] - 1.0}] [expr {[lindex $r 1] + 0.6}] $n]}
+  } else {
+    set rings [list [list $xl $xr [lindex $ringnets 0]]]
+  }
+  set tap [expr {$kind eq "p" ? "nsd" : "psd"}]
+  set tapc [expr {$kind eq "p" ? "nsc" : "psc"}]
+  foreach rg $rings {
+    lassign $rg a b n
+    set a0 [expr {$a - 0.34}]
+    set b0 [expr {$b + 0.34}]
+    set y0 [expr {$ybot - 0.34}]
+    set y1 [expr {$ytop + 0.34}]
+    foreach {p q r s} [list $a0 $y0 $b0 $ybot  $a0 $ytop $b0 $y1  $a0 $y0 $a $y1  $b $y0 $b0 $y1] {
+      rect $tap $p $q $r $s
+      rect m1 $p $q $r $s
+    }
+    # contacts along each side, short of the corners (tap and li overlap them at the ends)
+    foreach {p q r s} [list [expr {$a+0.1}] [expr {$y0+0.085}] [expr {$b-0.1}] [expr {$ybot-0.085}] \
+                            [expr {$a+0.1}] [expr {$ytop+0.085}] [expr {$b-0.1}] [expr {$y1-0.085}] \
+                            [expr {$a0+0.085}] [expr {$ybot+0.1}] [expr {$a-0.085}] [expr {$ytop-0.1}] \
+                            [expr {$b+0.085}] [expr {$ybot+0.1}] [expr {$b0-0.085}] [expr {$ytop-0.1}]] {
+      rect $tapc $p $q $r $s
+      rect viali $p $q $r $s
+    }
+    foreach {p q r s} [list $a0 $y0 $b0 $ybot  $a0 $ytop $b0 $y1  $a0 $y0 $a $y1  $b $y0 $b0 $y1] {
+      rect li $p $q $r $s
+    }
+    # the ring meets its net's bar on its left side
+    via 1 [expr {$a - 0.17}] [dict get $by $n]
+    if {$kind eq "p"} {rect nwell [expr {$a0 - 0.2}] [expr {$y0 - 0.2}] [expr {$b0 + 0.2}] [expr {$y1 + 0.2}]}
+    if {$kind ne "p"} {rect pwell [expr {$a0 - 0.1}] [expr {$y0 - 0.1}] [expr {$b0 + 0.1}] [expr {$y1 + 0.1}]}
+    if {[dict get $xmax $n] < $a} {dict set xmax $n $a}
+  }
+  set left [expr {[lindex [lindex $rings 0] 0] - 0.34}]
+  # ---- pockets: deep n-well over the groups, n-well frame and n-well between them
+  if {$pocket} {
+    set dx0 [expr {$left - 1.6}]
+    set dx1 [expr {[lindex [lindex $rings end] 1] + 0.34 + 1.6}]
+    set dy0 [expr {$ybot - 0.34 - 1.6}]
+    set dy1 [expr {$ytop + 0.34 + 1.6}]
+    rect dnwell $dx0 $dy0 $dx1 $dy1
+    rect nwell [expr {$dx0 - 0.4}] [expr {$dy0 - 0.4}] [expr {$dx1 + 0.4}] [expr {$dy0 + 1.03}]
+    rect nwell [expr {$dx0 - 0.4}] [expr {$dy1 - 1.03}] [expr {$dx1 + 0.4}] [expr {$dy1 + 0.4}]
+    rect nwell [expr {$dx0 - 0.4}] [expr {$dy0 - 0.4}] [expr {$dx0 + 1.03}] [expr {$dy1 + 0.4}]
+    rect nwell [expr {$dx1 - 1.03}] [expr {$dy0 - 0.4}] [expr {$dx1 + 0.4}] [expr {$dy1 + 0.4}]
+    for {set k 1} {$k < [llength $rings]} {incr k} {
+      set ra [expr {[lindex [lindex $rings [expr {$k-1}]] 1] + 0.34 + 0.8}]
+      set rb [expr {[lindex [lindex $rings $k] 0] - 0.34 - 0.8}]
+      rect nwell $ra $dy0 $rb $dy1
+    }
+    # the n-well frame's tap, met by the vdd bar on the left side
+    set tx [expr {$dx0 + 0.3}]
+    rect nsd [expr {$tx - 0.17}] [expr {$dy0 + 0.2}] [expr {$tx + 0.17}] [expr {$dy1 - 0.2}]
+    rect nsc [expr {$tx - 0.085}] [expr {$dy0 + 0.4}] [expr {$tx + 0.085}] [expr {$dy1 - 0.4}]
+    rect viali [expr {$tx - 0.085}] [expr {$dy0 + 0.4}] [expr {$tx + 0.085}] [expr {$dy1 - 0.4}]
+    rect li [expr {$tx - 0.17}] [expr {$dy0 + 0.2}] [expr {$tx + 0.17}] [expr {$dy1 - 0.2}]
+    rect m1 [expr {$tx - 0.115}] [expr {$dy0 + 0.2}] [expr {$tx + 0.115}] [expr {$dy1 - 0.2}]
+    if {![dict exists $by vdd]} {error "pocket row $name has no vdd bar"}
+    via 1 $tx [dict get $by vdd]
+    set left [expr {$dx0 - 0.4}]
+  }
+  set left [expr {$left - 0.3}]
+  # bars from the row's left edge to their last contact
+  dict for {n y} $by {
+    set r [expr {[dict exists $xmax $n] ? [dict get $xmax $n] : $left}]
+    rect m2 $left [expr {$y - $BARW / 2.0}] [expr {$r + 0.2}] [expr {$y + $BARW / 2.0}]
+    lappend bars $n $y
+  }
+  dict for {n y} $ty {
+    rect m2 $left [expr {$y - $BARW / 2.0}] [expr {[dict get $gmax $n] + 0.2}] [expr {$y + $BARW / 2.0}]
+    lappend bars $n $y
+  }
+  save $name
+  return [dict create bars $bars bbox [bbox] left $left]
+}
+
+# ---------------------------------------------------------------- the rows
+# x port (quad + xmirror), local nets; drawn once, placed four times
+proc half {dev part} {
+  global D
+  set nf [lindex $D($dev) 3]
+  return [expr {$part == 0 ? ($nf + 1) / 2 : $nf / 2}]
+}
+set NTAIL [expr {[lindex $D(MTA) 3] / 2}]
+set XROWS {
+  xP  p  { {abba MP1 $D(MP1,nf) MP2 $D(MP2,nf)} {concat [seq MP1C $D(MP1C,nf)] [seq MP2C $D(MP2C,nf)]} } {vdd}
+  xN1 n  { {concat {{dummy vss}} [abba MTA $NTAIL MTB $NTAIL] {{dummy vss}}}
+           {abba MN1C $D(MN1C,nf) MN2C $D(MN2C,nf)} } {vss}
+  xQ  nl { {concat {{dummy a}} [seq M3 [half M3 0]] [seq M1 [half M1 0]] {{dummy vdd}}}
+           {concat {{dummy b}} [seq M4 [half M4 0]] [seq M2 [half M2 0]] {{dummy vdd}}}
+           {concat {{dummy vdd}} [seq M2 [half M2 1]] [seq M4 [half M4 1]] {{dummy b}}}
+           {concat {{dummy vdd}} [seq M1 [half M1 1]] [seq M3 [half M3 1]] {{dummy a}}} } {a b b a}
+  xN2 n  { {concat {{dummy vss}} [abba MTB $NTAIL MTA $NTAIL] {{dummy vss}}}
+           {abba MN1 $D(MN1,nf) MN2 $D(MN2,nf)} } {vss}
+}
+set CROWS {
+  cP1  p  { {concat MRT [abba MTp $D(MTp,nf) MTn $D(MTn,nf)] MBT} {seq MBTC 1} } {vdd}
+  cP2  p  { {abba MPD $D(MPD,nf) MPO $D(MPO,nf)} {abba MPDC $D(MPDC,nf) MPOC $D(MPOC,nf)} {seq MBP 1} } {vdd}
+  cNL1 nl { {abba M1p $D(M1p,nf) M1n $D(M1n,nf)} {seq MR1 1} {concat MLp MLn} {seq MBD 1} } {vss}
+  cNL2 nl { {concat [seq MC2p $D(MC2p,nf)] [seq MCOp $D(MCOp,nf)] [seq MC2n $D(MC2n,nf)] [seq MCOn $D(MCOn,nf)]}
+            {concat [abba M2p $D(M2p,nf) MOp $D(MOp,nf)] [abba M2n $D(M2n,nf) MOn $D(MOn,nf)]} } {vss}
+  cN   n  { {concat MRS MBS} {seq MRC 1} {concat MKp MKn} {seq MCDp 1} {seq MCDn 1} } {vss}
+}
+
+
+set ROWS {}
+foreach {name kind groups rnets} [concat $XROWS $CROWS] {
+  set glist {}
+  foreach gexpr [subst -nocommands -nobackslashes $groups] {lappend glist [eval $gexpr]}
+  set R($name) [row $name $kind $glist $rnets [expr {$name eq "xQ"}]]
+}
+
+# ---------------------------------------------------------------- the MIMs
+foreach {name w l top bot} $MIMS {
+  load m_$name -silent
+  sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
+  save m_$name
+  set MB($name) [bbox]
+}
+
+# ---------------------------------------------------------------- the top cell
+# x port k: its four rows; local net -> cdta net
+set XPORTS {
+  1 x1  vbq  vbp
+  2 x2  vbq  vbp
+  3 xo1 vbqo vbpo
+  4 xo2 vbqo vbpo
+}
+proc xmap {k x vbq vbp n} {
+  switch -- $n {
+    db - x {return $x}
+    vbq {return $vbq}
+    vbp {return $vbp}
+    z - vzq - vdd - vss - vbpc - vbnc {return $n}
+    default {return ${n}_$k}
+  }
+}
+load cdta -silent
+set y 0.0
+set NETY [dict create]     ;# net -> list of bar heights in the top cell
+set BARS {}                ;# {net y}
+set rowlist {}
+foreach {k x vbq vbp} $XPORTS {
+  foreach r {xP xN1 xQ xN2} {lappend rowlist [list $r [list $k $x $vbq $vbp]]}
+}
+foreach r {cP1 cNL1 cP2 cNL2 cN} {lappend rowlist [list $r {}]}
+set X0 0.0
+set colw 0.0
+set cdux 0.0
+set cduy0 ""
+foreach rl $rowlist {
+  lassign $rl r map
+  set bb [dict get $R($r) bbox]
+  set left [dict get $R($r) left]
+  # place the row's lower edge at y, its bars' left end at X0
+  set oy [expr {$y - [lindex $bb 1]}]
+  set ox [expr {$X0 - $left}]
+  box values 0 0 0 0
+  getcell $r child 0 0 parent [um $ox] [um $oy]
+  foreach {n by} [dict get $R($r) bars] {
+    if {$map ne ""} {set n [xmap {*}$map $n]}
+    lappend BARS [list $n [expr {$by + $oy}]]
+  }
+  set w [expr {[lindex $bb 2] + $ox}]
+  if {$w > $colw} {set colw $w}
+  if {[string match c* $r]} {
+    if {$cduy0 eq ""} {set cduy0 $y}
+    if {$w > $cdux} {set cdux $w}
+  }
+  set y [expr {$y + [lindex $bb 3] - [lindex $bb 1] + $RGAP}]
+}
+set coltop $y
+
+# MIMs right of the cdu rows; their plates reach the channel on metal4
+set mx [expr {$cdux + 3.0}]
+set my [expr {$cduy0 + 1.0}]
+set M4LINES {}
+foreach {name w l top bot} $MIMS {
+  set b $MB($name)
+  set ox [expr {$mx - [lindex $b 0]}]
+  set oy [expr {$my - [lindex $b 1]}]
+  box values 0 0 0 0
+  getcell m_$name child 0 0 parent [um $ox] [um $oy]
+  # top plate: metal4 from its middle to the channel
+  set yt [expr {$oy + ([lindex $b 1] + [lindex $b 3]) / 2.0}]
+  lappend M4LINES [list $top $yt [expr {$ox}]]
+  # bottom plate: a metal3 tab up from the plate, via3, metal4 to the channel
+  set ytab [expr {$oy + [lindex $b 3] + 1.5}]
+  set xtab [expr {$ox + [lindex $b 0] + 2.0}]
+  rect m3 [expr {$xtab - 0.3}] [expr {$oy + [lindex $b 3] - 0.5}] [expr {$xtab + 0.3}] [expr {$ytab + 0.3}]
+  via 3 $xtab $ytab
+  lappend M4LINES [list $bot $ytab $xtab]
+  set my [expr {$ytab + 3.0}]
+  if {$ytab + 1.0 > $coltop} {set coltop [expr {$ytab + 1.0}]}
+  if {$ox + [lindex $b 2] > $colw} {set colw [expr {$ox + [lindex $b 2]}]}
+}
+
+# ---------------------------------------------------------------- trunks in the channel
+# every net with bars gets a metal3 trunk over the span of its bars; trunks whose
+# spans do not meet share a track
+set PORTS {p n z x1 x2 xo1 xo2 vbq vbp vbqo vbpo vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss}
+set SPAN [dict create]
+foreach b $BARS {
+  lassign $b n yy
+  if {[dict exists $SPAN $n]} {
+    lassign [dict get $SPAN $n] a c
+    dict set SPAN $n [list [expr {min($a,$yy)}] [expr {max($c,$yy)}]]
+  } else {dict set SPAN $n [list $yy $yy]}
+}
+foreach l $M4LINES {
+  lassign $l n yy
+  lassign [dict get $SPAN $n] a c
+  dict set SPAN $n [list [expr {min($a,$yy)}] [expr {max($c,$yy)}]]
+}
+# ports reach the top of the channel, where their labels sit
+foreach p $PORTS {
+  if {![dict exists $SPAN $p]} {error "port $p has no connection"}
+  lassign [dict get $SPAN $p] a c
+  dict set SPAN $p [list $a [expr {$coltop + 2.0}]]
+}
+set order [lsort -real -index 1 [lmap n [dict keys $SPAN] {list $n [lindex [dict get $SPAN $n] 0]}]]
+set tracks {}   ;# last top of each track
+set TX [dict create]
+foreach o $order {
+  set n [lindex $o 0]
+  lassign [dict get $SPAN $n] a c
+  set t 0
+  while {$t < [llength $tracks] && [lindex $tracks $t] > $a - 1.2} {incr t}
+  if {$t == [llength $tracks]} {lappend tracks $c} else {lset tracks $t $c}
+  dict set TX $n [expr {$X0 - 1.0 - $t * $TRKP}]
+}
+foreach n [dict keys $SPAN] {
+  lassign [dict get $SPAN $n] a c
+  set tx [dict get $TX $n]
+  rect m3 [expr {$tx - $TRKW / 2.0}] [expr {$a - 0.3}] [expr {$tx + $TRKW / 2.0}] [expr {$c + 0.3}]
+}
+foreach b $BARS {
+  lassign $b n yy
+  set tx [dict get $TX $n]
+  rect m2 [expr {$tx - 0.2}] [expr {$yy - $BARW / 2.0}] $X0 [expr {$yy + $BARW / 2.0}]
+  via 2 $tx $yy
+}
+foreach l $M4LINES {
+  lassign $l n yy xe
+  set tx [dict get $TX $n]
+  rect m4 [expr {$tx - 0.3}] [expr {$yy - 0.3}] [expr {$xe + 0.5}] [expr {$yy + 0.3}]
+  via 3 $tx $yy
+}
+# ports: a label on metal3 at the top end of each port's trunk
+set i 1
+foreach p $PORTS {
+  set tx [dict get $TX $p]
+  set c [lindex [dict get $SPAN $p] 1]
+  box values [um [expr {$tx - 0.2}]] [um [expr {$c - 0.2}]] [um [expr {$tx + 0.2}]] [um [expr {$c + 0.3}]]
+  label $p c metal3
+  port make $i
+  incr i
+}
+set BB [bbox]
+set AREA [expr {([lindex $BB 2] - [lindex $BB 0]) * ([lindex $BB 3] - [lindex $BB 1])}]
+puts [format "cdta: %.1f x %.1f um, %.0f um2, %d tracks" [expr {[lindex $BB 2] - [lindex $BB 0]}] \
+    [expr {[lindex $BB 3] - [lindex $BB 1]}] $AREA [llength $tracks]]
+save cdta
+gds write cdta.gds
+quit -noprompt
