@@ -138,13 +138,16 @@ proc finger {kind w l} {
   erase nwell
   select clear
   save f_$key
-  # measured: the diffusion spans the cell's width; neighbours overlap by one contact
-  # (contact 0.17 and 0.06 of diffusion around it)
+  # measured: the diffusion spans the cell's width (neighbours overlap by one contact,
+  # 0.17 and 0.06 of diffusion around it); the gate's metal1 pad is the cell's top metal1
   set b [bbox]
   set fw [expr {[lindex $b 2] - [lindex $b 0]}]
-  set gpc [expr {$kind eq "p" ? 0.32 : 0.275}]
+  select top cell
+  select area m1
+  set m [lmap v [select bbox] {i2um $v}]
+  select clear
   set FING($key) [dict create pitch [g5 [expr {$fw - 0.29}]] half [expr {$fw / 2.0}] \
-      cx [expr {$l / 2.0 + 0.145}] pady [expr {$w / 2.0 + $gpc}] padx [expr {$l / 2.0 - 0.02}] \
+      cx [expr {$l / 2.0 + 0.145}] pady [expr {[lindex $m 3] - 0.115}] padx [expr {$l / 2.0 - 0.02}] \
       w $w l $l kind $kind]
   return $key
 }
@@ -248,8 +251,7 @@ proc row {name kind groups ringnets {pocket 0}} {
         # a dummy: its gate tied to its outer contact (source = drain = gate: dropped by LVS)
         set xs [expr {$i == 0 ? $xc - $cx : $xc + $cx}]
         set xp [expr {$i == 0 ? $xc - $padx + 0.1 : $xc + $padx - 0.1}]
-        rect m1 [expr {$xs - 0.115}] [expr {$fw - 0.2}] [expr {$xs + 0.115}] [expr {$pady + 0.115}]
-        rect m1 [expr {min($xs, $xp) - 0.115}] [expr {$pady - 0.115}] [expr {max($xs, $xp) + 0.115}] [expr {$pady + 0.115}]
+        rect m1 [expr {min($xs, $xp) - 0.115}] [expr {$fw - 0.3}] [expr {max($xs, $xp) + 0.115}] [expr {$pady + 0.115}]
       } else {
         lappend run [list [expr {$xc - $padx}] [expr {$xc + $padx}] $pady $gnet]
       }
