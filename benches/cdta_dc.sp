@@ -27,7 +27,7 @@ csrc pin vcm 0.5p
 vip pin p 0
 * x2 into vcm; vx2 carries I(x2) out of the port
 vx2 x2 vcm 0
-.save i(vip) i(vx2) v(z) v(vzq) v(p)
+.save i(vip) i(vx2) v(z) v(vzq) v(p) v(vcm)
 .control
 set num_threads=1
 op
