@@ -2,7 +2,8 @@
 #
 #   magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole layout/cdta.tcl
 #
-# writes build/layout/cdta.mag (with its row cells) and build/layout/cdta.gds.
+# writes build/layout/cdta.mag (with its row cells) and build/layout/cdta.gds, and the
+# quad's pocket row alone as build/layout/xQ.gds.
 # Sizes: edit the device table below only; every row is measured after it is drawn.
 #
 # Plan. Each device is drawn as fingers of the kit's generator (one finger a cell),
@@ -153,8 +154,9 @@ proc finger {kind w l} {
 }
 
 # ---------------------------------------------------------------- finger sequences
-# A group is a list of fingers: a device name, or {dummy NET} (an idle finger at a group's
-# end, source, drain and gate on NET). Helpers build matched orders.
+# A group is a list of fingers: a device name, or {dummy NET} (an idle finger with source,
+# drain and gate on NET; at a group's end its gate is tied to its outer contact, inside a
+# group to NET's bar). Helpers build matched orders.
 proc seq {dev n} {return [lrepeat $n $dev]}
 # devices sharing a source, interleaved pair by pair A B B A A B ...; a device's odd finger
 # goes to an end of the group, the first device's to the left, the second's to the right
@@ -244,9 +246,14 @@ proc row {name kind groups ringnets {pocket 0}} {
         lappend contacts [list [expr {$xc - $cx}] $lc]
       }
       getcell f_$key child 0 0 parent [um $xc] [um [expr {$fw / 2.0}]]
+      if {[lindex [lindex $grp $i] 0] ne "dummy"} {lappend ::FX($name,[lindex $grp $i]) $xc}
       lappend contacts [list [expr {$xc + $cx}] $rc]
       set padx [dict get $F padx]
       set pady [expr {[dict get $F pady] + $fw / 2.0}]
+      if {[string index $gnet 0] eq "=" && $i > 0 && $i < $nf_ - 1} {
+        # a dummy inside a group: its gate on its net's bar
+        set gnet [string range $gnet 1 end]
+      }
       if {[string index $gnet 0] eq "="} {
         # a dummy: its gate tied to its outer contact (source = drain = gate: dropped by LVS)
         set xs [expr {$i == 0 ? $xc - $cx : $xc + $cx}]
@@ -576,4 +583,20 @@ puts [format "cdta: %.1f x %.1f um, %.0f um2, %d tracks" [expr {[lindex $BB 2] -
     [expr {[lindex $BB 3] - [lindex $BB 1]}] $AREA [llength $tracks]]
 save cdta
 gds write cdta.gds
+# the quad's pockets alone, for their own DRC runs (docs/layout.md)
+load xQ
+gds write xQ.gds
+
+# centroids of the matched devices, about the middle of their row (um)
+proc centroid {row dev} {
+  set xs $::FX($row,$dev)
+  return [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
+}
+set mid [expr {([centroid xQ M1] + [centroid xQ M2] + [centroid xQ M3] + [centroid xQ M4]) / 4.0}]
+puts -nonewline "centroids xQ:"
+foreach d {M1 M2 M3 M4} {puts -nonewline [format " %s %+.2f" $d [expr {[centroid xQ $d] - $mid}]]}
+puts ""
+foreach r {xN1 xN2} {
+  puts [format "centroids %s: MTA %.2f MTB %.2f" $r [centroid $r MTA] [centroid $r MTB]]
+}
 quit -noprompt
