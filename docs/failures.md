@@ -208,3 +208,29 @@ named signoff bench.
     - Fix: every MIM grew by 7 %. The four corners now give 3.68 to 5.50 MHz, with 40.6 dB at
       ff_cold and a passband peak of 0.24 dB at most, fast and hot included (signoff run of
       2026-12-23, 06:08 UTC, schematic).
+
+## cdta layout (layout/cdta.tcl; Magic DRC, the kit's KLayout deck, netgen LVS)
+
+32. LVS counted 16 lvt and 2 regular devices more in the layout than in the schematic.
+    - Cause: the idle fingers at the ends of each group had source = drain on one net but
+      their gates on a bias line (vzq, vbq). LVS drops only idle devices whose terminals are all
+      on one net.
+    - Fix: an end finger's gate is tied to its own outer contact, so source, drain and gate
+      share one net. LVS then matches.
+33. The PMOS rows came out 30 % wider than their fingers need (the xmirror's row 138 um).
+    - Cause: the kit's pfet generator paints its own n-well around the finger. The
+      measured box, and so the finger pitch, included it.
+    - Fix: the finger cell's n-well is erased (the row paints one well over all). The box
+      is then the device's. The xmirror's PMOS row is now 101 um.
+34. Metal1 spacing errors (met1.2, 72 in Magic, 48 in KLayout) at every idle finger's tie.
+    - Cause: the gate pad's height was taken from the generator's geometry with contacts on
+      both ends. With the top contact only, the pad sits lower, so the drawn tie left a
+      0.05 um notch against it.
+    - Fix: the pad is measured as the finger cell's top metal1, and the tie covers the
+      notch.
+35. Tap rings failed licon.7 and li.5 (296 errors), and two PMOS rows next to each other
+    failed nwell.2a.
+    - Cause: the ring's contact strips ran to the tap's ends, and two n-wells were 0.4 um
+      apart (the minimum is 1.27 um).
+    - Fix: the contacts stop short of the corners, with local interconnect over the whole
+      tap. The cdu's rows alternate PMOS and NMOS.
