@@ -33,22 +33,23 @@ build/layout/cdta.gds: layout/cdta.tcl
 	@test -s $@ || { echo "no $@"; exit 1; }
 
 # the main job: the whole filter at typical, its table
-sim: netlists
+sim: netlists layout
 	for b in ac thd power func; do signoff sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
 	@for b in ac thd power func; do cat build/signoff/pawl_ladder.sim.$$b/spec/table.md; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/cdta.toml
 	signoff run $(CONFIG)
 
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 
 # the specification's crossings, run once outside CI (docs/crossings.md): fast and hot at the
 # low supply for the short benches, and the passives against the transistors for ac
 # (every run is made; a missed row or a failed run fails the target at the end)
-crossings: netlists
+crossings: netlists layout
 	status=0; \
 	for b in ac thd stab func quad; do signoff sim $(CONFIG) $$b --corner ff_cold --at temp=85 --at vdd=1.62 --at vcm=0.81 --samples 0 --out build/cross_$$b || status=1; done; \
 	tools/cross_passives.sh || status=1; \

@@ -1,5 +1,4 @@
 * ac: small-signal response of pawl-ladder: load current over the source's current
-.include ../spice/cdta.spice
 .include ../spice/pawl_ladder.spice
 .include dut.spice
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 """Shared by the command benches (dr, trim): write a deck around the filter and run ngspice.
 
 A deck is the corner's header and the cells that signoff hands over
-($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the SPICE levels above the cells, the
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST, the drawn cdta among them), the filter's level, the
 bench's drive and load (dut.spice), then the bench's own lines. Each run has
 its own deck and log in $SIGNOFF_DIR; a run that fails stops the bench.
 """
@@ -30,7 +30,6 @@ def run(name, body, control):
     deck = [f"* {name}",
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {ROOT}/spice/cdta.spice",
             f".include {ROOT}/spice/pawl_ladder.spice",
             f".include {ROOT}/benches/dut.spice"]
     deck += body

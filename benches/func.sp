@@ -1,5 +1,4 @@
 * func: the whole filter from a supply ramp: a 1 MHz tone at 0 dB with a 20 MHz blocker present
-.include ../spice/cdta.spice
 .include ../spice/pawl_ladder.spice
 .include dut.spice
 * vdd, vcm, iref and the code rise together from 0 over 1 us

@@ -1,5 +1,4 @@
 * power: quiescent power from vdd, no signal, taken from a transient after power-up
-.include ../spice/cdta.spice
 .include ../spice/pawl_ladder.spice
 .include dut.spice
 * vdd, vcm, iref and the code rise together over 1 us

@@ -2,6 +2,10 @@
 * Ix (out of x, x held at vcm) against Vz swept from 0 V to vdd: gm at rest, linear range,
 * monotonic rail to rail (design review F3); then gm at -40 C and at 85 C, same process and
 * supply, each around that temperature's own vzq (F1: the bias slope).
+* The x port's schematic: the drawn cdta holds the quads and xmirrors, and only the cdta is a
+* listed cell, so the bench reads the leaf netlists itself.
+.include ../build/netlists/quad.spice
+.include ../build/netlists/xmirror.spice
 xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias
 xqr vzq vbq vdd 0 qref
 xq z vzq da x vbq vdd 0 quad

@@ -3,7 +3,6 @@
 * (x1 of the CDTA under test and x1 of a second CDTA). Both z nodes are held at vzq by
 * the bench, so the x ports give their rest current and output impedance only; Iz is
 * the current out of z. 1 uA steps into p (at 1 us) and into n (at 3 us), 1 ns edges.
-.include ../spice/cdta.spice
 vdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
 iiref iref 0 20u

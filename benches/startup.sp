@@ -1,6 +1,5 @@
 * startup: the whole filter, every bias included, from a supply ramp of 100 ns and of 100 us
 * (vcm, iref and the code rising with vdd). The vdd current is written for both runs.
-.include ../spice/cdta.spice
 .include ../spice/pawl_ladder.spice
 .include dut.spice
 .param tramp=100n

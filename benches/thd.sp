@@ -1,5 +1,4 @@
 * thd: distortion of the load current for a 30 uA peak input at 1 MHz
-.include ../spice/cdta.spice
 .include ../spice/pawl_ladder.spice
 .include dut.spice
 vdd vdd 0 {vdd}
