@@ -195,9 +195,10 @@ proc fnets {grp i} {
 }
 
 # ---------------------------------------------------------------- one row cell
-# groups: list of {fingers}; nets: map of local device net -> row net (for x-port rows);
-# ring: the tap ring's net, or "pockets" with one net per group (isolated p-wells).
-# Returns a dict: bars {net y xright ...} in row coordinates, and the row's bbox.
+# groups: a list of finger lists, left to right; kind: n, nl or p (the tap and the well);
+# ringnets: the tap ring's net, or with pocket = 1 one net per group, each group then in
+# its own isolated p-well (deep n-well under all, n-well between).
+# Returns a dict: bars {net y ...} in row coordinates, the row's bbox, and the bars' left end.
 proc row {name kind groups ringnets {pocket 0}} {
   global D GGAP BARW BARP PGAP
   # the finger cells first (drawing one changes the edit cell)
@@ -213,7 +214,6 @@ proc row {name kind groups ringnets {pocket 0}} {
   set contacts {}   ;# {x net}
   set segs {}       ;# {x1 x2 y net} gate runs
   set gx {}         ;# per group: {xleft xright}
-  set maxw 0
   set gi 0
   foreach grp $groups {
     if {$gi > 0} {set x [expr {$x + ($pocket ? $PGAP + 2.0 : $GGAP)}]}
@@ -230,7 +230,6 @@ proc row {name kind groups ringnets {pocket 0}} {
       set pitch [dict get $F pitch]
       set half [dict get $F half]
       set cx [dict get $F cx]
-      if {$fw > $maxw} {set maxw $fw}
       # orientation: left contact equal to the last right contact, else a diffusion break
       if {$prev ne "" && $prev eq $sn} {
         set lc $sn; set rc $dn; set xc [expr {$xc + $pitch}]
