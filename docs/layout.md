@@ -140,3 +140,18 @@ If a new device or net is added:
 - A new port of the cdta (for example a separate reference for the output pair) goes in
   `PORTS`, in the order of `spice/cdta.spice`. If it replaces a shared net in the output
   pair only, map it in `xmap` for x ports 3 and 4, as vbqo and vbpo are.
+
+## In the filter
+
+`signoff/pawl_ladder.toml` lists the drawn cdta with its layout and parasitics "c". Its
+children are no longer listed there, and the decks no longer include `spice/cdta.spice`.
+Runs on 2026-12-23 (extracted cdta; pbias and qref from the schematic):
+
+| run (corner tt) | start (UTC) | wall time | figures |
+|---|---|---|---|
+| `signoff sim signoff/pawl_ladder.toml ac --corner tt --samples 0 -j 2` | 08:42 | 80 s, tt and tt at 85 C | f3db 4.401 MHz, dc_gain -0.0881 dB, atten_20m 44.26 dB, peak 0.074 dB, iin rest 2.75 mV |
+| `signoff sim signoff/pawl_ladder.toml quad --corner tt --samples 0 -j 2` | 08:44 | 69 s | linear range 235.4 mV (the quad bench keeps the schematic x port) |
+| `signoff sim signoff/pawl_ladder.toml stab --corner tt --samples 0 -j 2` | 08:45 | 981 s | overshoot 4.81 %, peaking 0.139 dB |
+
+The transient benches slow down most on the extracted cells. The stab bench (two
+extracted CDTAs, a 5 us transient at a 0.1 ns step) takes 16 minutes for one corner.
