@@ -6,7 +6,7 @@ CONFIG   := signoff/pawl_ladder.toml
 XSCHEM   := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON   ?= python3
 
-.PHONY: all netlists sim test pytest signoff crossings gradient thd-freq zcap clean
+.PHONY: all netlists layout sim test pytest signoff crossings gradient thd-freq zcap clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -17,23 +17,39 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	cd xschem && $(XSCHEM) -o ../build/netlists $*.sch > ../build/netlists/$*.log 2>&1 || { cat ../build/netlists/$*.log; exit 1; }
 	@grep -qi '^.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/netlists/$*.log; exit 1; }
 
+# the CDTA with its children in one netlist, as LVS and the drawn cell's configuration read it
+build/netlists/cdta.spice: build/netlists/cdu.spice build/netlists/quad.spice build/netlists/xmirror.spice spice/cdta.spice
+	cat $^ > $@
+
+netlists: build/netlists/cdta.spice
+
+# the drawn CDTA: build/layout/cdta.gds and .mag from the Magic script (sizes in its table)
+MAGIC := magic -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole
+layout: build/layout/cdta.gds
+build/layout/cdta.gds: layout/cdta.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/cdta.tcl > build/layout/cdta.log 2>&1 || { tail -20 build/layout/cdta.log; exit 1; }
+	@grep '^cdta:' build/layout/cdta.log
+	@test -s $@ || { echo "no $@"; exit 1; }
+
 # the main job: the whole filter at typical, its table
-sim: netlists
+sim: netlists layout
 	for b in ac thd power func; do signoff sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
 	@for b in ac thd power func; do cat build/signoff/pawl_ladder.sim.$$b/spec/table.md; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/cdta.toml
 	signoff run $(CONFIG)
 
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 
 # the specification's crossings, run once outside CI (docs/crossings.md): fast and hot at the
 # low supply for the short benches, and the passives against the transistors for ac
 # (every run is made; a missed row or a failed run fails the target at the end)
-crossings: netlists
+crossings: netlists layout
 	status=0; \
 	for b in ac thd stab func quad; do signoff sim $(CONFIG) $$b --corner ff_cold --at temp=85 --at vdd=1.62 --at vcm=0.81 --samples 0 --out build/cross_$$b || status=1; done; \
 	tools/cross_passives.sh || status=1; \

@@ -1,7 +1,7 @@
 """Shared by the command benches (dr, trim): write a deck around the filter and run ngspice.
 
 A deck is the corner's header and the cells that signoff hands over
-($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the SPICE levels above the cells, the
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST, the drawn cdta among them), the filter's level, the
 bench's drive and load (dut.spice), then the bench's own lines. Each run has
 its own deck and log in $SIGNOFF_DIR; a run that fails stops the bench.
 """
@@ -25,10 +25,9 @@ def sources(code):
     return lines
 
 
-# the netlists every deck includes after the corner's header: the cells signoff hands over,
-# the SPICE levels above them, and the bench's drive and load
+# the netlists every deck includes after the corner's header: the cells signoff hands over
+# (the drawn cdta among them), the SPICE level above them, and the bench's drive and load
 NETLISTS = [os.environ["SIGNOFF_NETLIST"],
-            f"{ROOT}/spice/cdta.spice",
             f"{ROOT}/spice/pawl_ladder.spice",
             f"{ROOT}/benches/dut.spice"]
 
