@@ -6,7 +6,7 @@ CONFIG   := signoff/pawl_ladder.toml
 XSCHEM   := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON   ?= python3
 
-.PHONY: all netlists layout sim test pytest signoff crossings gradient thd-freq zcap clean
+.PHONY: all netlists layout extract sim test pytest signoff crossings gradient thd-freq zcap clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -32,24 +32,32 @@ build/layout/cdta.gds: layout/cdta.tcl
 	@grep '^cdta:' build/layout/cdta.log
 	@test -s $@ || { echo "no $@"; exit 1; }
 
+# the extracted CDTA that the rows simulate: Magic's extraction (signoff extract, with its LVS
+# match), each device's parallel fingers joined into one multi-finger device
+extract: build/pex/cdta.spice
+build/pex/cdta.spice: build/layout/cdta.gds build/netlists/cdta.spice tools/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract -D pex= signoff/cdta.toml cdta
+	$(PYTHON) tools/merge_fingers.py build/extracted/cdta.spice $@
+
 # the main job: the whole filter at typical, its table
-sim: netlists layout
+sim: netlists layout extract
 	for b in ac thd power func; do signoff sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
 	@for b in ac thd power func; do cat build/signoff/pawl_ladder.sim.$$b/spec/table.md; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout extract
 	signoff run signoff/cdta.toml
 	signoff run $(CONFIG)
 
-test: netlists layout pytest signoff
+test: netlists layout extract pytest signoff
 
 # the specification's crossings, run once outside CI (docs/crossings.md): fast and hot at the
 # low supply for the short benches, and the passives against the transistors for ac
 # (every run is made; a missed row or a failed run fails the target at the end)
-crossings: netlists layout
+crossings: netlists layout extract
 	status=0; \
 	for b in ac thd stab func quad; do signoff sim $(CONFIG) $$b --corner ff_cold --at temp=85 --at vdd=1.62 --at vcm=0.81 --samples 0 --out build/cross_$$b || status=1; done; \
 	tools/cross_passives.sh || status=1; \

@@ -234,3 +234,14 @@ named signoff bench.
       apart (the minimum is 1.27 um).
     - Fix: the contacts stop short of the corners, with local interconnect over the whole
       tap. The cdu's rows alternate PMOS and NMOS.
+
+36. The filter's benches ran 10 to 25 times slower on the extracted CDTA (stab 981 s at one
+corner against about 40 s on the schematic; ac 80 s against 3 s). Cause: the layout script
+draws each finger as a cell of its own, and Magic extracts one transistor for each: 951
+devices a CDTA against about 80 multi-finger devices in the schematic. Fix: `make extract`
+runs Magic's extraction (`signoff extract`, with its LVS match) and joins the fingers that
+share gate, body, model, length and finger width and lie between the same two nets into one
+device with their total width, nf and summed junction areas (tools/merge_fingers.py): 104
+devices, every net and capacitor kept. Both configurations simulate that netlist
+(`extracted`), and signoff's pex check finds it matches the schematic. stab at tt then takes
+93 s, ac 8 s.
