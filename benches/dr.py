@@ -64,6 +64,9 @@ def role_of(device):
     for prefix, child in (("xcdu_", "cdu"), ("xq", "quad"), ("xm", "xmirror")):
         if block == "cdta" and gate.startswith(prefix) and "_" in gate:
             block, gate = child, gate.split("_", 1)[1]
+    # the cdta's ports that only the cdu's devices take on their gates
+    if block == "cdta" and gate in ("vbpf", "vbpcf", "vbnf", "vbncf", "vcm", "p", "n"):
+        block = "cdu"
     gate = gate.rstrip("0123456789") or gate
     if block == "cdu" or gate not in NAMES:
         return f"{block} (gate {gate})"
