@@ -63,7 +63,7 @@ crossings: netlists layout extract
 	tools/cross_passives.sh || status=1; \
 	exit $$status
 
-# the threshold gradient across the four CDTA instances, run once outside CI (docs/placement.md);
+# the threshold gradient across the four CDTA instances, run once outside CI (docs/layout.md);
 # PITCH is the drawn cdta's width in um
 PITCH ?= 200
 gradient: netlists
