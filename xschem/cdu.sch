@@ -13,8 +13,8 @@ T {ML runs from MK, whose gate is vcm: more shift at 1.98 V, less at 1.62 V, tra
 T {The n copy sinks Ib + In from z; the p copy is turned by a PMOS low-voltage cascode mirror (vcp) to source Ib + Ip into z.} -400 -520 0 0 0.25 0.25 {}
 T {Follower gate vg = vcm + VGS(M1) from the replica MR1 at 1/14 of M1 current density (width trimmed for its larger VDS);} -400 -490 0 0 0.25 0.25 {}
 T {its 5 uA goes into vcm and MRS/MRC take it back out: the net vcm current is the unit mismatch only.} -400 -460 0 0 0.25 0.25 {}
-T {Loop compensation: MCD on d (dominant pole), CF across ML (its pole becomes a close doublet). MCD is the least that keeps} -400 -430 0 0 0.25 0.25 {}
-T {the step overshoot under 10 %: d swings with VGS(M2), and the current of MCD is lost from the input current (HD2 at 1 MHz).} -400 -400 0 0 0.25 0.25 {}
+T {Loop compensation: MCD on d (dominant pole), CF across ML (its pole becomes a close doublet). The current MCD takes from d is lost} -400 -430 0 0 0.25 0.25 {}
+T {from the follower: on p its far plate goes to the n output cascode's source qn, where the same current leaves Iz again (Iz keeps Ip whole); on n it stays on vss.} -400 -400 0 0 0.25 0.25 {}
 T {Ports: p n z vcm vbpf vbpcf vbnf vbncf vdd vss. Bias drawn: vbpf 34 units (2 x 16 + 2), vbnf 2 units, vbpcf 1 cascode (MBTC), vbncf 1 cascode (MRC).} -400 -370 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=p}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=n}
@@ -201,17 +201,17 @@ C {devices/lab_pin.sym} 1620 1170 0 1 {name=l115 lab=po}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l116 lab=vdd}
 T {MPOC W=80 L=0.5 nf=8: output cascode: z resistance} 1540 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MCDp L=5 W=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1170 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l117 lab=qn}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l118 lab=dp}
-C {devices/lab_pin.sym} 2020 1230 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 2020 1230 0 1 {name=l119 lab=qn}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l120 lab=vss}
-T {MCDp W=19 L=5 nf=1: MOS cap ~800 fF on d (inverted: d > 1 V): dominant pole of the FVF loop; no larger: its C dVd/dt is taken from the follower current and is the HD2 of the cell at 1 MHz} 1940 1260 0 0 0.15 0.15 {}
+T {MCDp W=19 L=5 nf=1: MOS cap ~800 fF on dp (inverted: dp - qn > 0.8 V), dominant pole of the p loop; far plate on qn: the current dp loses to it stops sinking from z, so Iz keeps Ip whole (no C dVd/dt HD2); 800 fF: step overshoot < 4 %} 1940 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCDn L=5 W=11.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l121 lab=vss}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=dn}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l124 lab=vss}
-T {MCDn W=11.9 L=5 nf=1: MOS cap ~500 fF on d (inverted: d > 1 V): dominant pole of the FVF loop; no larger: its C dVd/dt is taken from the follower current and is the HD2 of the cell at 1 MHz; n smaller than p: the n loop (x-port source) has the margin} -60 1560 0 0 0.15 0.15 {}
+T {MCDn W=11.9 L=5 nf=1: MOS cap ~500 fF on dn (inverted: dn > 1 V) to vss: dominant pole of the n loop; its C dVd/dt is lost from the n cell. Returning it to qp (as MCDp to qn) routes it through the PMOS mirror, whose delay peaks Iz/In by 0.5 dB, and raised the filter's HD2: kept on vss} -60 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CFp model=cap_mim_m3_1 W=31.623 L=31.623 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l125 lab=dp}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l126 lab=gp}
