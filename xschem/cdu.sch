@@ -98,18 +98,18 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 lab=vcn}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l47 lab=sp}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
 T {MC2p W=40 L=0.5 nf=4: cascode: shunt VDS = mirror VDS} 1940 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M2p L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M2p L=1.4 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=sp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=gp}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
-T {M2p W=40 L=1 nf=4: FVF shunt, carries Ib + Iin} -60 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MOp L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M2p W=56 L=1.4 nf=4: FVF shunt, carries Ib + Iin; twice the n shunt's area at the same W/L (same VGS): the p gain's mismatch (MOp/M2p)} -60 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MOp L=1.4 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=qp}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=gp}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=vss}
-T {MOp W=40 L=1 nf=4: 1:1 copy of the shunt} 340 660 0 0 0.15 0.15 {}
+T {MOp W=56 L=1.4 nf=4: 1:1 copy of the shunt, matched to M2p} 340 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MCOp L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l57 lab=pg}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=vcn}
@@ -176,24 +176,24 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=vcp}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l100 lab=vdd}
 T {MBP W=1 L=2 nf=1: weak diode, L=2: vcp puts the PMOS mirror VSD at 0.27-0.39 V over the corners: out of triode at a +60 uA peak at ss, -40 C (static HD2)} -60 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPD L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPD L=0.7 W=112 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l101 lab=pd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=pg}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l104 lab=vdd}
-T {MPD W=80 L=0.5 nf=8: p inversion mirror, wide: low VSG keeps pg high enough for the NMOS cascode at 1.62 V} 340 1260 0 0 0.15 0.15 {}
+T {MPD W=112 L=0.7 nf=8: p inversion mirror, wide: low VSG keeps pg high enough for the NMOS cascode at 1.62 V; W/L as at W=80 L=0.5, twice the area for the p gain's mismatch} 340 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPDC L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l105 lab=pg}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=vcp}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l107 lab=pd}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l108 lab=vdd}
 T {MPDC W=80 L=0.5 nf=8: low-voltage cascode diode} 740 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MPO L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MPO L=0.7 W=112 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l109 lab=po}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=pg}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l112 lab=vdd}
-T {MPO W=80 L=0.5 nf=8: 1:1 output, same VSD as MPD} 1140 1260 0 0 0.15 0.15 {}
+T {MPO W=112 L=0.7 nf=8: 1:1 output, same VSD as MPD} 1140 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MPOC L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l113 lab=z}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l114 lab=vcp}
@@ -206,12 +206,12 @@ C {devices/lab_pin.sym} 1980 1200 0 0 {name=l118 lab=dp}
 C {devices/lab_pin.sym} 2020 1230 0 1 {name=l119 lab=qn}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l120 lab=vss}
 T {MCDp W=19 L=5 nf=1: MOS cap ~800 fF on dp (inverted: dp - qn > 0.8 V), dominant pole of the p loop; far plate on qn: the current dp loses to it stops sinking from z, so Iz keeps Ip whole (no C dVd/dt HD2); 800 fF: step overshoot < 4 %} 1940 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCDn L=5 W=11.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCDn L=5 W=28.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l121 lab=vss}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=dn}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l124 lab=vss}
-T {MCDn W=11.9 L=5 nf=1: MOS cap ~500 fF on dn (inverted: dn > 1 V) to vss: dominant pole of the n loop; its C dVd/dt is lost from the n cell. Returning it to qp (as MCDp to qn) routes it through the PMOS mirror, whose delay peaks Iz/In by 0.5 dB, and raised the filter's HD2: kept on vss} -60 1560 0 0 0.15 0.15 {}
+T {MCDn W=28.5 L=5 nf=1: MOS cap ~1.2 pF on dn (inverted: dn > 1 V) to vss: dominant pole of the n loop. 1.2 pF, not 0.5: the n signal on qn reaches dp through MCDp and comes back through the slower p path (PMOS mirror); a slower n loop keeps Iz/In peaking at 0.3 dB at ff, -40 C. Returned to qp instead, it runs through the PMOS mirror and peaks Iz/In: kept on vss} -60 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CFp model=cap_mim_m3_1 W=31.623 L=31.623 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l125 lab=dp}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l126 lab=gp}

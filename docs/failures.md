@@ -208,3 +208,37 @@ named signoff bench.
     - Fix: every MIM grew by 7 %. The four corners now give 3.68 to 5.50 MHz, with 40.6 dB at
       ff_cold and a passband peak of 0.24 dB at most, fast and hot included (signoff run of
       2026-12-23, 06:08 UTC, schematic).
+
+## cdu, third pass
+
+32. Returning the follower-drain capacitance's current into the cell's own loop undid the
+    compensation.
+    - Symptom: with MCD's far plate on the shunt's drain (sp, sn), the stab bench overshot by
+      28 to 44 % and peaked by 6.1 to 6.3 dB (ss_cold, ff_cold).
+    - Cause: the current comes back into d through the follower M1, a common-gate stage that
+      doesn't invert. The cap then no longer holds d, and the loop loses its dominant pole.
+    - Fix: the far plate goes where the current leaves Iz but not the loop (item 33).
+33. A far plate on the PMOS output nodes rang.
+    - Symptom: MCDp on po (the p output cascode's source) and MCDn on pg (the PMOS mirror input)
+      gave 9 to 93 % overshoot on the block's steps at ss_cold.
+    - Cause: po and pg sit at 1/gm of a weakly inverted PMOS, about 0.9 kOhm, so the cap loses
+      its grip on d near the loop's crossover. pg's return also runs through the mirror's delay.
+    - Fix: MCDp's far plate on qn, the n output cascode's source: an NMOS at about 0.7 kOhm, with
+      no mirror in the path. The current that dp loses to MCDp stops sinking from z, so Iz keeps
+      Ip whole. The p step overshoot is 4.1 to 5.1 % at the four corners, and the filter's THD at
+      ss_cold falls from 0.89 to 0.79 %. On n the same return (to qp) runs through the PMOS mirror
+      and peaked Iz/In by 0.5 dB, so MCDn stays on vss.
+34. With MCDp returned, the filter's 20 MHz attenuation at ff_cold fell from 40.3 to 38.7 dB,
+    and f3db fell by 2.3 % at every corner.
+    - Cause: the p path's lag halved (-10.6 to -5.5 degrees at 20 MHz, ff_cold). The stopband
+      below the feedthrough floor (item 30) and the detuned capacitors (item 25) had leaned on
+      that lag. Nudging the capacitor ratio 5 % toward the prototype moved f3db but not the
+      20 MHz figure (scratch run), so the capacitors alone don't restore it.
+    - Fix, partial: a slower n loop (item 35) brings back 0.3 dB. Half of MCDp on vss and half
+      on qn gives 39.5 dB and 0.84 %: the trade is linear. Open while the floor stands.
+35. A larger p pair and PMOS mirror (for the p gain's mismatch) peaked Iz/In by 0.79 dB at
+    ff_cold.
+    - Cause: with MCDp on qn, the n signal on qn reaches dp and comes back through the p path,
+      which the larger gates (gp, pg) made slower.
+    - Fix: MCDn 0.5 -> 1.2 pF, so that the n loop is as slow as that echo: peaking 0.30 dB at
+      ff_cold (block deck).
