@@ -13,9 +13,9 @@ T {ML runs from MK, whose gate is vcm: more shift at 1.98 V, less at 1.62 V, tra
 T {The n copy sinks Ib + In from z; the p copy is turned by a PMOS low-voltage cascode mirror (vcp) to source Ib + Ip into z.} -400 -520 0 0 0.25 0.25 {}
 T {Follower gate vg = vcm + VGS(M1) from the replica MR1 at 1/14 of M1 current density (width trimmed for its larger VDS);} -400 -490 0 0 0.25 0.25 {}
 T {its 5 uA goes into vcm and MRS/MRC take it back out: the net vcm current is the unit mismatch only.} -400 -460 0 0 0.25 0.25 {}
-T {Loop compensation: MCD on d (dominant pole), CF across ML (its pole becomes a close doublet). MCD is the least that keeps} -400 -430 0 0 0.25 0.25 {}
-T {the step overshoot under 10 %: d swings with VGS(M2), and the current of MCD is lost from the input current (HD2 at 1 MHz).} -400 -400 0 0 0.25 0.25 {}
-T {Ports: p n z vcm vbpf vbpcf vbnf vbncf vdd vss. Bias drawn: vbpf 30 units (2 x 14 + 2), vbnf 2 units, vbpcf 1 cascode (MBTC), vbncf 1 cascode (MRC).} -400 -370 0 0 0.25 0.25 {}
+T {Loop compensation: MCD on d (dominant pole), CF across ML (its pole becomes a close doublet). The current MCD takes from d is lost} -400 -430 0 0 0.25 0.25 {}
+T {from the follower: on p its far plate goes to the n output cascode's source qn, where the same current leaves Iz again (Iz keeps Ip whole); on n it stays on vss.} -400 -400 0 0 0.25 0.25 {}
+T {Ports: p n z vcm vbpf vbpcf vbnf vbncf vdd vss. Bias drawn: vbpf 34 units (2 x 16 + 2), vbnf 2 units, vbpcf 1 cascode (MBTC), vbncf 1 cascode (MRC).} -400 -370 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=p}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=n}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=z}
@@ -68,12 +68,12 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=vcn}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l28 lab=vss}
 T {MBD W=0.5 L=2 nf=1: weak lvt diode: vcn puts the shunt and mirror VDS at 0.22-0.34 V over the corners} -60 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MTp L=1 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MTp L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l29 lab=dp}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=vbpf}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l32 lab=vdd}
-T {MTp W=56 L=1 nf=14: 14 vbpf units: follower bias 70 uA, no cascode (headroom at 1.62 V)} 340 360 0 0 0.15 0.15 {}
+T {MTp W=64 L=1 nf=16: 16 vbpf units: follower bias 80 uA, no cascode (headroom at 1.62 V); 80 rather than 70 uA: less class-A modulation of the shunt (HD2)} 340 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M1p L=0.35 W=78.4 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l33 lab=dp}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=vg}
@@ -98,30 +98,30 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 lab=vcn}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l47 lab=sp}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
 T {MC2p W=40 L=0.5 nf=4: cascode: shunt VDS = mirror VDS} 1940 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M2p L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M2p L=1.4 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=sp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=gp}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
-T {M2p W=40 L=1 nf=4: FVF shunt, carries Ib + Iin} -60 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MOp L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M2p W=56 L=1.4 nf=4: FVF shunt, carries Ib + Iin; twice the n shunt's area at the same W/L (same VGS): the p gain's mismatch (MOp/M2p)} -60 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MOp L=1.4 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=qp}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=gp}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=vss}
-T {MOp W=40 L=1 nf=4: 1:1 copy of the shunt} 340 660 0 0 0.15 0.15 {}
+T {MOp W=56 L=1.4 nf=4: 1:1 copy of the shunt, matched to M2p} 340 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MCOp L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l57 lab=pg}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=vcn}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l59 lab=qp}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l60 lab=vss}
 T {MCOp W=40 L=0.5 nf=4: output cascode} 740 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MTn L=1 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MTn L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l61 lab=dn}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=vbpf}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 lab=vdd}
-T {MTn W=56 L=1 nf=14: 14 vbpf units: follower bias 70 uA, no cascode (headroom at 1.62 V)} 1140 660 0 0 0.15 0.15 {}
+T {MTn W=64 L=1 nf=16: 16 vbpf units: follower bias 80 uA, no cascode (headroom at 1.62 V); 80 rather than 70 uA: less class-A modulation of the shunt (HD2)} 1140 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=M1n L=0.35 W=78.4 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l65 lab=dn}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 lab=vg}
@@ -176,24 +176,24 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=vcp}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l100 lab=vdd}
 T {MBP W=1 L=2 nf=1: weak diode, L=2: vcp puts the PMOS mirror VSD at 0.27-0.39 V over the corners: out of triode at a +60 uA peak at ss, -40 C (static HD2)} -60 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPD L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPD L=0.7 W=112 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l101 lab=pd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=pg}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l104 lab=vdd}
-T {MPD W=80 L=0.5 nf=8: p inversion mirror, wide: low VSG keeps pg high enough for the NMOS cascode at 1.62 V} 340 1260 0 0 0.15 0.15 {}
+T {MPD W=112 L=0.7 nf=8: p inversion mirror, wide: low VSG keeps pg high enough for the NMOS cascode at 1.62 V; W/L as at W=80 L=0.5, twice the area for the p gain's mismatch} 340 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPDC L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l105 lab=pg}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=vcp}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l107 lab=pd}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l108 lab=vdd}
 T {MPDC W=80 L=0.5 nf=8: low-voltage cascode diode} 740 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MPO L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MPO L=0.7 W=112 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l109 lab=po}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=pg}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l112 lab=vdd}
-T {MPO W=80 L=0.5 nf=8: 1:1 output, same VSD as MPD} 1140 1260 0 0 0.15 0.15 {}
+T {MPO W=112 L=0.7 nf=8: 1:1 output, same VSD as MPD} 1140 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MPOC L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l113 lab=z}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l114 lab=vcp}
@@ -201,17 +201,17 @@ C {devices/lab_pin.sym} 1620 1170 0 1 {name=l115 lab=po}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l116 lab=vdd}
 T {MPOC W=80 L=0.5 nf=8: output cascode: z resistance} 1540 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MCDp L=5 W=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1170 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l117 lab=qn}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l118 lab=dp}
-C {devices/lab_pin.sym} 2020 1230 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 2020 1230 0 1 {name=l119 lab=qn}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l120 lab=vss}
-T {MCDp W=19 L=5 nf=1: MOS cap ~800 fF on d (inverted: d > 1 V): dominant pole of the FVF loop; no larger: its C dVd/dt is taken from the follower current and is the HD2 of the cell at 1 MHz} 1940 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCDn L=5 W=11.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MCDp W=19 L=5 nf=1: MOS cap ~800 fF on dp (inverted: dp - qn > 0.8 V), dominant pole of the p loop; far plate on qn: the current dp loses to it stops sinking from z, so Iz keeps Ip whole (no C dVd/dt HD2); 800 fF: step overshoot < 4 %} 1940 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCDn L=5 W=28.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l121 lab=vss}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=dn}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l124 lab=vss}
-T {MCDn W=11.9 L=5 nf=1: MOS cap ~500 fF on d (inverted: d > 1 V): dominant pole of the FVF loop; no larger: its C dVd/dt is taken from the follower current and is the HD2 of the cell at 1 MHz; n smaller than p: the n loop (x-port source) has the margin} -60 1560 0 0 0.15 0.15 {}
+T {MCDn W=28.5 L=5 nf=1: MOS cap ~1.2 pF on dn (inverted: dn > 1 V) to vss: dominant pole of the n loop. 1.2 pF, not 0.5: the n signal on qn reaches dp through MCDp and comes back through the slower p path (PMOS mirror); a slower n loop keeps Iz/In peaking at 0.3 dB at ff, -40 C. Returned to qp instead, it runs through the PMOS mirror and peaks Iz/In: kept on vss} -60 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CFp model=cap_mim_m3_1 W=31.623 L=31.623 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l125 lab=dp}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l126 lab=gp}
