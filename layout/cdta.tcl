@@ -31,13 +31,13 @@ foreach f [glob -nocomplain *.mag *.gds] {file delete $f}
 set DEVICES {
   MRT   p   4     1     1   vg   vbpf  vdd
   MBT   p   4     1     1   vbt  vbpf  vdd
-  MTp   p   56    1     14  dp   vbpf  vdd
-  MTn   p   56    1     14  dn   vbpf  vdd
+  MTp   p   64    1     16  dp   vbpf  vdd
+  MTn   p   64    1     16  dn   vbpf  vdd
   MBTC  p   4     0.5   1   vcn  vbpcf vbt
   MBP   p   1     2     1   vcp  vcp   vdd
-  MPD   p   80    0.5   8   pd   pg    vdd
+  MPD   p   112   0.7   8   pd   pg    vdd
   MPDC  p   80    0.5   8   pg   vcp   pd
-  MPO   p   80    0.5   8   po   pg    vdd
+  MPO   p   112   0.7   8   po   pg    vdd
   MPOC  p   80    0.5   8   z    vcp   po
   MR1   nl  4.8   0.35  1   vg   vg    vcm
   MBD   nl  0.5   2     1   vcn  vcn   vss
@@ -49,8 +49,8 @@ set DEVICES {
   MCOp  nl  40    0.5   4   pg   vcn   qp
   MC2n  nl  40    0.5   4   n    vcn   sn
   MCOn  nl  40    0.5   4   z    vcn   qn
-  M2p   nl  40    1     4   sp   gp    vss
-  MOp   nl  40    1     4   qp   gp    vss
+  M2p   nl  56    1.4   4   sp   gp    vss
+  MOp   nl  56    1.4   4   qp   gp    vss
   M2n   nl  40    1     4   sn   gn    vss
   MOn   nl  40    1     4   qn   gn    vss
   MRC   n   2     0.5   1   vrs  vbncf vcm
@@ -58,8 +58,8 @@ set DEVICES {
   MBS   n   2     1     1   vcp  vbnf  vss
   MKp   n   1     1     1   gp   vcm   vss
   MKn   n   1     1     1   gn   vcm   vss
-  MCDp  n   19    5     1   vss  dp    vss
-  MCDn  n   11.9  5     1   vss  dn    vss
+  MCDp  n   19    5     1   qn   dp    qn
+  MCDn  n   28.5  5     1   vss  dn    vss
   M1    nl  7.3   1.5   2   vdd  z     a
   M3    nl  76.65 1.5   21  db   vzq   a
   M2    nl  7.3   1.5   2   vdd  vzq   b
@@ -418,7 +418,7 @@ set CROWS {
   cP2  p  { {abba MPD $D(MPD,nf) MPO $D(MPO,nf)} {abba MPDC $D(MPDC,nf) MPOC $D(MPOC,nf)} {seq MBP 1} } {vdd}
   cNL1 nl { {abba M1p $D(M1p,nf) M1n $D(M1n,nf)} {seq MR1 1} {concat MLp MLn} {seq MBD 1} } {vss}
   cNL2 nl { {concat [seq MC2p $D(MC2p,nf)] [seq MCOp $D(MCOp,nf)] [seq MC2n $D(MC2n,nf)] [seq MCOn $D(MCOn,nf)]}
-            {concat [abba M2p $D(M2p,nf) MOp $D(MOp,nf)] [abba M2n $D(M2n,nf) MOn $D(MOn,nf)]} } {vss}
+            {abba M2p $D(M2p,nf) MOp $D(MOp,nf)} {abba M2n $D(M2n,nf) MOn $D(MOn,nf)} } {vss}
   cN   n  { {concat MRS MBS} {seq MRC 1} {concat MKp MKn} {seq MCDp 1} {seq MCDn 1} } {vss}
 }
 
