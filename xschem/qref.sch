@@ -11,6 +11,7 @@ C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vzq}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vbq}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vss}
+C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vzqo}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN0 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l1 lab=pg}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l2 lab=vbq}
@@ -53,3 +54,20 @@ C {devices/lab_pin.sym} 180 550 0 0 {name=l26 lab=vzq}
 C {devices/lab_pin.sym} 220 580 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 220 550 0 1 {name=l28 lab=vss}
 T {decoupling MOS cap ~17 pF: 34 pF in all; with 8 pF the z-to-vzq-to-iout path cut the 20 MHz attenuation to 35 dB. A floor near -47 dB above 20 MHz remains (docs/failures.md, item 30)} 140 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 550 0 0 {name=RF L=9.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 520 0 1 {name=lRFp lab=vzq}
+C {devices/lab_pin.sym} 600 580 0 1 {name=lRFm lab=vzqo}
+C {devices/lab_pin.sym} 580 550 0 0 {name=lRFb lab=vss}
+T {output-pair filter, series arm: about 2.5 kOhm (high-res poly, W=1.41 L=9.8); with MC3 + MC4 (about 34 pF) a pole near 1.9 MHz: vzqo follows vzq (and its noise) through the band, and the z ripple that every other quad couples into vzq is 16-24 dB down at 30-100 MHz before the output pair passes it on with 2 gm} 540 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=MC3 L=20 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 520 0 1 {name=lMC3d lab=vss}
+C {devices/lab_pin.sym} 980 550 0 0 {name=lMC3g lab=vzqo}
+C {devices/lab_pin.sym} 1020 580 0 1 {name=lMC3s lab=vss}
+C {devices/lab_pin.sym} 1020 550 0 1 {name=lMC3b lab=vss}
+T {decoupling MOS cap of vzqo, about 17 pF; the only gates on vzqo are the output pair's (CDTA4 xo1, xo2), whose z is z4 itself} 940 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 550 0 0 {name=MC4 L=20 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 520 0 1 {name=lMC4d lab=vss}
+C {devices/lab_pin.sym} 1380 550 0 0 {name=lMC4g lab=vzqo}
+C {devices/lab_pin.sym} 1420 580 0 1 {name=lMC4s lab=vss}
+C {devices/lab_pin.sym} 1420 550 0 1 {name=lMC4b lab=vss}
+T {second 17 pF of vzqo: the kT/C of the series arm, carried to iout with 2 gm, stays near 5 nA rms} 1340 600 0 0 0.2 0.2 {}

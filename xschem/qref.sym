@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 100 {}
-T {@symname} -50 105 0 0 0.3 0.3 {}
+B 4 -60 -10 60 120 {}
+T {@symname} -50 125 0 0 0.3 0.3 {}
 T {@name} -50 -30 0 0 0.3 0.3 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vzq dir=inout}
 L 4 -80 10 -60 10 {}
@@ -22,3 +22,6 @@ T {vdd} -55 44 0 0 0.2 0.2 {}
 B 5 -82.5 67.5 -77.5 72.5 {name=vss dir=inout}
 L 4 -80 70 -60 70 {}
 T {vss} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=vzqo dir=inout}
+L 4 -80 90 -60 90 {}
+T {vzqo} -55 84 0 0 0.2 0.2 {}

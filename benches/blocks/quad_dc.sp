@@ -20,7 +20,7 @@ XU2 u2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 XU2C vbp vbpc u2 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ipc vbpc vss {iu}
 XBP vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR vzq vbq vdd vss qref
+XR vzq vbq vdd vss vzqo qref
 * z = vzq + vd; x held at vcm by a 0 V source (Ix = current out of x)
 Vd z vzq dc 0
 XQ z vzq da x vbq vddp vss quad
