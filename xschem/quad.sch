@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {quad: linearized cross-coupled NMOS quad (1:n), Ix = I(da) - I(db) = gm (Vz - Vzq)} 0 -400 0 0 0.4 0.4 {}
-T {n = 10.5 (2 : 21 fingers of 3.65 x 1.5), L = 1.5 on all four: gm flat within 5 % over +-125 mV at ss cold and +-300 mV at tt; the small device's area (11 um2) holds the x port's gm sigma near 1 % over mismatch.} 0 -340 0 0 0.25 0.25 {}
+T {n = 10.5 (4 : 42 fingers of 1.825 x 1.5; even counts, so each device splits into two halves for the ABBA pockets), L = 1.5 on all four: gm flat within 5 % over +-125 mV at ss cold and +-300 mV at tt; the small device's area (11 um2) holds the x port's gm sigma near 1 % over mismatch.} 0 -340 0 0 0.25 0.25 {}
 T {Each source node has its own tail of IB = 100 uA (20 vbq units), so IB/(n+1) flows in the small and n IB/(n+1) in the wide device.} 0 -315 0 0 0.25 0.25 {}
 T {gm = 4n/(n+1) sqrt(k Ib) in square law: 250 uS at tt 27 C with 5 uA units; in moderate inversion gm rises about as code^0.7 (trim bench).} 0 -290 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=z}
@@ -20,13 +20,13 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l2 lab=z}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l3 lab=a}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l4 lab=a}
-T {small, z side of node a: W=7.3 L=1.5 (2 fingers); Ib=IB/(n+1) ~8.7 uA; area against Vth mismatch, which splits IB and so sets gm; body=source (deep n-well)} 140 250 0 0 0.2 0.2 {}
+T {small, z side of node a: W=7.3 L=1.5 (4 fingers); Ib=IB/(n+1) ~8.7 uA; area against Vth mismatch, which splits IB and so sets gm; body=source (deep n-well)} 140 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M3 L=1.5 W=76.65 nf=42 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l5 lab=db}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l6 lab=vzq}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l7 lab=a}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l8 lab=a}
-T {wide n=10.5 x small (21 fingers), gate vzq; n IB/(n+1) ~91 uA to db} 540 250 0 0 0.2 0.2 {}
+T {wide n=10.5 x small (42 fingers), gate vzq; n IB/(n+1) ~91 uA to db} 540 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MTA L=4 W=80 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l9 lab=a}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l10 lab=vbq}

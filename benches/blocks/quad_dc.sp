@@ -9,22 +9,19 @@
 Vddp vddp 0 {vdd}
 Vddb vdd 0 {vdd}
 Vss vss 0 0
-* bench stand-in for pbias: unit diodes (5 uA each; vbq unit W=4 L=4, vbp unit W=4 L=1) with simple cascode-bias diodes
+* bench stand-in for pbias: unit diodes (5 uA each; vbq unit W=4 L=4 with a simple cascode-bias diode, vbp unit W=2 L=2 plain)
 Iq vdd vbq {iu}
 XU1 u1 vbq vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU1C vbq vbnc u1 vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Iqc vdd vbnc {iu}
 XBC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Ip vbp vss {iu}
-XU2 u2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2C vbp vbpc u2 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ipc vbpc vss {iu}
-XBP vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XU2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XR vzq vbq vdd vss vzqo qref
 * z = vzq + vd; x held at vcm by a 0 V source (Ix = current out of x)
 Vd z vzq dc 0
 XQ z vzq da x vbq vddp vss quad
-XM da x vbp vbpc vbnc vddp vss xmirror
+XM da x vbp vddp vss xmirror
 Vx x xs dc 0
 Vxs xs 0 {vcm}
 .control
