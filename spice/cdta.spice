@@ -24,17 +24,17 @@
 *   vbncf, vbpcf  cascode gates over the fixed units
 * vzq: the quads' reference gate, from the replica qref, shared by all four CDTAs.
 *
-.subckt cdta p n z x1 x2 xo1 xo2 vbq vbp vbqo vbpo vbpc vbnc vzq vzqo vcm vbpf vbpcf vbnf vbncf vdd vss
+.subckt cdta p n z x1 x2 xo1 xo2 vbq vbp vbqo vbpo vzq vzqo vcm vbpf vbpcf vbnf vbncf vdd vss
 xcdu p n z vcm vbpf vbpcf vbnf vbncf vdd vss cdu
 * x1 (the quad's db drain sinks I(db) straight from the port)
 xq1 z vzq da1 x1 vbq vdd vss quad
-xm1 da1 x1 vbp vbpc vbnc vdd vss xmirror
+xm1 da1 x1 vbp vdd vss xmirror
 * x2
 xq2 z vzq da2 x2 vbq vdd vss quad
-xm2 da2 x2 vbp vbpc vbnc vdd vss xmirror
+xm2 da2 x2 vbp vdd vss xmirror
 * output pair, biased through vbqo/vbpo
 xq3 z vzqo da3 xo1 vbqo vdd vss quad
-xm3 da3 xo1 vbpo vbpc vbnc vdd vss xmirror
+xm3 da3 xo1 vbpo vdd vss xmirror
 xq4 z vzqo da4 xo2 vbqo vdd vss quad
-xm4 da4 xo2 vbpo vbpc vbnc vdd vss xmirror
+xm4 da4 xo2 vbpo vdd vss xmirror
 .ends cdta

@@ -19,11 +19,11 @@ xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf v
 * vzqo: the output pair's own line (CDTA4 xo1, xo2), vzq through qref's lowpass arm: the z ripple
 * that the other quads couple into vzq does not reach iout
 xqr vzq vbq vdd vss vzqo qref
-*      p    n    z   x1   x2   xo1   xo2   vbq vbp vbqo vbpo vbpc vbnc vzq vzqo  vcm vbpf vbpcf vbnf vbncf vdd vss
-xc1   iin   n1   z1  n1   p2   vdd   vdd   vbq vbp vss  vdd  vbpc vbnc vzq vzq   vcm vbpf vbpcf vbnf vbncf vdd vss cdta
-xc2   p2    n2   z2  n1   p3   vdd   vdd   vbq vbp vss  vdd  vbpc vbnc vzq vzq   vcm vbpf vbpcf vbnf vbncf vdd vss cdta
-xc3   p3    n3   z3  n2   p4   vdd   vdd   vbq vbp vss  vdd  vbpc vbnc vzq vzq   vcm vbpf vbpcf vbnf vbncf vdd vss cdta
-xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vbpc vbnc vzq vzqo  vcm vbpf vbpcf vbnf vbncf vdd vss cdta
+*      p    n    z   x1   x2   xo1   xo2   vbq vbp vbqo vbpo vzq vzqo  vcm vbpf vbpcf vbnf vbncf vdd vss
+xc1   iin   n1   z1  n1   p2   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcm vbpf vbpcf vbnf vbncf vdd vss cdta
+xc2   p2    n2   z2  n1   p3   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcm vbpf vbpcf vbnf vbncf vdd vss cdta
+xc3   p3    n3   z3  n2   p4   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcm vbpf vbpcf vbnf vbncf vdd vss cdta
+xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vzq vzqo  vcm vbpf vbpcf vbnf vbncf vdd vss cdta
 * integrating capacitors: MIM, top plate on z, bottom plate to vss.
 * Textbook values at gm = 250 uS: C1 = C4 = 0.7654 gm/wc, C2 = C3 = 1.8478 gm/wc.
 * Here: C1 = 3.87 pF, C2 = C3 = 16.2 pF, C4 = 4.40 pF (MIM alone), fc = 4.36 MHz at tt.

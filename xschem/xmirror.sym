@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 180 {}
-T {@symname} -50 185 0 0 0.3 0.3 {}
+B 4 -60 -10 60 140 {}
+T {@symname} -50 145 0 0 0.3 0.3 {}
 T {@name} -50 -30 0 0 0.3 0.3 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=da dir=inout}
 L 4 -80 10 -60 10 {}
@@ -19,15 +19,9 @@ T {x} -55 44 0 0 0.2 0.2 {}
 B 5 -82.5 67.5 -77.5 72.5 {name=vbp dir=inout}
 L 4 -80 70 -60 70 {}
 T {vbp} -55 64 0 0 0.2 0.2 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=vbpc dir=inout}
+B 5 -82.5 87.5 -77.5 92.5 {name=vdd dir=inout}
 L 4 -80 90 -60 90 {}
-T {vbpc} -55 84 0 0 0.2 0.2 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=vbnc dir=inout}
+T {vdd} -55 84 0 0 0.2 0.2 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=vss dir=inout}
 L 4 -80 110 -60 110 {}
-T {vbnc} -55 104 0 0 0.2 0.2 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=vdd dir=inout}
-L 4 -80 130 -60 130 {}
-T {vdd} -55 124 0 0 0.2 0.2 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=vss dir=inout}
-L 4 -80 150 -60 150 {}
-T {vss} -55 144 0 0 0.2 0.2 {}
+T {vss} -55 104 0 0 0.2 0.2 {}
