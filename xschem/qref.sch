@@ -30,12 +30,12 @@ C {devices/lab_pin.sym} 980 200 0 0 {name=l10 lab=pg}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l11 lab=vzq}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l12 lab=vdd}
 T {copy: 40 uA into the replica stack} 940 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=MR L=1.5 W=33.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=MR L=1.5 W=36.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l13 lab=vzq}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l14 lab=vzq}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l15 lab=a}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l16 lab=a}
-T {replica of the quad small device at its rest density (W 33.6 at 40 uA = 7.3 at 8.7 uA), L=1.5, 8 fingers; body=source} 1340 250 0 0 0.2 0.2 {}
+T {replica of the quad small device at its rest density (W 36.4 at 40 uA = 7.9 at 8.7 uA), L=1.5, 8 fingers; body=source} 1340 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MB L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l17 lab=a}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l18 lab=vzq}
