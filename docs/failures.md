@@ -208,3 +208,36 @@ named signoff bench.
     - Fix: every MIM grew by 7 %. The four corners now give 3.68 to 5.50 MHz, with 40.6 dB at
       ff_cold and a passband peak of 0.24 dB at most, fast and hot included (signoff run of
       2026-12-23, 06:08 UTC, schematic).
+
+
+## x ports, third pass
+
+32. The x port's cascoded PMOS sources were its second-largest noise source.
+    - Symptom: the sources gave 44.6 nA of the filter's 107.6 nA (dr bench's noise deck, tt).
+    - Cause: VSD 0.19 V at ss, -40 C under a cascode that took 0.64 V. The sources ran at gm/I near
+      11 /V, and their noise goes as 2I/Vov.
+    - Fix: no cascodes. x is the next cdu's low-resistance input, and da is a diode node. The new
+      vbp unit (W=2 L=2, a plain diode) runs at vdsat 0.25-0.35 V, gm/I 5-7 /V: 35.5 nA.
+33. Without its cascode, the NMOS diode let da swing, and the linear range fell to 87 mV at ss_hot.
+    - Cause: da follows the diode's square-law VGS. On the z-high side the wide quad device M4 ran
+      out of VDS: 0.150 V at a vdsat of 0.149 V (fast, 85 C, 1.62 V, Vz = vzq + 0.1 V).
+    - Fix: the diode at W=8 L=2, and 25 source units instead of 23 (more standing current, so a
+      higher VGS and gm). The range is now 125 mV at fast/hot/1.62 V. The cost: the mirror's noise
+      rose from 37.5 to 47.8 nA.
+34. A second qref for the output pair put its noise on iout.
+    - Symptom: qref's share rose from 13.9 to 32.1 nA.
+    - Cause: the noise of a replica of its own reaches iout with 2 gm. The shared line's noise had
+      cancelled against the ladder.
+    - Fix: vzqo is vzq through a lowpass arm in qref (high-res poly, about 2.5 kOhm, with 34 pF):
+      4.3 nA. The floor from 30 to 100 MHz is now -55 dB at ff_cold (was -42).
+35. A quiet reference takes away a cancellation that thd_1m at ss_cold had relied on.
+    - Symptom: thd_1m at ss_cold went from 0.93 % to 1.2-1.26 % with the new x ports.
+    - Cause: the first cut's z ripple on vzq cancelled about 0.3 % of the ladder's HD2, which comes
+      mostly from the cdu (review R1). The first cut with 1 nF on vzq gives 1.22 %. One x port alone
+      has the same THD as before (0.18 % at +-60 mV).
+    - Fix: none in the x ports. The cdu's HD2 is open.
+36. Tails at gm/I 6 (vbq unit W=2 L=4) took the linear range down to 68-91 mV.
+    - Cause: the tail's vdsat rose to 0.33 V at ss_hot, against V(a) of 0.46 V. Raising vzq puts the
+      cdu's output cascode in triode at ss_hot.
+    - Fix: reverted. The tails stay at W=4 L=4. Their noise is bounded by headroom until the z window
+      can move.
