@@ -3,7 +3,7 @@
 * monotonic rail to rail (design review F3); then gm at -40 C and at 85 C, same process and
 * supply, each around that temperature's own vzq (F1: the bias slope).
 xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias
-xqr vzq vbq vdd 0 vzqo qref
+xqr vzq vbp vdd 0 vzqo qref
 xq z vzq da x vbq vdd 0 quad
 xm da x vbp vdd 0 xmirror
 vdd vdd 0 {vdd}

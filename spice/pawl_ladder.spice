@@ -18,7 +18,7 @@ xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf v
 * the quads' reference gate voltage, one replica for all four CDTAs
 * vzqo: the output pair's own line (CDTA4 xo1, xo2), vzq through qref's lowpass arm: the z ripple
 * that the other quads couple into vzq does not reach iout
-xqr vzq vbq vdd vss vzqo qref
+xqr vzq vbp vdd vss vzqo qref
 *      p    n    z   x1   x2   xo1   xo2   vbq vbp vbqo vbpo vzq vzqo  vcm vbpf vbpcf vbnf vbncf vdd vss
 xc1   iin   n1   z1  n1   p2   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcm vbpf vbpcf vbnf vbncf vdd vss cdta
 xc2   p2    n2   z2  n1   p3   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcm vbpf vbpcf vbnf vbncf vdd vss cdta

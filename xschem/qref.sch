@@ -5,31 +5,19 @@ V {}
 S {}
 E {}
 T {qref: replica rest voltage vzq for all quads} 0 -400 0 0 0.4 0.4 {}
-T {vzq = VGS(small quad device at Ib) + V(a), V(a) ~ tail Vdsat + half the z window; tracks corners and the code.} 0 -340 0 0 0.25 0.25 {}
+T {vzq = VGS(small quad device at Ib) + V(a), V(a) ~ tail Vdsat + half the z window; tracks corners and the code. vzqo = vzq through a lowpass arm, for the output pair.} 0 -340 0 0 0.25 0.25 {}
 T {One qref for the filter; vzq is a gate-only line.} 0 -315 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=vzq}
-C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vbq}
+C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=vbp}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vss}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vzqo}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN0 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l1 lab=pg}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l2 lab=vbq}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l4 lab=vss}
-T {8 vbq units (W=4 L=4 each): 40 uA reference, follows code and T as the tails; 40 uA slews the 34 pF on vzq in 1 us and settles it (R out ~9 kOhm) before 5 us} 140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MP0 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l5 lab=vdd}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l6 lab=pg}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l7 lab=pg}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l8 lab=vdd}
-T {PMOS diode: self-biased, no other line needed; starts with vbq} 540 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MP1 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MP1 L=2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l10 lab=pg}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l11 lab=vzq}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l12 lab=vdd}
-T {copy: 40 uA into the replica stack} 940 250 0 0 0.2 0.2 {}
+T {8 vbp units (W=2 L=2 each): 40 uA into the replica stack, following code and T as the tails (the vbq unit with a PMOS diode and copy drew 80 uA for it); 40 uA slews the 34 pF on vzq in 1 us and settles it (R out ~9 kOhm) before 5 us; VSD = vdd - vzq, 0.58 V or more} 940 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=MR L=1.5 W=36.4 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l13 lab=vzq}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l14 lab=vzq}

@@ -13,9 +13,9 @@ T {@name} -50 -30 0 0 0.3 0.3 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vzq dir=inout}
 L 4 -80 10 -60 10 {}
 T {vzq} -55 4 0 0 0.2 0.2 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=vbq dir=inout}
+B 5 -82.5 27.5 -77.5 32.5 {name=vbp dir=inout}
 L 4 -80 30 -60 30 {}
-T {vbq} -55 24 0 0 0.2 0.2 {}
+T {vbp} -55 24 0 0 0.2 0.2 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=vdd dir=inout}
 L 4 -80 50 -60 50 {}
 T {vdd} -55 44 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ Iqc vdd vbnc {iu}
 XBC vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Ip vbp vss {iu}
 XU2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR vzq vbq vdd vss vzqo qref
+XR vzq vbp vdd vss vzqo qref
 * z = vzq + vd; x held at vcm by a 0 V source (Ix = current out of x)
 Vd z vzq dc 0
 XQ z vzq da x vbq vddp vss quad
