@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {quad: linearized cross-coupled NMOS quad (1:n), Ix = I(da) - I(db) = gm (Vz - Vzq)} 0 -400 0 0 0.4 0.4 {}
-T {n = 10.5 (4 : 42 fingers of 1.825 x 1.5; even counts, so each device splits into two halves for the ABBA pockets), L = 1.5 on all four: gm flat within 5 % over +-125 mV at ss cold and +-300 mV at tt; the small device's area (11 um2) holds the x port's gm sigma near 1 % over mismatch.} 0 -340 0 0 0.25 0.25 {}
+T {n = 10.5 (4 : 42 fingers of 1.975 x 1.5; even counts, so each device splits into two halves for the ABBA pockets), L = 1.5 on all four: gm flat within 5 % over +-117 mV at ss cold, +-229 mV at tt, +-125 mV fast/85 C/1.62 V (quad bench); the small device's area (12 um2) holds the x port's gm sigma near 1 % over mismatch.} 0 -340 0 0 0.25 0.25 {}
 T {Each source node has its own tail of IB = 100 uA (20 vbq units), so IB/(n+1) flows in the small and n IB/(n+1) in the wide device.} 0 -315 0 0 0.25 0.25 {}
 T {gm = 4n/(n+1) sqrt(k Ib) in square law: 250 uS at tt 27 C with 5 uA units; in moderate inversion gm rises about as code^0.7 (trim bench).} 0 -290 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=z}
