@@ -222,7 +222,7 @@ named signoff bench.
     - Cause: da follows the diode's square-law VGS. On the z-high side the wide quad device M4 ran
       out of VDS: 0.150 V at a vdsat of 0.149 V (fast, 85 C, 1.62 V, Vz = vzq + 0.1 V).
     - Fix: the diode at W=8 L=2, and 25 source units instead of 23 (more standing current, so a
-      higher VGS and gm). The range is now 125 mV at fast/hot/1.62 V. The cost: the mirror's noise
+      higher VGS and gm). The range is now 139 mV at fast/hot/1.62 V (quad bench). The cost: the mirror's noise
       rose from 37.5 to 47.8 nA.
 34. A second qref for the output pair put its noise on iout.
     - Symptom: qref's share rose from 13.9 to 32.1 nA.
