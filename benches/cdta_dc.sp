@@ -15,9 +15,9 @@ vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
 xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias
-xqr vzq vbq vdd 0 qref
+xqr vzq vbp vdd 0 vzqo qref
 *     p n z x1 x2 xo1 xo2 vbq vbp vbqo vbpo vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss
-xdut p n z n x2 vdd vdd vbq vbp 0 vdd vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd 0 cdta
+xdut p n z n x2 vdd vdd vbq vbp 0 vdd vzq vzq vcm vbpf vbpcf vbnf vbncf vdd 0 cdta
 * integrating capacitor: 40 um x 50 um MIM, 4 pF, top plate on z
 xcz z 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=50
 * source at p, as at the filter's input; vip carries I(p)

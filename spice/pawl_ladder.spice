@@ -37,20 +37,18 @@ xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vzq vzqo  vcm vbpf 
 *   into vzq and x) leaves the 20 MHz attenuation at ff_cold little room above 38 dB.
 * Units of 40 um x 24.2 um (1.94 pF), 40 um x 40.4 um (3.23 pF) and 40 um x 27.5 um
 * (2.20 pF) at 2 fF/um2, repeated: no m= on a subcircuit.
-xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=24.2
-xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=24.2
-xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
-xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
-xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
-xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
-xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
-xc3a z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
-xc3b z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
-xc3c z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
-xc3d z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
-xc3e z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.4
-xc4a z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=27.5
-xc4b z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=27.5
+xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=36.12
+xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=36.12
+xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=47.59
+xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=47.59
+xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=47.59
+xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=47.59
+xc3a z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=47.59
+xc3b z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=47.59
+xc3c z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=47.59
+xc3d z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=47.59
+xc4a z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=36.62
+xc4b z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=36.62
 * estimated wire loads of the nets that run between CDTAs (about 150 um of metal 2 each, 0.1 fF/um)
 cw_n1 n1 vss 15f
 cw_p2 p2 vss 15f

@@ -8,7 +8,7 @@ The ladder's ratios hold for the whole capacitance at each z: the MIM plus the n
 to 80 MHz, where the integrator loops are far below unity gain: C = Im(Y)/w. It prints C at
 60 MHz for each node, the MIM on it, their difference (the node's own), and the ratios
 C2/C1, C3/C4 against the prototype's 1.8478/0.7654 = 2.414.
-Usage: tools/zcap.py [CORNER]
+Usage: tools/zcap.py [CORNER] [--schematic]
 """
 import os
 import re
@@ -29,11 +29,14 @@ def mim_pf(deck, node):
 
 
 def main():
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    args = [a for a in sys.argv[1:] if a != "--schematic"]
+    corner = args[0] if args else "tt"
+    # --schematic: the cells' schematics even where a layout is listed (while designing)
+    extra = ["--schematic"] if "--schematic" in sys.argv[1:] else []
     base = os.path.join(ROOT, "build", "zcap", corner, "base")
     # its exit status tells of the rows; the deck it writes is what counts here
     subprocess.run(["signoff", "sim", "signoff/pawl_ladder.toml", "ac", "--corner", corner,
-                    "--samples", "0", "-j", "1", "--out", base], cwd=ROOT, stdout=subprocess.DEVNULL)
+                    "--samples", "0", "-j", "1", "--out", base] + extra, cwd=ROOT, stdout=subprocess.DEVNULL)
     run = os.path.join(base, "spec", "ac", corner)
     deck = open(os.path.join(run, "run.sp")).read()
     body = deck[:deck.index(".control")]
