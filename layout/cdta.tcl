@@ -60,20 +60,16 @@ set DEVICES {
   MKn   n   1     1     1   gn   vcm   vss
   MCDp  n   19    5     1   qn   dp    qn
   MCDn  n   28.5  5     1   vss  dn    vss
-  M1    nl  7.3   1.5   2   vdd  z     a
-  M3    nl  76.65 1.5   21  db   vzq   a
-  M2    nl  7.3   1.5   2   vdd  vzq   b
-  M4    nl  76.65 1.5   21  da   z     b
+  M1    nl  7.9   1.5   4   vdd  z     a
+  M3    nl  82.95 1.5   42  db   vzq   a
+  M2    nl  7.9   1.5   4   vdd  vzq   b
+  M4    nl  82.95 1.5   42  da   z     b
   MTA   n   80    4     20  a    vbq   vss
   MTB   n   80    4     20  b    vbq   vss
-  MP1   p   92    1     23  p1   vbp   vdd
-  MP1C  p   92    0.5   23  da   vbpc  p1
-  MP2   p   92    1     23  p2   vbp   vdd
-  MP2C  p   92    0.5   23  x    vbpc  p2
-  MN1C  n   10    0.5   5   da   vbnc  n1
-  MN1   n   8     2     2   n1   da    vss
-  MN2C  n   10    0.5   5   x    vbnc  n2
-  MN2   n   8     2     2   n2   da    vss
+  MP1   p   50    2     25  da   vbp   vdd
+  MP2   p   50    2     25  x    vbp   vdd
+  MN1   n   8     2     2   da   da    vss
+  MN2   n   8     2     2   x    da    vss
 }
 # MIMs: name W L top bottom (top plate first, as the kit's LVS reads it)
 set MIMS {
@@ -377,6 +373,16 @@ proc row {name kind groups ringnets {pocket 0}} {
     rect m1 [expr {$tx - 0.115}] [expr {$dy0 + 0.2}] [expr {$tx + 0.115}] [expr {$dy1 - 0.2}]
     if {![dict exists $by vdd]} {error "pocket row $name has no vdd bar"}
     via 1 $tx [dict get $by vdd]
+    # and a second tap at the right end, so that no part of a long frame lies far from a tap
+    # (Magic's nwell.4 looks for a tap within its check area)
+    set tx2 [expr {$dx1 - 0.3}]
+    rect nsd [expr {$tx2 - 0.17}] [expr {$dy0 + 0.2}] [expr {$tx2 + 0.17}] [expr {$dy1 - 0.2}]
+    rect nsc [expr {$tx2 - 0.085}] [expr {$dy0 + 0.4}] [expr {$tx2 + 0.085}] [expr {$dy1 - 0.4}]
+    rect viali [expr {$tx2 - 0.085}] [expr {$dy0 + 0.4}] [expr {$tx2 + 0.085}] [expr {$dy1 - 0.4}]
+    rect li [expr {$tx2 - 0.17}] [expr {$dy0 + 0.2}] [expr {$tx2 + 0.17}] [expr {$dy1 - 0.2}]
+    rect m1 [expr {$tx2 - 0.115}] [expr {$dy0 + 0.2}] [expr {$tx2 + 0.115}] [expr {$dy1 - 0.2}]
+    via 1 $tx2 [dict get $by vdd]
+    dict set xmax vdd $tx2
     set left [expr {$dx0 - 0.4}]
   }
   set left [expr {$left - 0.3}]
@@ -403,9 +409,8 @@ proc half {dev part} {
 }
 set NTAIL [expr {[lindex $D(MTA) 3] / 2}]
 set XROWS {
-  xP  p  { {abba MP1 $D(MP1,nf) MP2 $D(MP2,nf)} {concat [seq MP1C $D(MP1C,nf)] [seq MP2C $D(MP2C,nf)]} } {vdd}
-  xN1 n  { {concat {{dummy vss}} [abba MTA $NTAIL MTB $NTAIL] {{dummy vss}}}
-           {abba MN1C $D(MN1C,nf) MN2C $D(MN2C,nf)} } {vss}
+  xP  p  { {abba MP1 $D(MP1,nf) MP2 $D(MP2,nf)} } {vdd}
+  xN1 n  { {concat {{dummy vss}} [abba MTA $NTAIL MTB $NTAIL] {{dummy vss}}} } {vss}
   xQ  nl { {concat {{dummy a}} [seq M3 [half M3 0]] [seq M1 [half M1 0]] {{dummy vdd}}}
            {concat {{dummy b}} [seq M4 [half M4 0]] [seq M2 [half M2 0]] {{dummy vdd}}}
            {concat {{dummy vdd}} [seq M2 [half M2 1]] [seq M4 [half M4 1]] {{dummy b}}}
@@ -427,7 +432,7 @@ set ROWS {}
 foreach {name kind groups rnets} [concat $XROWS $CROWS] {
   set glist {}
   foreach gexpr [subst -nocommands -nobackslashes $groups] {lappend glist [eval $gexpr]}
-  set R($name) [row $name $kind $glist $rnets [expr {$name eq "xQ"}]]
+  set R($name) [row $name $kind $glist $rnets [string match xQ* $name]]
 }
 
 # ---------------------------------------------------------------- the MIMs
@@ -441,17 +446,18 @@ foreach {name w l top bot} $MIMS {
 # ---------------------------------------------------------------- the top cell
 # x port k: its four rows; local net -> cdta net
 set XPORTS {
-  1 x1  vbq  vbp
-  2 x2  vbq  vbp
-  3 xo1 vbqo vbpo
-  4 xo2 vbqo vbpo
+  1 x1  vbq  vbp  vzq
+  2 x2  vbq  vbp  vzq
+  3 xo1 vbqo vbpo vzqo
+  4 xo2 vbqo vbpo vzqo
 }
-proc xmap {k x vbq vbp n} {
+proc xmap {k x vbq vbp vzq n} {
   switch -- $n {
     db - x {return $x}
     vbq {return $vbq}
     vbp {return $vbp}
-    z - vzq - vdd - vss - vbpc - vbnc {return $n}
+    vzq {return $vzq}
+    z - vdd - vss {return $n}
     default {return ${n}_$k}
   }
 }
@@ -460,8 +466,8 @@ set y 0.0
 set NETY [dict create]     ;# net -> list of bar heights in the top cell
 set BARS {}                ;# {net y}
 set rowlist {}
-foreach {k x vbq vbp} $XPORTS {
-  foreach r {xP xN1 xQ xN2} {lappend rowlist [list $r [list $k $x $vbq $vbp]]}
+foreach {k x vbq vbp vzq} $XPORTS {
+  foreach r {xP xN1 xQ xN2} {lappend rowlist [list $r [list $k $x $vbq $vbp $vzq]]}
 }
 foreach r {cP1 cNL1 cP2 cNL2 cN} {lappend rowlist [list $r {}]}
 set X0 0.0
@@ -518,7 +524,7 @@ foreach {name w l top bot} $MIMS {
 # ---------------------------------------------------------------- trunks in the channel
 # every net with bars gets a metal3 trunk over the span of its bars; trunks whose
 # spans do not meet share a track
-set PORTS {p n z x1 x2 xo1 xo2 vbq vbp vbqo vbpo vbpc vbnc vzq vcm vbpf vbpcf vbnf vbncf vdd vss}
+set PORTS {p n z x1 x2 xo1 xo2 vbq vbp vbqo vbpo vzq vzqo vcm vbpf vbpcf vbnf vbncf vdd vss}
 set SPAN [dict create]
 foreach b $BARS {
   lassign $b n yy
@@ -587,13 +593,15 @@ load xQ
 gds write xQ.gds
 
 # centroids of the matched devices, about the middle of their row (um)
-proc centroid {row dev} {
-  set xs $::FX($row,$dev)
+proc centroid {rows dev} {
+  set xs {}
+  foreach row $rows {lappend xs {*}$::FX($row,$dev)}
   return [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
 }
-set mid [expr {([centroid xQ M1] + [centroid xQ M2] + [centroid xQ M3] + [centroid xQ M4]) / 4.0}]
+set Q {xQ}
+set mid [expr {([centroid $Q M1] + [centroid $Q M2] + [centroid $Q M3] + [centroid $Q M4]) / 4.0}]
 puts -nonewline "centroids xQ:"
-foreach d {M1 M2 M3 M4} {puts -nonewline [format " %s %+.2f" $d [expr {[centroid xQ $d] - $mid}]]}
+foreach d {M1 M2 M3 M4} {puts -nonewline [format " %s %+.2f" $d [expr {[centroid $Q $d] - $mid}]]}
 puts ""
 foreach r {xN1 xN2} {
   puts [format "centroids %s: MTA %.2f MTB %.2f" $r [centroid $r MTA] [centroid $r MTB]]
