@@ -26,17 +26,14 @@ xc3   p3    n3   z3  n2   p4   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcm vbpf 
 xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vzq vzqo  vcm vbpf vbpcf vbnf vbncf vdd vss cdta
 * integrating capacitors: MIM, top plate on z, bottom plate to vss.
 * Textbook values at gm = 250 uS: C1 = C4 = 0.7654 gm/wc, C2 = C3 = 1.8478 gm/wc.
-* Here: C1 = 3.87 pF, C2 = C3 = 16.2 pF, C4 = 4.40 pF (MIM alone), fc = 4.36 MHz at tt.
-* - Pre-distorted for the excess phase of each integrator loop (cdu and x port, about
-*   -5 degrees at fc), which peaks the textbook ladder by 0.7 dB, more when fast and hot:
-*   C2 is made large against C1 and C4 (docs/failures.md).
-* - Each z carries gate load of its own: a live quad about 0.18 pF, a biased-off one (xo1,
-*   xo2 of CDTA1-3, its wide device weakly inverted) 0.38 pF, plus the cdu's output, so
-*   z1-z3 carry about 0.5 pF more than z4; C4 is larger than C1 by that much.
-* - Centred below 5 MHz: a feedthrough floor near -47 dB (the quads' gate capacitance
-*   into vzq and x) leaves the 20 MHz attenuation at ff_cold little room above 38 dB.
-* Units of 40 um x 24.2 um (1.94 pF), 40 um x 40.4 um (3.23 pF) and 40 um x 27.5 um
-* (2.20 pF) at 2 fF/um2, repeated: no m= on a subcircuit.
+* Here, MIM alone: C1 = 5.78 pF, C2 = C3 = 15.23 pF, C4 = 5.86 pF. With each z node's own
+*   capacitance (quad gates, the cdu's output drains, the drawn cell's wiring: about 0.6 pF on
+*   z1 and z4, 1.2 pF on z2 and z3; tools/zcap.py) the effective ratio C2/C1 is about 2.58
+*   against the prototype's 2.414: the loops keep about 1-2 degrees of excess phase at the
+*   slow and the fast corners, and this 7 % lean keeps their passband peak under 0.4 dB while
+*   every corner stays within 1 dB of the Butterworth shape (docs/attempts/shape.txt).
+* - fc 4.75 MHz at tt on the extracted cell; 3.90 (ss_cold) to 5.72 MHz (ff_cold).
+* Units of 40 um wide at 2 fF/um2, repeated: no m= on a subcircuit.
 xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=36.12
 xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=36.12
 xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=47.59
