@@ -31,8 +31,8 @@ foreach f [glob -nocomplain *.mag *.gds] {file delete $f}
 set DEVICES {
   MRT   p   4     1     1   vg   vbpf  vdd
   MBT   p   4     1     1   vbt  vbpf  vdd
-  MTp   p   64    1     16  dp   vbpf  vdd
-  MTn   p   64    1     16  dn   vbpf  vdd
+  MTp   p   56    1     14  dp   vbpf  vdd
+  MTn   p   56    1     14  dn   vbpf  vdd
   MBTC  p   4     0.5   1   vcn  vbpcf vbt
   MBP   p   1     2     1   vcp  vcp   vdd
   MPD   p   112   0.7   8   pd   pg    vdd

@@ -1,5 +1,5 @@
 """Draw docs/ac_response.png, the datasheet's main curve: the load current over the source
-current at the four corners, from a signoff run's ac bench (schematic).
+current at the four corners, from a signoff run's ac bench (extracted cdta).
 
 usage: python3 tools/plot_ac.py build/signoff/pawl_ladder/spec/ac "RUN NAME"
 """
@@ -27,7 +27,7 @@ def main(folder, run):
     ax.set_ylim(-80, 5)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("Iout / Iin (dB)")
-    ax.set_title(f"pawl-ladder, schematic, nominal code ({run})", fontsize=9)
+    ax.set_title(f"pawl-ladder, extracted cdta, nominal code ({run})", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=8, loc="lower left")
     fig.tight_layout()

@@ -1,4 +1,4 @@
-"""Print README's results table from a signoff run's spec/values.csv (schematic figures).
+"""Print README's results table from a signoff run's spec/values.csv.
 
 usage: python3 tools/results_table.py build/signoff/pawl_ladder/spec/values.csv "RUN NAME"
 """
@@ -19,8 +19,9 @@ def main(path, run):
     with open(path) as fh:
         for r in csv.DictReader(fh):
             vals.setdefault(r["row"], []).append(r)
-    print(f"Figures from {run}, all from the schematic (no layout is extracted yet). "
-          "Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.")
+    print(f"Figures from {run}. Every row runs on the extracted cdta (Magic, C only) with pbias and "
+          "qref from the schematic, except the quad rows (quad_*), whose bench holds one x port from "
+          "the schematic. Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.")
     print()
     print("| row | limit | unit | " + " | ".join(CORNERS) + " | met |")
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|")

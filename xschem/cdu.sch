@@ -68,12 +68,12 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=vcn}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l28 lab=vss}
 T {MBD W=0.5 L=2 nf=1: weak lvt diode: vcn puts the shunt and mirror VDS at 0.22-0.34 V over the corners} -60 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MTp L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MTp L=1 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l29 lab=dp}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=vbpf}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l32 lab=vdd}
-T {MTp W=64 L=1 nf=16: 16 vbpf units: follower bias 80 uA, no cascode (headroom at 1.62 V); 80 rather than 70 uA: less class-A modulation of the shunt (HD2)} 340 360 0 0 0.15 0.15 {}
+T {MTp W=56 L=1 nf=14: 14 vbpf units: follower bias 70 uA, no cascode (headroom at 1.62 V); 80 uA gave less class-A modulation of the shunt (HD2) but took the filter over 8 mW once the x ports were merged} 340 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M1p L=0.35 W=78.4 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l33 lab=dp}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=vg}
@@ -116,12 +116,12 @@ C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=vcn}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l59 lab=qp}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l60 lab=vss}
 T {MCOp W=40 L=0.5 nf=4: output cascode} 740 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MTn L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MTn L=1 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l61 lab=dn}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=vbpf}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l64 lab=vdd}
-T {MTn W=64 L=1 nf=16: 16 vbpf units: follower bias 80 uA, no cascode (headroom at 1.62 V); 80 rather than 70 uA: less class-A modulation of the shunt (HD2)} 1140 660 0 0 0.15 0.15 {}
+T {MTn W=56 L=1 nf=14: 14 vbpf units: follower bias 70 uA, no cascode (headroom at 1.62 V); 80 uA gave less class-A modulation of the shunt (HD2) but took the filter over 8 mW once the x ports were merged} 1140 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=M1n L=0.35 W=78.4 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l65 lab=dn}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 lab=vg}

@@ -46,10 +46,10 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 600 550 0 0 {name=RF L=9.8 model=res_high_
 C {devices/lab_pin.sym} 600 520 0 1 {name=lRFp lab=vzq}
 C {devices/lab_pin.sym} 600 580 0 1 {name=lRFm lab=vzqo}
 C {devices/lab_pin.sym} 580 550 0 0 {name=lRFb lab=vss}
-T {output-pair filter, series arm: about 2.5 kOhm (high-res poly, W=1.41 L=9.8); with MC3 (about 7 pF) a pole near 9 MHz: vzqo follows vzq through the band, and the z ripple that every other quad couples into vzq is cut 10-20 dB at 30-100 MHz before the output pair passes it on with 2 gm. A slower arm (34 pF, 1.9 MHz) took away a share of the in-band z ripple that offsets the ladder HD2 at ss, -40 C (THD 1.07-1.21 % there); 7 pF keeps THD 0.88 % and the floor at -53 dB} 540 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=MC3 L=20 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output-pair filter, series arm: about 2.5 kOhm (high-res poly, W=1.41 L=9.8); with MC3 (about 5 pF, W=28 L=20) a pole near 13 MHz: vzqo follows vzq through the band, and the z ripple that every other quad couples into vzq is cut 10-20 dB at 30-100 MHz before the output pair passes it on with 2 gm. A slower arm (34 pF, 1.9 MHz) took away a share of the in-band z ripple that offsets the ladder HD2 at ss, -40 C (THD 1.07-1.21 % there); 5 pF keeps thd at ss, -40 C at 0.96 % and the floor at -51.5 dB (extracted cdta)} 540 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=MC3 L=20 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 520 0 1 {name=lMC3d lab=vss}
 C {devices/lab_pin.sym} 980 550 0 0 {name=lMC3g lab=vzqo}
 C {devices/lab_pin.sym} 1020 580 0 1 {name=lMC3s lab=vss}
 C {devices/lab_pin.sym} 1020 550 0 1 {name=lMC3b lab=vss}
-T {decoupling MOS cap of vzqo, about 7 pF (W=40 L=20); the only gates on vzqo are the output pair's (CDTA4 xo1, xo2), whose z is z4 itself} 940 600 0 0 0.2 0.2 {}
+T {decoupling MOS cap of vzqo, about 5 pF (W=28 L=20); the only gates on vzqo are the output pair's (CDTA4 xo1, xo2), whose z is z4 itself} 940 600 0 0 0.2 0.2 {}

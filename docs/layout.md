@@ -64,7 +64,11 @@ follows:
 
 Signoff run of `signoff/cdta.toml` on 2026-12-23 at 08:41 UTC (extracted, parasitics "c"):
 SIGNOFF PASS.
-- **Area:** 142.5 um x 330.4 um = 47,100 um2, or 0.0471 mm2 against the 0.05 mm2 budget.
+- **Area:** 142.5 um x 330.4 um = 47,100 um2, or 0.0471 mm2 against the 0.05 mm2 budget, on the
+  cells of the second pass. On the third-pass cells (quad wide device 42 fingers) the pocket row
+  grows to 204 um and the cell to 226.0 um x 308.5 um = 69,717 um2 (0.070 mm2, `make layout`,
+  2026-12-23 12:15 UTC): **over the 0.05 mm2 budget**. A split of the pocket row into two rows
+  (a b over b a) came to 55,497 um2 but did not match in LVS in the time there was; it is open.
 - **DRC:** 0 errors in the kit's KLayout deck and in Magic's full rules.
 - **LVS:** a match by netgen against `build/netlists/cdta.spice`. That netlist is made by
   `make netlists` from the three leaf netlists and `spice/cdta.spice`, and is free of wire
@@ -143,15 +147,21 @@ If a new device or net is added:
 
 ## In the filter
 
-`signoff/pawl_ladder.toml` lists the drawn cdta with its layout and parasitics "c". Its
-children are no longer listed there, and the decks no longer include `spice/cdta.spice`.
-Runs on 2026-12-23 (extracted cdta; pbias and qref from the schematic):
+`signoff/pawl_ladder.toml` lists the drawn cdta with its layout and parasitics "c"; its
+children are no longer listed, and the decks no longer include `spice/cdta.spice`. The
+netlist that both configurations simulate (`extracted`) is Magic's extraction with each
+device's parallel fingers joined into one multi-finger device (`make extract`,
+tools/merge_fingers.py; docs/failures.md, item 36): one transistor a finger made the filter's
+transients 10 to 25 times slower. signoff's pex check finds that netlist matches the
+schematic. The quad bench keeps the schematic x port (it includes the leaf netlists).
 
-| run (corner tt) | start (UTC) | wall time | figures |
-|---|---|---|---|
-| `signoff sim signoff/pawl_ladder.toml ac --corner tt --samples 0 -j 2` | 08:42 | 80 s, tt and tt at 85 C | f3db 4.401 MHz, dc_gain -0.0881 dB, atten_20m 44.26 dB, peak 0.074 dB, iin rest 2.75 mV |
-| `signoff sim signoff/pawl_ladder.toml quad --corner tt --samples 0 -j 2` | 08:44 | 69 s | linear range 235.4 mV (the quad bench keeps the schematic x port) |
-| `signoff sim signoff/pawl_ladder.toml stab --corner tt --samples 0 -j 2` | 08:45 | 981 s | overshoot 4.81 %, peaking 0.139 dB |
+## Threshold gradient across the four instances (design review R8)
 
-The transient benches slow down most on the extracted cells. The stab bench (two
-extracted CDTAs, a 5 us transient at a 0.1 ns step) takes 16 minutes for one corner.
+Run: `make gradient PITCH=150` (tools/gradient_run.py), ac at tt on the extracted cdta with
+every transistor of instance k shifted by 0.5 mV per 100 um times its position. The DC gain moves by at most 0.002 dB
+in every placement tried; the cutoff moves with the distance between the CDTAs and the bias
+(pbias and qref, whose replica sets vzq and the tails): -1.0 % with the row at a 150 um pitch
+and the bias at one end, -4.2 % at a 600 um pitch, -0.01 % with the bias in the middle of the
+row (2026-12-23 09:40 UTC, cells of the second pass). Placement rule: the four CDTAs in one
+row, ladder order, same orientation, at the cell's own pitch, with pbias and qref at the
+middle of the row and the bias lines run alongside.

@@ -25,3 +25,19 @@ README.md's table (2026-12-23, 06:08 UTC), unless another run is named. "Not yet
 |---|---|---|
 | 1 FVF headroom at fast, 1.98 V, 85 C, which no corner ran | project rows dc_gain_hot and thd_hot run the ac and thd benches with every corner taken to 85 C, which adds ff at 1.98 V and 85 C. The cdu block bench checked the follower's VDS margin there with +-60 uA at the input | held for the plan, and fixed in the cdu: the level shift tracks vcm. The follower's margin is 31 mV at ff, 85 C, 1.98 V (cdu block bench). dc_gain_hot is -0.065 dB there, and thd_hot 0.59 % |
 | 2 mirror lengths against excess phase; no row bounds the passband peak | project rows passband_peak (every corner) and passband_peak_hot (every corner taken to 85 C), ac.peak_db at most 0.5 dB | held for the plan. The textbook ladder peaked by 0.7 dB, and by 0.55 dB fast and hot after a first correction. The capacitors are pre-distorted for the measured loop phase (about -5 degrees at fc, mostly the cdu's compensation). The peak is now at most 0.13 dB, and 0.24 dB hot. The excess-phase budget is summed over every stage in a loop (cdu plus x port), not given per mirror |
+
+## The review of the first cut (findings R1-R8)
+
+Figures from the signoff run of 2026-12-23 at about 12:18-12:30 UTC (README's table), on the
+extracted cdta (pbias and qref from the schematic), unless another run is named.
+
+| finding | run or row that answers it | status |
+|---|---|---|
+| R1 1%-THD amplitude set by HD2 at the slow corners | `make thd-freq` (THD, HD2 and HD3 at 250 kHz, 500 kHz, 1 MHz at ss_cold); the thd bench prints hd2_pct and hd3_pct, dr prints them at the 1 % point; dr at every corner | partly fixed: the cdu's follower-drain capacitance returns its current to the n output cascode (the shunt sees Ib + Iin), followers at 80 uA. THD at ss_cold 0.93 % (first cut) to 0.88 % (schematic, 11:00 UTC); the 1%-THD amplitude stays under 60 uA at the slow corners (docs/dr-budget.md). dynamic_range pending |
+| R2 bias devices run like signal devices; noise 3x budget | dr's per-device noise table at every corner (dr_noise_table.csv, three largest roles printed) | partly fixed: x-mirror cascodes removed, its PMOS sources at gm/I 5-7 /V; bias and vzq at 3.9 % of power. Noise still 94-125 nA against 75 (docs/dr-budget.md); dynamic_range pending |
+| R3 the response is not a Butterworth | project row butterworth_shape (ac.shape_dev_db, <= 1 dB at every corner); tools/zcap.py for the effective z capacitance | fixed: capacitors near the prototype ratio on the measured effective capacitance (C2/C1 2.58 against 2.414), shape 0.40-0.81 dB on the extracted cell (docs/attempts/shape.txt) |
+| R4 stopband floor from the shared vzq | project row stopband_floor (ac.floor_db, <= -50 dB, 30-100 MHz) on the extracted cell | fixed: the output pair takes its own reference vzqo through a 2.5 kOhm, 7 pF arm in qref; floor -53.3 (ff_cold) to -65.1 dB |
+| R5 DC gain over mismatch | locked row dc_gain_mismatch (30 samples) | unmet, pending (figures in signoff/pending); the cdu's p mirrors doubled in area cut the block's p-gain sigma from 0.116 to 0.085 dB |
+| R6 bias core mismatch spreads the cutoff | project rows f3db_mismatch (tt), f3db_mismatch_outer (ss_cold, ff_cold), atten_20m_mismatch (ff_cold), 30 samples each | not redesigned here (pbias's core is as in the second pass); the rows' figures and status are in signoff/pending and README |
+| R7 wells of the body-tied quads | Magic DRC and the kit's KLayout deck on the two-pocket row, then the whole cell (signoff/cdta.toml) | decided and drawn: isolated p-wells, a b b a at the pocket level (docs/layout.md); signoff run of signoff/cdta.toml: SIGNOFF PASS |
+| R8 gain rests on ratios between instances | `make gradient` (0.5 mV per 100 um across the four instances, ac at tt, outside CI) | run: DC gain moves by at most 0.002 dB, the cutoff by 1 to 4 % with the bias at one end of the row; placement rule in docs/layout.md |
