@@ -312,3 +312,20 @@ devices, every net and capacitor kept. Both configurations simulate that netlist
       cdu's output cascode in triode at ss_hot.
     - Fix: reverted. The tails stay at W=4 L=4. Their noise is bounded by headroom until the z window
       can move.
+
+## filter, after the third pass
+
+46. The merged third pass drew 8.04 mW at tt, over the 8 mW limit (signoff run of 2026-12-23,
+    about 12:18 UTC). Cause: the cdu's followers at 80 uA and the x ports' uncascoded PMOS
+    sources each added about 0.3 mW, each checked alone against the old other half. Fix: the
+    followers back to 70 uA (14 vbpf units): 7.74 mW (power bench, tt, 12:27 UTC, extracted).
+47. thd at ss_cold rose to 1.07-1.21 % once the output pair took its own filtered reference
+    (schematic runs, 10:40-10:50 UTC). Cause: the z ripple on the shared vzq had been cancelling
+    part of the ladder's HD2 at the output pair; a quiet reference removes it. Fix: the vzqo
+    arm's capacitor cut from 34 to 5 pF (pole near 13 MHz): the arm still takes the 30-100 MHz
+    ripple down (floor -51.5 dB at ff_cold) and passes enough in band that thd at ss_cold is
+    0.96 % on the extracted cell with 70 uA followers (12:30 UTC). The margin to 1 % is small.
+48. func_spur at ss_cold came to -29.6 dBc (limit -30) after the third pass (signoff run,
+    about 12:18 UTC, extracted). The largest components are at 0.25-0.75 MHz, not at 20 MHz or
+    a harmonic: a slow tail of the power-up inside the 5-13 us window (the x ports' pass
+    lengthened start-up at ss_cold from 4.5 to 5.6 us). Not mended: on the pending list.
