@@ -24,3 +24,15 @@ README.md's table.
 | f3db_mismatch (3.5-6.5 MHz, 30 samples) | 2.08 to 8.16 MHz | pbias 1-6 (L = 4 mirror fingers, core copied eight times): sigma of the coded current 38 % to 5.7 % | 4.11 to 4.76 MHz: met |
 | passband_peak_hot (<= 0.5 dB) | 0.547 dB at ff, 85 C | capacitor ratio (docs/failures.md, item 25) | 0.24 dB: met |
 | model_f3db | no model | not attempted: the model isn't built yet | pending |
+
+## Third pass (2026-12-23, 08:30-12:30 UTC)
+
+The cdu (`cdu.txt`, attempts A1-A4, T4, X, Z1, M4, M8, N6, M9), the x ports with qref and pbias
+(`xport.txt` X1-X10, `pbias.txt`) and the shape and floor (`shape.txt` A1-A4) were worked on
+side by side and merged; docs/failures.md items 32-48 hold what failed. The attempts on
+dynamic_range in this pass: (1) the cdu's follower-drain capacitance returned into the n output
+cascode and 80 uA followers: DR 52.49 dB tt, 48.46 ss_cold (schematic, cdu alone); (2) the x
+ports without cascodes, PMOS sources at gm/I 5-7 /V: noise 105.8-111 nA, DR 49.67 dB tt
+(schematic, x ports alone); (3) both merged with the capacitors near the prototype ratio and the
+quiet output-pair reference, on the extracted cdta: the figures of README's run. The budget's
+analysis is in docs/dr-budget.md.
