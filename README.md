@@ -30,43 +30,48 @@ temperature.
 
 ## Results
 
-Figures from the signoff run of 2026-12-23, 06:08 UTC, on commit 391f28f, all from the schematic (no layout is extracted yet). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
+Figures from the signoff run of 2026-12-23, 12:31-12:38 UTC. Every row runs on the extracted cdta (Magic, C only) with pbias and qref from the schematic, except the quad rows (quad_*), whose bench holds one x port from the schematic. Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|
-| f3db | >= 3.5, <= 6.5 | MHz | 4.358 | 3.722 | 3.676 | 5.502 | yes |
-| dc_gain | >= -0.5, <= 0.5 | dB | -0.0878 | -0.1427 | -0.1326 | -0.0764 | yes |
-| dc_gain_mismatch | >= -0.5, <= 0.5 | dB | -0.5442 to 0.6159 | - | - | - | no |
-| atten_20m | >= 38 | dB | 44.61 | 45.55 | 47.24 | 40.6 | yes |
-| thd_1m | <= 1.0 | % | 0.4446 | 0.9278 | 0.6892 | 0.5917 | yes |
-| dynamic_range | >= 54 | dB | 51.07 | 47.12 | 46.63 | 50.81 | no |
-| power | <= 8 | mW | 7.438 | - | - | - | yes |
-| function_tt | >= -1, <= 1 | dB | -0.0264 | - | - | - | yes |
-| function | >= -1, <= 1 | dB | -0.0264 | -0.1049 | -0.0245 | -0.102 | yes |
-| fvf_stability | <= 10 | % | 5.619 | 5.607 | 4.871 | 7.218 | yes |
-| startup | <= 20 | us | 3.342 | 4.523 | 3.619 | 3.61 | yes |
+| f3db | >= 3.5, <= 6.5 | MHz | 4.795 | 3.932 | 3.984 | 5.774 | yes |
+| dc_gain | >= -0.5, <= 0.5 | dB | -0.1385 | -0.13 | -0.1644 | -0.1152 | yes |
+| dc_gain_mismatch | >= -0.5, <= 0.5 | dB | -0.7046 to 0.4432 | - | - | - | no |
+| atten_20m | >= 38 | dB | 45.4 | 50.26 | 50.54 | 40.29 | yes |
+| thd_1m | <= 1.0 | % | 0.4639 | 0.9646 | 0.6858 | 0.5432 | yes |
+| dynamic_range | >= 54 | dB | 51.44 | 46.71 | 47.07 | 51.6 | no |
+| power | <= 8 | mW | 7.743 | - | - | - | yes |
+| function_tt | >= -1, <= 1 | dB | -0.0699 | - | - | - | yes |
+| function | >= -1, <= 1 | dB | -0.0699 | -0.0464 | -0.0191 | -0.1018 | yes |
+| fvf_stability | <= 10 | % | 5.908 | 4.795 | 4.9 | 7.914 | yes |
+| startup | <= 20 | us | 4.279 | 5.529 | 4.643 | 4.158 | yes |
 | model_f3db | <= 5 | % | - | - | - | - | not measured |
 | im3 | <= -46 (stretch) | dBc | - | - | - | - | not measured |
-| trim | <= 5 (stretch) | % | 1.221 | 0.206 | 0.354 | 0.112 | yes |
-| passband_peak | <= 0.5 | dB | 0.0574 | 0.0709 | 0.1338 | 0.0416 | yes |
-| iin_rest | >= -30, <= 30 | mV | 2.756 | -4.301 | 1.536 | -0.2625 | yes |
-| func_spur | <= -30 | dBc | -38.16 | -38.39 | -41.14 | -33.99 | yes |
-| fvf_peaking | <= 0.5 | dB | 0.111 | 0.0357 | 0.0321 | 0.2519 | yes |
+| trim | <= 5 (stretch) | % | 0.313 | 0.098 | 0.74 | 1.314 | yes |
+| passband_peak | <= 0.5 | dB | 0.1596 | 0.3723 | 0.3245 | 0.4515 | yes |
+| iin_rest | >= -30, <= 30 | mV | 2.426 | -4.64 | 1.168 | -0.5716 | yes |
+| func_spur | <= -30 | dBc | -35.69 | -31.17 | -30.88 | -34.53 | yes |
+| fvf_peaking | <= 0.5 | dB | 0.2492 | 0.1294 | 0.1394 | 0.4414 | yes |
 | quad_monotonic | >= 1 |  | 1 | 1 | 1 | 1 | yes |
-| quad_linear_range | >= 100 | mV | 235.4 | 124.9 | 110.8 | 224.2 | yes |
-| quad_gm_temp | <= 1.15 |  | 0.9873 | 0.9568 | 0.9568 | 1.015 | yes |
-| f3db_mismatch | >= 3.5, <= 6.5 | MHz | 4.111 to 4.755 | - | - | - | yes |
-| dc_gain_hot | >= -0.5, <= 0.5 | dB | -0.0862 | -0.1326 | -0.1326 | -0.0648 | yes |
-| passband_peak_hot | <= 0.5 | dB | 0.1743 | 0.1338 | 0.1338 | 0.2437 | yes |
-| thd_hot | <= 1.0 | % | 0.5471 | 0.6892 | 0.6892 | 0.5872 | yes |
+| quad_linear_range | >= 100 | mV | 218.2 | 116.7 | 237 | 226.6 | yes |
+| quad_linear_range_lowhot | >= 100 | mV | 249.1 | 237 | 237 | 138.9 | yes |
+| quad_gm_temp | <= 1.15 |  | 0.9818 | 0.9524 | 0.9524 | 1.007 | yes |
+| f3db_mismatch | >= 3.5, <= 6.5 | MHz | 4.52 to 5.103 | - | - | - | yes |
+| dc_gain_hot | >= -0.5, <= 0.5 | dB | -0.1503 | -0.1644 | -0.1644 | -0.1302 | yes |
+| passband_peak_hot | <= 0.5 | dB | 0.3686 | 0.3245 | 0.3245 | 0.4618 | yes |
+| thd_hot | <= 1.0 | % | 0.4917 | 0.6858 | 0.6858 | 0.3977 | yes |
+| butterworth_shape | <= 1.0 | dB | 0.6713 | 0.679 | 0.4825 | 0.8905 | yes |
+| stopband_floor | <= -50 | dB | -56.96 | -59.94 | -61.4 | -51.52 | yes |
+| f3db_mismatch_outer | >= 3.5, <= 6.5 | MHz | - | 3.435 to 4.493 | - | 5.15 to 6.482 | no |
+| atten_20m_mismatch | >= 38 | dB | - | - | - | 37.65 to 42.74 | no |
 
 `tools/results_table.py` wrote this table from the run's `spec/values.csv`. A row marked "no" is on `signoff/pending` with its reason.
 
 ![Load current over source current at the four corners](docs/ac_response.png)
 
-The curves come from the same run's ac bench (schematic, drawn by `tools/plot_ac.py`). Above 20 MHz the response rests on a feedthrough floor near -47 dB. The quads' gate capacitance couples z into the shared vzq and into x (docs/failures.md, item 30). The floor leaves the 20 MHz attenuation at ff_cold 2.6 dB above its limit.
+The curves come from the same run's ac bench (extracted cdta, drawn by `tools/plot_ac.py`). The output pair of CDTA4 takes its own reference vzqo through a 2.5 kOhm, 5 pF arm in qref, so the z ripple on the shared vzq no longer sets a floor: the largest response from 30 to 100 MHz is -51.5 dB at ff_cold and lower elsewhere.
 
-Open: dynamic range (46.6 dB at worst, limit 54), the DC gain over mismatch (2 of 30 samples outside +-0.5 dB), and the project row quad_linear_range_lowhot (91.4 mV at fast, 85 C, 1.62 V, limit 100; found by the crossing runs in docs/crossings.md). The Verilog-A model and its rows, the drawn and extracted CDTA, the layout and model faults, and the datasheet aren't built yet. `signoff/pending` lists each of these.
+Open (`signoff/pending`, with figures): dynamic range (46.7 dB at worst, limit 54), the DC gain over mismatch (4 of 30 samples outside +-0.5 dB), and the outer corners over mismatch (f3db_mismatch_outer, atten_20m_mismatch: the bias core, design review R6, was not redesigned). The Verilog-A model and its rows, the model fault and the datasheet aren't built yet. The drawn cdta is 0.070 mm2, over the 0.05 mm2 area budget (docs/layout.md). The crossings were not run again after this redesign (docs/crossings.md holds the runs on the second-pass cells).
 
 ## Set-up
 
@@ -84,13 +89,14 @@ the list in `signoff/pending`.
 | path | what |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics with symbols: `cdu`, `quad`, `xmirror`, `qref`, `pbias` (the temperature core is inside pbias) |
-| `spice/cdta.spice`, `spice/pawl_ladder.spice` | the levels above the cells, in SPICE, with the leapfrog equations |
+| `spice/cdta.spice`, `spice/pawl_ladder.spice` | the levels above the cells, in SPICE, with the leapfrog equations (cdta.spice is the drawn cell's schematic level; the filter's decks simulate its extraction) |
+| `layout/cdta.tcl` | the Magic script that draws the cdta (`make layout`); `make extract` writes the netlist the rows simulate; docs/layout.md, docs/cdta_layout.png |
 | `benches/` | signoff benches (plain ngspice decks, their post scripts, and the command benches `dr` and `trim`); `benches/blocks/` holds the block benches used while designing |
 | `meas/` | measurement code: gain, -3 dB frequency, attenuation, THD by FFT, 1%-THD amplitude, integrated noise |
 | `tests/` | tests of the measurement code (`tests/cases/` holds their inputs); `tests/faults/` holds the planted faults |
-| `signoff/` | the configuration, the copied lock, and the list of open items (`pending`) |
+| `signoff/` | the configurations (`pawl_ladder.toml`, the filter; `cdta.toml`, the drawn cell alone), the copied lock, and the list of open items (`pending`) |
 | `docs/` | the review table (`review.md`), the design failures met (`failures.md`), the crossing runs (`crossings.md`), the recorded attempts on missed rows (`attempts/`), and the main curve (`ac_response.png`) |
-| `tools/` | the README table's writer, the plot's writer and the passives-against-transistors crossing run |
+| `tools/` | the README table's and plots' writers, the layout picture's writer, the finger merge of the extraction, and the runs outside CI: crossings (`make crossings`), the threshold gradient (`make gradient`), THD against frequency (`make thd-freq`), the z nodes' effective capacitance (`make zcap`) |
 
 The `.sch` files are the cells' sources. Short working scripts, not kept, placed the labelled devices of each schematic's first cut and of some later revisions of `cdu` and `pbias`. No schematic is rebuilt from a script, and changes are made in the `.sch` files. `make netlists` writes the cells' netlists into `build/netlists/`. Nothing under `build/`
 is committed.
