@@ -18,11 +18,13 @@
 * Bias lines (gate-only nets from pbias). Each is the gate of a diode-connected unit
 * device; a block draws bias by copying the unit, same L, W a whole multiple:
 *   vbq   nfet_01v8 W=4 L=4, source vss, 5 uA x code/16 x t(T)  (t rises with T, t(27 C) = 1)
-*   vbp   pfet_01v8 W=4 L=1, source vdd, the same coded current
-*   vbnc, vbpc  cascode gates over those units (L=0.5 cascodes)
+*   vbp   pfet_01v8 W=2 L=2 (plain diode), source vdd, the same coded current; the x
+*         mirrors have no cascodes, so pbias's vbnc and vbpc lines reach no x port
 *   vbnf  nfet_01v8 W=2 L=1, vbpf pfet_01v8 W=4 L=1: 5 uA from iref, no code, no slope
 *   vbncf, vbpcf  cascode gates over the fixed units
-* vzq: the quads' reference gate, from the replica qref, shared by all four CDTAs.
+* vzq: the quads' reference gate, from the replica qref, shared by x1 and x2 of all four CDTAs.
+* vzqo: the output pair's reference, vzq through qref's RC arm (design review R4): tied to
+*   vzq in CDTA1-3, from qref's vzqo in CDTA4, so z ripple on vzq does not reach iout.
 *
 .subckt cdta p n z x1 x2 xo1 xo2 vbq vbp vbqo vbpo vzq vzqo vcm vbpf vbpcf vbnf vbncf vdd vss
 xcdu p n z vcm vbpf vbpcf vbnf vbncf vdd vss cdu

@@ -38,3 +38,9 @@ same cells: the ac bench with the MIM and resistor corner set against the transi
 
 Every row holds at these crossings. They lie inside the spread of the locked corners, which
 pair slow transistors with high capacitance and fast transistors with low capacitance.
+
+## After the third pass
+
+Not run again: the cells changed on 2026-12-23 between 08:30 and 12:30 UTC (the cdu, the x
+ports, qref, the capacitors and the drawn cdta), and `make crossings` was not run on them. The
+figures above are from the second-pass cells and do not stand for the design now.

@@ -45,7 +45,9 @@ DRC runs of the pocket row alone (`build/layout/xQ.gds`, written by the same scr
 The whole cell passes both in the signoff run below.
 
 Centroids of the quad's devices, as the script prints them, measured from the middle of
-the pocket row: M1 +0.51 um, M2 +1.69 um, M3 -2.40 um, M4 +0.20 um. The 21 fingers of each
+the pocket row (second-pass cells, 08:40 UTC): M1 +0.51 um, M2 +1.69 um, M3 -2.40 um, M4 +0.20 um.
+On the third-pass cells (4 and 42 fingers) every device splits evenly and the script prints
+0.00 um for all four (`make layout`, 12:15 UTC). Before, the 21 fingers of each
 wide device split 11 and 10 between their two half pockets, and this split leaves that
 residue. Both tail rows together are exactly common-centroid: MTA and MTB sit at 46.48 um
 and 48.19 um in one row and the other way round in the other. At the 0.5 mV per 100 um
