@@ -30,40 +30,40 @@ temperature.
 
 ## Results
 
-Figures from the signoff run of 2026-12-23, 12:31-12:38 UTC. Every row runs on the extracted cdta (Magic, C only) with pbias and qref from the schematic, except the quad rows (quad_*), whose bench holds one x port from the schematic. Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
+Figures from the signoff run of 2026-12-23, 17:21-17:30 UTC. Every row runs on the extracted cdta (Magic, C only) with pbias and qref from the schematic, except the quad rows (quad_*), whose bench holds one x port from the schematic. Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|
-| f3db | >= 3.5, <= 6.5 | MHz | 4.795 | 3.932 | 3.984 | 5.774 | yes |
-| dc_gain | >= -0.5, <= 0.5 | dB | -0.1385 | -0.13 | -0.1644 | -0.1152 | yes |
-| dc_gain_mismatch | >= -0.5, <= 0.5 | dB | -0.7046 to 0.4432 | - | - | - | no |
-| atten_20m | >= 38 | dB | 45.4 | 50.26 | 50.54 | 40.29 | yes |
-| thd_1m | <= 1.0 | % | 0.4639 | 0.9646 | 0.6858 | 0.5432 | yes |
-| dynamic_range | >= 54 | dB | 51.44 | 46.71 | 47.07 | 51.6 | no |
-| power | <= 8 | mW | 7.743 | - | - | - | yes |
-| function_tt | >= -1, <= 1 | dB | -0.0699 | - | - | - | yes |
-| function | >= -1, <= 1 | dB | -0.0699 | -0.0464 | -0.0191 | -0.1018 | yes |
-| fvf_stability | <= 10 | % | 5.908 | 4.795 | 4.9 | 7.914 | yes |
-| startup | <= 20 | us | 4.279 | 5.529 | 4.643 | 4.158 | yes |
+| f3db | >= 3.5, <= 6.5 | MHz | 4.795 | 3.93 | 3.983 | 5.776 | yes |
+| dc_gain | >= -0.5, <= 0.5 | dB | -0.1385 | -0.13 | -0.1643 | -0.1153 | yes |
+| dc_gain_mismatch | >= -0.5, <= 0.5 | dB | -0.5837 to 0.368 | - | - | - | no |
+| atten_20m | >= 38 | dB | 45.4 | 50.27 | 50.54 | 40.27 | yes |
+| thd_1m | <= 1.0 | % | 0.4634 | 0.964 | 0.6857 | 0.5417 | yes |
+| dynamic_range | >= 54 | dB | 51.45 | 46.73 | 47.09 | 51.63 | no |
+| power | <= 8 | mW | 7.816 | - | - | - | yes |
+| function_tt | >= -1, <= 1 | dB | -0.0959 | - | - | - | yes |
+| function | >= -1, <= 1 | dB | -0.0959 | -0.0465 | -0.0505 | -0.1097 | yes |
+| fvf_stability | <= 10 | % | 5.908 | 4.795 | 4.899 | 7.914 | yes |
+| startup | <= 20 | us | 3.147 | 3.657 | 3.357 | 3.615 | yes |
 | model_f3db | <= 5 | % | - | - | - | - | not measured |
 | im3 | <= -46 (stretch) | dBc | - | - | - | - | not measured |
-| trim | <= 5 (stretch) | % | 0.313 | 0.098 | 0.74 | 1.314 | yes |
-| passband_peak | <= 0.5 | dB | 0.1596 | 0.3723 | 0.3245 | 0.4515 | yes |
+| trim | <= 5 (stretch) | % | 0.313 | 0.051 | 0.665 | 1.269 | yes |
+| passband_peak | <= 0.5 | dB | 0.1596 | 0.3721 | 0.3242 | 0.4516 | yes |
 | iin_rest | >= -30, <= 30 | mV | 2.426 | -4.64 | 1.168 | -0.5716 | yes |
-| func_spur | <= -30 | dBc | -35.69 | -31.17 | -30.88 | -34.53 | yes |
+| func_spur | <= -30 | dBc | -39.45 | -44.47 | -44.62 | -34.57 | yes |
 | fvf_peaking | <= 0.5 | dB | 0.2492 | 0.1294 | 0.1394 | 0.4414 | yes |
 | quad_monotonic | >= 1 |  | 1 | 1 | 1 | 1 | yes |
-| quad_linear_range | >= 100 | mV | 218.2 | 116.7 | 237 | 226.6 | yes |
-| quad_linear_range_lowhot | >= 100 | mV | 249.1 | 237 | 237 | 138.9 | yes |
-| quad_gm_temp | <= 1.15 |  | 0.9818 | 0.9524 | 0.9524 | 1.007 | yes |
-| f3db_mismatch | >= 3.5, <= 6.5 | MHz | 4.52 to 5.103 | - | - | - | yes |
-| dc_gain_hot | >= -0.5, <= 0.5 | dB | -0.1503 | -0.1644 | -0.1644 | -0.1302 | yes |
-| passband_peak_hot | <= 0.5 | dB | 0.3686 | 0.3245 | 0.3245 | 0.4618 | yes |
-| thd_hot | <= 1.0 | % | 0.4917 | 0.6858 | 0.6858 | 0.3977 | yes |
-| butterworth_shape | <= 1.0 | dB | 0.6713 | 0.679 | 0.4825 | 0.8905 | yes |
-| stopband_floor | <= -50 | dB | -56.96 | -59.94 | -61.4 | -51.52 | yes |
-| f3db_mismatch_outer | >= 3.5, <= 6.5 | MHz | - | 3.435 to 4.493 | - | 5.15 to 6.482 | no |
-| atten_20m_mismatch | >= 38 | dB | - | - | - | 37.65 to 42.74 | no |
+| quad_linear_range | >= 100 | mV | 218.2 | 116.8 | 236.9 | 226.7 | yes |
+| quad_linear_range_lowhot | >= 100 | mV | 249.1 | 236.9 | 236.9 | 138.8 | yes |
+| quad_gm_temp | <= 1.15 |  | 0.9818 | 0.9522 | 0.9522 | 1.007 | yes |
+| f3db_mismatch | >= 3.5, <= 6.5 | MHz | 4.616 to 5.043 | - | - | - | yes |
+| dc_gain_hot | >= -0.5, <= 0.5 | dB | -0.1503 | -0.1643 | -0.1643 | -0.1303 | yes |
+| passband_peak_hot | <= 0.5 | dB | 0.3686 | 0.3242 | 0.3242 | 0.4621 | yes |
+| thd_hot | <= 1.0 | % | 0.4915 | 0.6857 | 0.6857 | 0.3975 | yes |
+| butterworth_shape | <= 1.0 | dB | 0.6716 | 0.6777 | 0.4821 | 0.8898 | yes |
+| stopband_floor | <= -50 | dB | -56.95 | -59.94 | -61.39 | -51.51 | yes |
+| f3db_mismatch_outer | >= 3.5, <= 6.5 | MHz | - | 3.586 to 4.412 | - | 5.323 to 6.375 | yes |
+| atten_20m_mismatch | >= 38 | dB | - | - | - | 37.69 to 42.17 | no |
 
 `tools/results_table.py` wrote this table from the run's `spec/values.csv`. A row marked "no" is on `signoff/pending` with its reason.
 
@@ -71,7 +71,7 @@ Figures from the signoff run of 2026-12-23, 12:31-12:38 UTC. Every row runs on t
 
 The curves come from the same run's ac bench (extracted cdta, drawn by `tools/plot_ac.py`). The output pair of CDTA4 takes its own reference vzqo through a 2.5 kOhm, 5 pF arm in qref, so the z ripple on the shared vzq no longer sets a floor: the largest response from 30 to 100 MHz is -51.5 dB at ff_cold and lower elsewhere.
 
-Open (`signoff/pending`, with figures): dynamic range (46.7 dB at worst, limit 54), the DC gain over mismatch (4 of 30 samples outside +-0.5 dB), and the outer corners over mismatch (f3db_mismatch_outer, atten_20m_mismatch: the bias core, design review R6, was not redesigned). The Verilog-A model and its rows, the model fault and the datasheet aren't built yet. The drawn cdta is 0.070 mm2, over the 0.05 mm2 area budget (docs/layout.md). The crossings were not run again after this redesign (docs/crossings.md holds the runs on the second-pass cells).
+Open (`signoff/pending`, with figures): dynamic range (46.7 dB at worst, limit 54), the DC gain over mismatch (2 of 30 samples outside +-0.5 dB) and the 20 MHz attenuation over mismatch at ff_cold (1 of 30 samples at 37.7 dB, limit 38). The bias core now has 16 parallel copies and a start-up assist on the vbq line (docs/attempts/pbias.txt, fourth pass): the cutoff over mismatch at the outer corners is met, and start-up is 3.1-3.7 us. The core's mismatch at -40 C (sigma 7-8 % of the coded current, block) is still over the 3 % budget, and power at tt (7.82 mW) is 0.02 mW over the 7.8 mW budget, under the 8 mW limit. The Verilog-A model and its rows, the model fault and the datasheet aren't built yet. The drawn cdta is 0.070 mm2, over the 0.05 mm2 area budget (docs/layout.md). The crossings after this pass (docs/crossings.md) hold everywhere except slow transistors with low capacitance at -40 C, where the passband peak (0.509 dB) and the Butterworth shape (1.052 dB) miss their project limits; that case is on the pending list.
 
 ## Set-up
 

@@ -41,6 +41,38 @@ pair slow transistors with high capacitance and fast transistors with low capaci
 
 ## After the third pass
 
-Not run again: the cells changed on 2026-12-23 between 08:30 and 12:30 UTC (the cdu, the x
-ports, qref, the capacitors and the drawn cdta), and `make crossings` was not run on them. The
-figures above are from the second-pass cells and do not stand for the design now.
+The cells changed on 2026-12-23 between 08:30 and 12:30 UTC (the cdu, the x ports, qref, the
+capacitors and the drawn cdta), and `make crossings` was not run on them then. The tables above
+are from the second-pass cells.
+
+## After the fourth pass (bias core)
+
+Run: `make crossings`, 2026-12-23, 17:36-17:45 UTC, on the extracted cdta with pbias (16 core
+copies and the vbq assist) and qref from the schematic.
+
+Fast, hot, low supply (ff, 85 C, 1.62 V, vcm 0.81 V):
+
+| bench | figures |
+|---|---|
+| ac | f3db 5.36 MHz, DC gain -0.191 dB, 20 MHz attenuation 44.0 dB, passband peak 0.493 dB, shape 0.753 dB, floor -56.3 dB, iin rest +2.1 mV |
+| thd | 0.480 % (HD2 0.340 %, HD3 0.338 %) |
+| stab | overshoot 5.76 %, peaking 0.244 dB |
+| func | gain at 1 MHz -0.100 dB, largest spur -38.1 dBc |
+| quad | gm 260 uS, linear range 138.8 mV, monotonic, gm(-40 C)/gm(85 C) 0.988 |
+
+Every row holds; the passband peak is 0.007 dB inside its 0.5 dB limit.
+
+Passives against transistors (`tools/cross_passives.sh`):
+
+| transistors, R and C, temperature, supply | f3db (MHz) | DC gain (dB) | 20 MHz attenuation (dB) | peak (dB) | shape (dB) | floor (dB) |
+|---|---|---|---|---|---|---|
+| ff, high, -40 C, 1.98 V | 4.58 | -0.115 | 45.8 | 0.322 | 0.579 | -56.6 |
+| ff, high, 85 C, 1.98 V | 4.37 | -0.130 | 48.1 | 0.394 | 0.642 | -59.5 |
+| ss, low, -40 C, 1.62 V | 4.97 | -0.130 | 45.4 | **0.509** | **1.052** | -55.3 |
+| ss, low, 85 C, 1.62 V | 5.00 | -0.164 | 45.6 | 0.374 | 0.583 | -57.0 |
+
+Slow transistors with low capacitance at -40 C miss two project rows: the passband peak
+(0.509 dB, limit 0.5) and the Butterworth shape (1.052 dB, limit 1). The slow cells' excess
+phase is largest against the highest cutoff their corner reaches. The locked corners never pair
+slow transistors with low capacitance, so no CI row sees it; the case is on signoff/pending as
+crossing_ss_low_c_cold and in docs/failures.md (item 51).

@@ -329,3 +329,26 @@ devices, every net and capacitor kept. Both configurations simulate that netlist
     about 12:18 UTC, extracted). The largest components are at 0.25-0.75 MHz, not at 20 MHz or
     a harmonic: a slow tail of the power-up inside the 5-13 us window (the x ports' pass
     lengthened start-up at ss_cold from 4.5 to 5.6 us). Not mended: on the pending list.
+
+## pbias, fourth pass (design review R6)
+
+49. A larger core mirror slowed start-up past the func window (signoff sim of 2026-12-23, about
+    16:20 UTC, extracted cdta). Symptom: with every PMOS finger on pa at W=2 L=12 (six times the
+    area) and MR, MD1 at four times the area, startup was 15.3 us at ss_cold, func_spur -19.0 dBc
+    at ss_hot and the power bench 8.08 mW. Cause: the core's slow mode, C(pa) / (gm (1 - loop
+    gain)), grew with the gate area to 4-5 us at ss -40 C, and the current overshot by 30 % after
+    the start-up kick; the func and power windows (5-13 us, 8-10 us) fell inside the tail. Fix:
+    the area went into parallel copies instead (the same current density, so the same C/gm), and
+    a start-up assist charges the vbq line: startup 3.1-3.7 us at every corner.
+50. Re-centring the core to meet atten_20m over mismatch took thd_1m over its limit (signoff run of
+    2026-12-23, 16:50-16:58 UTC, extracted cdta). Symptom: with L(MR) 5.81 -> 5.83 (unit current
+    -2.3 % at ss -40 C) both mismatch rows at the outer corners were met (3.5165 MHz, 38.005 dB),
+    but thd_1m at ss_cold came to 1.016 % (0.965 % before). Cause: a smaller gm swings the z nodes
+    further for the same input, and the thd at ss_cold had a margin of 3.5 %. Fix: L(MR) back to
+    5.81; atten_20m_mismatch stays on the pending list (37.685 dB, 1 of 30 samples outside).
+51. Slow transistors with low MIM and resistor corners at -40 C, 1.62 V miss the passband peak and
+    the Butterworth shape (`make crossings`, 2026-12-23, 17:36-17:45 UTC, extracted cdta): peak
+    0.509 dB (limit 0.5), shape 1.052 dB (limit 1). Cause: the slow cells' excess phase (cdu and x
+    ports) is largest at -40 C, and low capacitance puts the cutoff at 4.97 MHz, where that phase
+    costs the most. The capacitor ratios were set on the locked corners, which pair slow transistors
+    with high capacitance. Not mended: on signoff/pending (crossing_ss_low_c_cold).

@@ -36,3 +36,12 @@ ports without cascodes, PMOS sources at gm/I 5-7 /V: noise 105.8-111 nA, DR 49.6
 (schematic, x ports alone); (3) both merged with the capacitors near the prototype ratio and the
 quiet output-pair reference, on the extracted cdta: the figures of README's run. The budget's
 analysis is in docs/dr-budget.md.
+
+## Fourth pass: the bias core (2026-12-23, 15:20-17:30 UTC)
+
+`pbias.txt`, fourth pass, holds three attempts on the bias core for the rows over mismatch at the
+outer corners (f3db_mismatch_outer, atten_20m_mismatch): R6-1 (part of the core's current from
+iref), R6-2 (more gate area at the same current) and R6-3 (16 parallel copies and a vbq start-up
+assist, kept). After the signoff run of 17:21-17:30 UTC f3db_mismatch_outer is met;
+atten_20m_mismatch has 1 of 30 samples at 37.7 dB and stays pending, because the lower centre that
+meets it takes thd_1m at ss_cold over its limit (docs/failures.md, items 49 and 50).
