@@ -6,7 +6,8 @@ CONFIG   := signoff/pawl_ladder.toml
 XSCHEM   := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON   ?= python3
 
-.PHONY: all netlists layout extract sim test pytest signoff crossings gradient thd-freq zcap clean
+# the Verilog-A CDTA model compiled by OpenVAF (the .osdi stays in build/)
+.PHONY: all netlists layout extract model sim test pytest signoff crossings gradient thd-freq zcap records plots clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -40,6 +41,12 @@ build/pex/cdta.spice: build/layout/cdta.gds build/netlists/cdta.spice tools/merg
 	signoff extract -D pex= signoff/cdta.toml cdta
 	$(PYTHON) tools/merge_fingers.py build/extracted/cdta.spice $@
 
+model: build/model/cdta.osdi
+build/model/cdta.osdi: model/cdta.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ || { echo "no $@"; exit 1; }
+
 # the main job: the whole filter at typical, its table
 sim: netlists layout extract
 	for b in ac thd power func; do signoff sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
@@ -48,11 +55,11 @@ sim: netlists layout extract
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout extract
+signoff: netlists layout extract model
 	signoff run signoff/cdta.toml
 	signoff run $(CONFIG)
 
-test: netlists layout extract pytest signoff
+test: netlists layout extract model pytest signoff
 
 # the specification's crossings, run once outside CI (docs/crossings.md): fast and hot at the
 # low supply for the short benches, and the passives against the transistors for ac
@@ -77,6 +84,25 @@ thd-freq: netlists
 # the effective capacitance at each z node and the ratios against the prototype, outside CI
 zcap: netlists
 	$(PYTHON) tools/zcap.py $(CORNER)
+
+# records too long for CI, from the Verilog-A model fitted at each corner, outside CI
+# (docs/records.md): THD against amplitude (with the transistors' at four amplitudes) and a
+# long two-tone run; every run is made, failures are written into the records
+records: netlists layout extract model
+	$(PYTHON) tools/records.py
+
+# the datasheet's curves (docs/datasheet.md) from a run's spec folder and the model's THD records;
+# RUN_NAME names that run in every title (make plots RUN_NAME="signoff run of ..."); the THD
+# curve names the records' own run, from their first line
+RUN      ?= build/signoff/pawl_ladder/spec
+RUN_NAME ?=
+RECORDS  ?= docs/records/thd_amplitude.txt docs/records/thd_transistors.txt
+plots:
+	@test -n "$(RUN_NAME)" || { echo 'plots: set RUN_NAME to the run that made $(RUN), e.g. make plots RUN_NAME="signoff run of 2026-12-23, 17:21 UTC"'; exit 1; }
+	$(PYTHON) tools/plot_ac.py $(RUN)/ac "$(RUN_NAME)"
+	$(PYTHON) tools/plot_noise.py $(RUN) "$(RUN_NAME)"
+	$(PYTHON) tools/plot_trim.py $(RUN) "$(RUN_NAME)"
+	$(PYTHON) tools/plot_thd_amp.py $(RECORDS)
 
 clean:
 	rm -rf build

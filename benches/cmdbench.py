@@ -1,4 +1,4 @@
-"""Shared by the command benches (dr, trim): write a deck around the filter and run ngspice.
+"""Shared by the command benches (dr, trim, model, im3): write a deck around the filter and run ngspice.
 
 A deck is the corner's header and the cells that signoff hands over
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, the drawn cdta among them), the filter's level, the
@@ -32,10 +32,13 @@ NETLISTS = [os.environ["SIGNOFF_NETLIST"],
             f"{ROOT}/benches/dut.spice"]
 
 
-def run(name, body, control):
-    """Run one ngspice deck named NAME in the run folder; return its log text."""
+def run(name, body, control, netlists=None):
+    """Run one ngspice deck named NAME in the run folder; return its log text.
+
+    NETLISTS follow the corner's header unless the bench names its own list (the model's
+    fit holds single cells, and its ladder takes the model in place of the cells)."""
     deck = [f"* {name}", f".include {os.environ['SIGNOFF_HEADER']}"]
-    deck += [f".include {path}" for path in NETLISTS]
+    deck += [f".include {path}" for path in (NETLISTS if netlists is None else netlists)]
     deck += body
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     deck += control

@@ -252,6 +252,77 @@ def spur_dbc(t, x, f_carrier, f_base, t0, periods, f_max):
     return float(20 * math.log10(worst / amp[kc]))
 
 
+def im3_dbc(t, x, f1, f2, f_base, t0, periods):
+    """Two-tone third-order intermodulation: the larger of the products at 2 f1 - f2 and
+    2 f2 - f1, in dB below the smaller of the two tones.
+
+    The record is `periods` whole periods of f_base, on which both tones and both products
+    fall. Returns a negative number when the products are below the tones. Tones more than
+    20 dB apart, or products below -160 dBc, are not a two-tone record and fail.
+    """
+    if not 0 < f1 < f2:
+        raise MeasError("two tones f1 < f2 are needed")
+    _, y = uniform(t, x, t0, periods, f_base)
+    freq, amp = spectrum(y, f_base * 256)
+    tones = [amp[_bin(freq, f)] for f in (f1, f2)]
+    products = [amp[_bin(freq, f)] for f in (2 * f1 - f2, 2 * f2 - f1)]
+    if not min(tones) > 0.1 * max(tones):
+        raise MeasError("a tone is missing: the two tones are more than 20 dB apart")
+    worst = max(products)
+    # below -160 dBc is arithmetic, not a circuit: no distortion to measure
+    if not worst > 1e-8 * min(tones):
+        raise MeasError("no intermodulation above -160 dBc: the record holds no distortion to measure")
+    return float(20 * math.log10(worst / min(tones)))
+
+
+# ---------------------------------------------------------------- the model's fit
+
+def cubic_fit(x, y, lim, what="curve"):
+    """k1, k2, k3 of a least-squares cubic y = k0 + k1 x + k2 x^2 + k3 x^3 over |x| <= lim.
+
+    The constant k0 (an offset) is left out of the answer; fit_rms_pct is the residual's rms
+    in percent of y's span over the range. Fewer than 20 points in the range, or a y that does
+    not move, fail."""
+    x, y = _pair(x, y, 4, what)
+    sel = np.abs(x) <= lim * (1 + 1e-9)
+    if sel.sum() < 20:
+        raise MeasError(f"{what}: only {sel.sum()} points inside +-{lim:g}")
+    c = np.polyfit(x[sel], y[sel], 3)
+    resid = y[sel] - np.polyval(c, x[sel])
+    span = np.ptp(y[sel])
+    if not span > 0:
+        raise MeasError(f"{what}: y does not move over the range")
+    return {"k1": float(c[2]), "k2": float(c[1]), "k3": float(c[0]),
+            "fit_rms_pct": float(100 * np.sqrt(np.mean(resid ** 2)) / span)}
+
+
+def rc_branch(y_lo, f_lo, y_hi, f_hi, least=0.02):
+    """A node's capacitance c and a series branch cs + rs from its admittance at two frequencies.
+
+    Y = G0 + jw c + jw cs / (1 + jw rs cs), with w rs cs small at f_lo: there the capacitance
+    is c + cs; at f_hi the branch adds the conductance G - G0 and the capacitance
+    cs / (1 + x^2), x = w rs cs. A capacitance that falls by less than `least` (a fraction)
+    between the two, or a conductance that does not rise, is a plain capacitor: cs = 0.
+    Returns (c, cs, rs); rs is None when cs = 0."""
+    if not (0 < f_lo < f_hi):
+        raise MeasError("two frequencies f_lo < f_hi are needed")
+    y_lo, y_hi = complex(y_lo), complex(y_hi)
+    if not all(math.isfinite(v) for v in (y_lo.real, y_lo.imag, y_hi.real, y_hi.imag)):
+        raise MeasError("an admittance is not a number")
+    w = 2 * math.pi * f_hi
+    c0, c5, g = y_lo.imag / (2 * math.pi * f_lo), y_hi.imag / w, (y_hi.real - y_lo.real) / w
+    if not c5 > 0:
+        raise MeasError(f"the node's capacitance at {f_hi:g} Hz is not positive")
+    if c0 - c5 < least * c5 or g <= 0:
+        return c5, 0.0, None
+    yb = g * g / (c0 - c5)
+    c = c5 - yb
+    if not c > 0:
+        raise MeasError("the branch takes more than the node's whole capacitance")
+    cs = c0 - c
+    return c, cs, (g / yb) / w / cs
+
+
 def overshoot_pct(t, x, t_step, t_end):
     """Overshoot of a step response, in percent of the step.
 

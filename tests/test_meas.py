@@ -151,6 +151,87 @@ def test_spur_picks_the_larger_in_either_order():
         assert meas.spur_dbc(t, x, f0, f0, 0.0, 8, 50e6) == pytest.approx(-27.96, abs=0.1)
 
 
+def _two_tone(a_lo, a_hi, t):
+    """Tones of 1.0 at 0.9 and 1.1 MHz, with products a_lo at 0.7 and a_hi at 1.3 MHz."""
+    return (np.sin(2 * np.pi * 0.9e6 * t) + np.sin(2 * np.pi * 1.1e6 * t)
+            + a_lo * np.sin(2 * np.pi * 0.7e6 * t) + a_hi * np.sin(2 * np.pi * 1.3e6 * t))
+
+
+def test_im3_known_products_either_order():
+    t = np.linspace(0, 20e-6, 40001)
+    # the larger product counts, whichever side it is on: 0.01 is -40 dBc, 0.005 is -46
+    for lo, hi in ((0.01, 0.005), (0.005, 0.01)):
+        assert meas.im3_dbc(t, _two_tone(lo, hi, t), 0.9e6, 1.1e6, 0.1e6, 0.0, 2) == pytest.approx(-40.0, abs=0.05)
+    # twice the product is 6 dB more; the smaller tone is the reference
+    assert meas.im3_dbc(t, _two_tone(0.02, 0.0, t), 0.9e6, 1.1e6, 0.1e6, 0.0, 2) == pytest.approx(-33.98, abs=0.05)
+    x = _two_tone(0.01, 0.0, t) - 0.5 * np.sin(2 * np.pi * 1.1e6 * t)
+    assert meas.im3_dbc(t, x, 0.9e6, 1.1e6, 0.1e6, 0.0, 2) == pytest.approx(-33.98, abs=0.05)
+
+
+def test_im3_bad_input_fails():
+    t = np.linspace(0, 20e-6, 40001)
+    with pytest.raises(MeasError):
+        meas.im3_dbc(t, _two_tone(0.0, 0.0, t), 0.9e6, 1.1e6, 0.1e6, 0.0, 2)   # no products
+    with pytest.raises(MeasError):
+        meas.im3_dbc(t, _two_tone(0.01, 0.0, t), 1.1e6, 0.9e6, 0.1e6, 0.0, 2)  # tones swapped
+    with pytest.raises(MeasError):
+        meas.im3_dbc(t, _two_tone(0.01, 0.0, t), 0.9e6, 1.1e6, 0.1e6, 0.0, 3)  # window past the run
+    with pytest.raises(MeasError):
+        meas.im3_dbc(t, np.sin(2 * np.pi * 1.1e6 * t), 0.9e6, 1.1e6, 0.1e6, 0.0, 2)  # a tone missing
+
+
+# ------------------------------------------------------------ the model's fit
+
+def test_cubic_fit_known_coefficients_and_range():
+    x = np.linspace(-0.15, 0.15, 301)
+    y = 3e-6 + 250e-6 * x + 5e-6 * x ** 2 - 2e-4 * x ** 3
+    c = meas.cubic_fit(x, y, 0.1)
+    assert c["k1"] == pytest.approx(250e-6, rel=1e-6)
+    assert c["k2"] == pytest.approx(5e-6, rel=1e-4)
+    assert c["k3"] == pytest.approx(-2e-4, rel=1e-4)
+    assert c["fit_rms_pct"] < 1e-6
+    # the range counts: a bend outside +-0.1 does not reach the answer
+    y2 = y + np.where(np.abs(x) > 0.1, 1e-3 * np.sign(x) * (np.abs(x) - 0.1), 0.0)
+    assert meas.cubic_fit(x, y2, 0.1)["k1"] == pytest.approx(250e-6, rel=1e-6)
+    assert meas.cubic_fit(x, y2, 0.15)["k1"] != pytest.approx(250e-6, rel=1e-3)
+
+
+def test_cubic_fit_bad_input_fails():
+    x = np.linspace(-0.1, 0.1, 101)
+    with pytest.raises(MeasError):
+        meas.cubic_fit(x, np.full_like(x, 1e-6), 0.1)       # does not move
+    with pytest.raises(MeasError):
+        meas.cubic_fit(x, x, 0.001)                          # too few points in range
+    with pytest.raises(MeasError):
+        meas.cubic_fit(x, x[:50], 0.1)                       # garbled: lengths differ
+
+
+def _y_branch(f, c, cs, rs, g0=0.25e-6):
+    w = 2 * math.pi * f
+    return g0 + 1j * w * c + 1j * w * cs / (1 + 1j * w * rs * cs)
+
+
+def test_rc_branch_recovers_a_known_branch():
+    c, cs, rs = 1.42e-12, 0.72e-12, 75e3
+    got = meas.rc_branch(_y_branch(10e3, c, cs, rs), 10e3, _y_branch(5e6, c, cs, rs), 5e6)
+    assert got[0] == pytest.approx(c, rel=2e-3)
+    assert got[1] == pytest.approx(cs, rel=5e-3)
+    assert got[2] == pytest.approx(rs, rel=5e-3)
+    # a plain capacitor has no branch
+    plain = meas.rc_branch(_y_branch(10e3, 1e-12, 0, 1), 10e3, _y_branch(5e6, 1e-12, 0, 1), 5e6)
+    assert plain[0] == pytest.approx(1e-12, rel=1e-6) and plain[1] == 0.0 and plain[2] is None
+
+
+def test_rc_branch_bad_input_fails():
+    y = _y_branch(5e6, 1e-12, 0.5e-12, 50e3)
+    with pytest.raises(MeasError):
+        meas.rc_branch(y, 5e6, y, 10e3)                      # frequencies swapped
+    with pytest.raises(MeasError):
+        meas.rc_branch(complex("nan"), 10e3, y, 5e6)         # garbled
+    with pytest.raises(MeasError):
+        meas.rc_branch(-1j * 1e-9, 10e3, -1j * 1e-6, 5e6)    # an inductive node
+
+
 # ------------------------------------------------------------ noise and range
 
 def test_integrated_white_noise():

@@ -1,4 +1,8 @@
-"""Print README's results table from a signoff run's spec/values.csv.
+"""Print the results table of README and the datasheet from a signoff run's spec/values.csv.
+
+Each row says where its figures come from: "extracted" (the filter on the extracted cdta,
+pbias and qref from the schematic), "schematic" (the quad bench's x port from the schematic)
+or "model" (the Verilog-A CDTA model; model_f3db sets it against the extracted filter).
 
 usage: python3 tools/results_table.py build/signoff/pawl_ladder/spec/values.csv "RUN NAME"
 """
@@ -7,6 +11,15 @@ import sys
 import tomllib
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+
+
+def view(spec):
+    bench = spec["figure"].split(".")[0]
+    if bench in ("model", "im3"):
+        return "model" + (" vs extracted" if bench == "model" else "")
+    if bench == "quad":
+        return "schematic"
+    return "extracted"
 
 
 def main(path, run):
@@ -19,12 +32,14 @@ def main(path, run):
     with open(path) as fh:
         for r in csv.DictReader(fh):
             vals.setdefault(r["row"], []).append(r)
-    print(f"Figures from {run}. Every row runs on the extracted cdta (Magic, C only) with pbias and "
-          "qref from the schematic, except the quad rows (quad_*), whose bench holds one x port from "
-          "the schematic. Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.")
+    print(f"Figures from the {run}. The column 'from' gives each row's view: extracted (the filter "
+          "on the extracted cdta, Magic, C only, with pbias and qref from the schematic), schematic "
+          "(the quad rows, whose bench holds one x port from the schematic) or model (the Verilog-A "
+          "CDTA model in the ladder, fitted at the corner; model_f3db sets it against the extracted "
+          "filter). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.")
     print()
-    print("| row | limit | unit | " + " | ".join(CORNERS) + " | met |")
-    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    print("| row | from | limit | unit | " + " | ".join(CORNERS) + " | met |")
+    print("|---|---|---|---|" + "---|" * len(CORNERS) + "---|")
     for name, spec in limits.items():
         lim = []
         if "min" in spec:
@@ -47,7 +62,7 @@ def main(path, run):
             good = all(("min" not in spec or x >= spec["min"]) and ("max" not in spec or x <= spec["max"])
                        for x in v)
             ok = "yes" if good else "no"
-        print(f"| {name} | {limit} | {spec.get('unit', '')} | " + " | ".join(cells) + f" | {ok} |")
+        print(f"| {name} | {view(spec)} | {limit} | {spec.get('unit', '')} | " + " | ".join(cells) + f" | {ok} |")
 
 
 if __name__ == "__main__":

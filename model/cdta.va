@@ -1,0 +1,116 @@
+// cdta: behavioural model of pawl-ladder's current differencing transconductance amplifier
+//
+//   I(p -> ref) = V(p, ref) / rp                 p input resistance
+//   I(n -> ref) = V(n, ref) / rn                 n input resistance
+//   Iz          = Ip' - In'                      out of z, into the integrating capacitor, where
+//                Ip' = (kp1 Ip + kp2 Ip^2 + kp3 Ip^3) / (1 + s tp)
+//                In' = (kn1 In + kn2 In^2 + kn3 In^3) / (1 + s tn):
+//                                                the differencing unit's gain, its distortion
+//                                                and its own lag (its mirrors)
+//               - (V(z) - vzq) / rz              z's output resistance
+//               - cz dV(z)/dt                    z's own capacitance (quad gates, cdu drains, wiring)
+//               - Izs, czs in series with rzs    z's lossy part: an off output pair's quad gates,
+//                                                whose sources float behind a high resistance
+//   Ixk         = gmk u + g2k u^2 + g3k u^3      out of x port k, u = V(z) - vzq
+//               - V(xk, ref) / rok               the port's output resistance
+//
+// k = 1, 2 and o (the output pair xo1, xo2, on when ono = 1). The x ports are static:
+// the model carries no pole of the quads or their mirrors. Every value is a
+// parameter, fitted at each corner from block simulations of the transistor cell
+// (benches/modelfit.py). Each cubic holds over its fitted range (|u| <= ulim for the
+// ports, |I| <= ilim for the inputs); beyond it the curve carries on along its slope at the edge, so the model stays monotonic
+// where the fit has no data. The port currents return through ref (vcm), and the
+// model carries no offsets and no supply current. Continuous-time only (OpenVAF).
+`include "constants.vams"
+`include "disciplines.vams"
+
+module cdta(p, n, z, x1, x2, xo1, xo2, ref);
+    inout p, n, z, x1, x2, xo1, xo2, ref;
+    electrical p, n, z, x1, x2, xo1, xo2, ref;
+
+    // inputs of the current differencing unit
+    parameter real rp = 300 from (0:inf);        // ohm
+    parameter real rn = 300 from (0:inf);        // ohm
+    parameter real kp1 = 1 from (0:inf);         // Iz from Ip: kp1 Ip + kp2 Ip^2 + kp3 Ip^3
+    parameter real kp2 = 0;                      // 1/A
+    parameter real kp3 = 0;                      // 1/A^2
+    parameter real kn1 = 1 from (0:inf);         // Iz from In, the same
+    parameter real kn2 = 0;
+    parameter real kn3 = 0;
+    parameter real ilim = 40e-6 from (0:inf);    // A, half-width of the fitted range of Ip, In
+    parameter real tp = 0 from [0:inf);          // s, lag of the p path to z
+    parameter real tn = 0 from [0:inf);          // s, lag of the n path to z
+    // z
+    parameter real rz = 1e6 from (0:inf);        // ohm
+    parameter real cz = 0.5e-12 from [0:inf);    // F
+    parameter real czs = 0 from [0:inf);         // F, the series branch at z
+    parameter real rzs = 1e5 from (0:inf);       // ohm
+    parameter real vzq = 0.9;                    // V, z's rest (the quads' reference), to ground
+    // x ports: gm (S), g2 (A/V^2), g3 (A/V^3), ro (ohm)
+    parameter real gm1 = 250e-6 from [0:inf);
+    parameter real g21 = 0;
+    parameter real g31 = 0;
+    parameter real ro1 = 1e5 from (0:inf);
+    parameter real gm2 = 250e-6 from [0:inf);
+    parameter real g22 = 0;
+    parameter real g32 = 0;
+    parameter real ro2 = 1e5 from (0:inf);
+    parameter real gmo = 250e-6 from [0:inf);
+    parameter real g2o = 0;
+    parameter real g3o = 0;
+    parameter real roo = 1e5 from (0:inf);
+    parameter integer ono = 0 from [0:1];       // 1: the output pair is biased (CDTA4)
+    parameter real ulim = 0.15 from (0:inf);     // V, half-width of the fitted range of u
+
+    // internal: the lagged input currents as voltages, RSC volts per ampere
+    electrical wp, wn, zs;
+    localparam real RSC = 1e3;
+
+    real u, ip, in, ipz, inz, i1, i2, io;
+
+    // a cubic k1 x + k2 x^2 + k3 x^3 inside |x| <= lim, its tangent outside
+    analog function real cubic;
+        input x, k1, k2, k3, lim;
+        real x, k1, k2, k3, lim, xc;
+        begin
+            xc = min(max(x, -lim), lim);
+            cubic = k1 * xc + k2 * xc * xc + k3 * xc * xc * xc
+                  + (k1 + 2 * k2 * xc + 3 * k3 * xc * xc) * (x - xc);
+        end
+    endfunction
+
+    analog begin
+        ip = V(p, ref) / rp;
+        in = V(n, ref) / rn;
+        I(p, ref) <+ ip;
+        I(n, ref) <+ in;
+
+        ipz = cubic(ip, kp1, kp2, kp3, ilim);
+        inz = cubic(in, kn1, kn2, kn3, ilim);
+        // the lags: V(w) + t dV(w)/dt = RSC i
+        I(wp) <+ V(wp) - RSC * ipz;
+        I(wp) <+ ddt(tp * V(wp));
+        I(wn) <+ V(wn) - RSC * inz;
+        I(wn) <+ ddt(tn * V(wn));
+
+        // the differencing: Ip' - In' leaves the model at z (so it enters as -(Ip' - In'))
+        I(z) <+ -(V(wp) - V(wn)) / RSC + (V(z) - vzq) / rz + ddt(cz * V(z));
+
+        I(z, zs) <+ V(z, zs) / rzs;
+        I(zs) <+ ddt(czs * V(zs));
+
+        u = V(z) - vzq;
+        i1 = cubic(u, gm1, g21, g31, ulim);
+        i2 = cubic(u, gm2, g22, g32, ulim);
+        I(x1, ref) <+ -i1 + V(x1, ref) / ro1;
+        I(x2, ref) <+ -i2 + V(x2, ref) / ro2;
+        if (ono == 1) begin
+            io = cubic(u, gmo, g2o, g3o, ulim);
+            I(xo1, ref) <+ -io + V(xo1, ref) / roo;
+            I(xo2, ref) <+ -io + V(xo2, ref) / roo;
+        end else begin
+            I(xo1, ref) <+ 0;
+            I(xo2, ref) <+ 0;
+        end
+    end
+endmodule

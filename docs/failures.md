@@ -352,3 +352,40 @@ devices, every net and capacitor kept. Both configurations simulate that netlist
     ports) is largest at -40 C, and low capacitance puts the cutoff at 4.97 MHz, where that phase
     costs the most. The capacitor ratios were set on the locked corners, which pair slow transistors
     with high capacitance. Not mended: on signoff/pending (crossing_ss_low_c_cold).
+
+## The Verilog-A model
+
+52. The first model's cutoff was 7.7 % low, with no passband peak (model bench, signoff sim of
+    2026-12-23, about 19:30 UTC, tt). Symptom: four models with rp, rn, rz, cz and static cubic
+    x ports gave 4.43 MHz against the transistors' 4.795 MHz, and a peak of 0 dB against 0.16 dB.
+    Cause: the MIM ratios are leaned for the loops' excess phase (docs/attempts/shape.txt), and
+    a model without that phase is over-damped. The fit showed where the phase sits: at 5 MHz the
+    cdu's Iz/Ip lags by 2.9 degrees and Iz/In by 3.5, while an x port alone lags by 0.4-0.5.
+    Fix: the model's differencing unit carries one pole per input (tp, tn), fitted from that
+    phase; the x ports stay static. The error fell to 0.6 %, but the peak rose to 0.52 dB (item 53).
+53. With the lag, the model peaked by 0.52 dB against the transistors' 0.16 dB (the same sim).
+    Cause: z's admittance in CDTA1-3 is not a plain capacitor. The off output pair's quad gates
+    sit on floating sources behind a high resistance. At tt the capacitance falls from 2.14 pF
+    at 10 kHz to 1.42 pF above 20 MHz, and the conductance rises to 10-12 uS near the cutoff. That
+    damps the loops, and a plain cz read at 5 MHz leaves it out. Fix: a series branch czs + rzs
+    at z, fitted from the capacitance at 10 kHz and the capacitance and conductance at 5 MHz
+    (at tt 1.42 pF + 0.72 pF in series with 75 kOhm). CDTA4, whose output pair is on, has none.
+    Peak 0.07 dB, cutoff error 2.25 % at tt (model bench, signoff run of 2026-12-23,
+    20:04-20:14 UTC).
+54. The model's THD is lower than the transistors': 0.20 % against 0.46 % at tt for 30 uA at
+    1 MHz, and 0.34 % against 0.96 % at ss_cold (`make records`, 2026-12-23, 20:51-20:55 UTC).
+    Cause: the model's nonlinearity is static: a cubic of each x port against u, and of the
+    cdu's Iz against Ip and In, all fitted by slow ramps. The transistors' HD2 at 1 MHz is
+    dynamic: the cdu's follower-drain capacitance returns a signal current to the n output
+    cascode (design review R1). The model's HD2 is 12-20 dB under the transistors'; its HD3 is
+    within 3 dB at tt and ss_hot. Beyond the fitted range (|u| <= 0.1 V, about 45 uA in) the model
+    goes on linearly, so its THD flattens near 1 %, while the transistors' reaches 11-16 % at
+    120 uA. Not mended: the records state it (docs/records.md), and the model's im3 is optimistic
+    by as much as its HD3 is.
+55. At ss_hot the cutoff stops rising with the code above code 24 (trim bench, signoff run of
+    2026-12-23, 20:04-20:14 UTC, extracted cdta). It peaks at 5.13 MHz at code 24, then falls
+    to 2.85 MHz at code 28. The code nearest 5 MHz there is 25, on the falling side, with 10.6 %
+    THD. Cause not found yet. The coded x-port current at 85 C and a high code is 1.6 times the
+    nominal or more, and at 1.62 V a quad tail or an x mirror probably runs out of headroom.
+    The trim row, which judges only the distance from 5 MHz, is met (0.665 %). Not mended: on
+    signoff/pending (trim_fold_ss_hot).

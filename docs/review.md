@@ -40,4 +40,10 @@ extracted cdta (pbias and qref from the schematic), unless another run is named.
 | R5 DC gain over mismatch | locked row dc_gain_mismatch (30 samples) | unmet, pending: -0.58 to +0.37 dB, 2 of 30 outside (signoff run of 17:21-17:30 UTC, after the bias core's fourth pass; -0.70 to +0.44 before); the cdu's p mirrors doubled in area cut the block's p-gain sigma from 0.116 to 0.085 dB |
 | R6 bias core mismatch spreads the cutoff | project rows f3db_mismatch (tt), f3db_mismatch_outer (ss_cold, ff_cold), atten_20m_mismatch (ff_cold), 30 samples each; benches/blocks/pbias_mismatch.sp at tt and at both cold corners | partly fixed (signoff run of 17:21-17:30 UTC): three attempts in docs/attempts/pbias.txt (fourth pass). The absolute current from iref took the slope with it (1.15 against 1.6); more gate area on pa slowed start-up past the func window; kept: 16 parallel copies of the core and a start-up assist on vbq. Coded-current sigma 5.5 -> 4.1 % at tt, 10.8 -> 7.9 % at ss -40 C (block, schematic, 30 seeds; budget 3 %). f3db_mismatch_outer met (3.59-6.38 MHz); atten_20m_mismatch 37.7 dB, 1 of 30 outside, pending |
 | R7 wells of the body-tied quads | Magic DRC and the kit's KLayout deck on the two-pocket row, then the whole cell (signoff/cdta.toml) | decided and drawn: isolated p-wells, a b b a at the pocket level (docs/layout.md); signoff run of signoff/cdta.toml: SIGNOFF PASS |
-| R8 gain rests on ratios between instances | `make gradient` (0.5 mV per 100 um across the four instances, ac at tt, outside CI) | run: DC gain moves by at most 0.002 dB, the cutoff by 1 to 4 % with the bias at one end of the row; placement rule in docs/layout.md |
+| R8 gain rests on ratios between instances | `make gradient` (0.5 mV per 100 um across the four instances, ac at tt, outside CI) | run: DC gain moves by at most 0.002 dB, the cutoff by 1 to 4 % with the bias at one end of the row; placement rule in docs/layout.md and in the datasheet (docs/datasheet.md, "Placement of the four CDTAs") |
+
+## The plan's lesser points on the model
+
+| point | run or row that answers it | status |
+|---|---|---|
+| fit the model's cubic term on the whole CDTA (Ix against Ip), since the FVF cells distort too | model bench (benches/modelfit.py): on the extracted cdta with its real loads, a cubic of each x port's current against u and of the cdu's Iz against Ip and In, from slow ramps; the row model_f3db at every corner | built. model_f3db met, 1.29-2.25 % (signoff run of 2026-12-23, 20:04-20:14 UTC). The static cubics leave out the transistors' dynamic HD2: the model's THD is about half the transistors' (docs/records.md, docs/failures.md item 54) |

@@ -1,0 +1,205 @@
+# pawl-ladder datasheet
+
+Current-mode 4th-order Butterworth lowpass, 5 MHz, on SKY130.
+
+## What it is
+
+pawl-ladder is a current-mode, 4th-order Butterworth lowpass channel-select filter with a 5 MHz
+cutoff, for a narrowband receiver's baseband on SKY130. It takes a mixer's output current at
+`iin` and hands current to the next stage at `iout`, with 0 dB of current gain at DC. It is a
+resistor-less leapfrog of four CDTAs (current differencing transconductance amplifiers), each
+integrating on a grounded MIM capacitor, with linearized cross-coupled NMOS quads as
+transconductors (after Xu et al., "Low-Voltage High-Linearity Wideband Current Differencing
+Transconductance Amplifier and Its Application on Current-Mode Active Filter", Radioengineering
+2014, sections 3.2 and 5.2). The gm bias follows a 5-bit code from pins, which trims the cutoff, and
+rises with temperature to hold gm over it. The CDTA is drawn in Magic; the bias cells pbias and qref are xschem
+schematics, and the filter's level is hand-written SPICE.
+
+## Block diagram
+
+```
+            +--------------------------------------------------------------+
+  iin ----->| p1 [CDTA1] z1-C1   x1 -> n1     x2 -> p2        (xo off)     |
+            |    n1 <- x1(CDTA1) + x1(CDTA2)                               |
+            | p2 [CDTA2] z2-C2   x1 -> n1     x2 -> p3        (xo off)     |
+            | p3 [CDTA3] z3-C3   x1 -> n2     x2 -> p4        (xo off)     |
+            | p4 [CDTA4] z4-C4   x1 -> n3     x2 -> n4   xo1+xo2 -> iout   |---> iout
+            |                                                              |     1 kOhm || 0.5 pF
+  iref ---->| pbias: iref, code[4:0] -> coded PTAT lines (x ports),         |
+  code[4:0]>|        fixed lines (cdu); qref: the quads' rest voltage vzq  |
+  vcm ----->|                                                              |
+            +--------------------------------------------------------------+
+  CDTA = cdu (two flipped-voltage-follower current cells: Iz = Ip - In)
+       + four x ports (quad + xmirror: Ix = gm (Vz - Vzq)); xo1, xo2 on in CDTA4 only
+```
+
+The ladder is the doubly terminated LC prototype (g1..g4 = 0.7654, 1.8478, 1.8478, 0.7654),
+each element a grounded MIM at a CDTA's z node. CDTA4 drives `iout` with its output pair
+(2 gm), which scales the prototype's -6 dB to 0 dB.
+
+## Pins
+
+Subcircuit `pawl_ladder iin iout vcm iref code4 code3 code2 code1 code0 vdd vss`.
+
+| pin | direction | rest / range | driven by or loading |
+|---|---|---|---|
+| iin | current in | rests at vcm within +-30 mV (row iin_rest); signal 30 uA peak at 1 MHz for the THD row | the mixer's output current, source impedance 20 kOhm \|\| 0.5 pF to vcm; enters CDTA1's p input (a flipped-voltage-follower cell) |
+| iout | current out | current into a load at vcm; DC current gain 0 dB (row dc_gain, +-0.5 dB) | the next stage's input, 1 kOhm \|\| 0.5 pF to vcm; driven by CDTA4's output pair xo1 + xo2 |
+| vcm | voltage in | vdd/2: 0.81 V at 1.62 V, 0.9 V at 1.8 V, 0.99 V at 1.98 V | a mid-rail source off the IP; inside, the gates of each cdu's level-shift sources and the sources of its follower-gate replica, whose bias current it carries; the source and load impedances at iin and iout return to it |
+| iref | current, drawn out | 20 uA; the pin sits at vdd - VSG, at least 0.4 V | an external 20 uA sink to vss; loads it with pbias's PMOS diode to vdd (16 fingers at 1.25 uA), the reference of the fixed lines (5 uA a unit) |
+| code4..code0 | logic in, static | vss or vdd; code 16 (10000) is nominal; code 0 turns every x port off | static levels from off the IP; loads: the gates of pbias's bit switches; the coded lines are code/16 x 5 uA a unit x t(T), t from a MOS-only PTAT core |
+| vdd | supply | 1.62 to 1.98 V | the supply; at most 8 mW at 1.8 V, 27 C (row power) |
+| vss | ground | 0 V | the MIMs' bottom plates and the substrate |
+
+Temperature: -40 to 85 C.
+
+## Operating conditions
+
+The four corners of the locked specification ("pawl-ladder: the specification's corners and
+rows", section "Four corners"). Every row runs at each of them unless it names its own.
+
+| corner | process | vdd (V) | temperature (C) | R and C | vcm (V) | what binds there |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical | 0.9 | typical |
+| ss_cold | ss | 1.62 | -40 | high | 0.81 | the least headroom (highest thresholds): swing and THD |
+| ss_hot | ss | 1.62 | 85 | high | 0.81 | the lowest gm/C, so the lowest cutoff, and the most thermal noise |
+| ff_cold | ff | 1.98 | -40 | low | 0.99 | the highest gm/C, so the highest cutoff and the least attenuation at 20 MHz |
+
+## Results at every corner
+
+Figures from the signoff run of 2026-12-23, 20:04-20:14 UTC. The column 'from' gives each row's view: extracted (the filter on the extracted cdta, Magic, C only, with pbias and qref from the schematic), schematic (the quad rows, whose bench holds one x port from the schematic) or model (the Verilog-A CDTA model in the ladder, fitted at the corner; model_f3db sets it against the extracted filter). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
+
+| row | from | limit | unit | tt | ss_cold | ss_hot | ff_cold | met |
+|---|---|---|---|---|---|---|---|---|
+| f3db | extracted | >= 3.5, <= 6.5 | MHz | 4.795 | 3.93 | 3.983 | 5.776 | yes |
+| dc_gain | extracted | >= -0.5, <= 0.5 | dB | -0.1385 | -0.13 | -0.1643 | -0.1153 | yes |
+| dc_gain_mismatch | extracted | >= -0.5, <= 0.5 | dB | -0.5837 to 0.368 | - | - | - | no |
+| atten_20m | extracted | >= 38 | dB | 45.4 | 50.27 | 50.54 | 40.27 | yes |
+| thd_1m | extracted | <= 1.0 | % | 0.4634 | 0.964 | 0.6857 | 0.5417 | yes |
+| dynamic_range | extracted | >= 54 | dB | 51.45 | 46.73 | 47.09 | 51.63 | no |
+| power | extracted | <= 8 | mW | 7.816 | - | - | - | yes |
+| function_tt | extracted | >= -1, <= 1 | dB | -0.0959 | - | - | - | yes |
+| function | extracted | >= -1, <= 1 | dB | -0.0959 | -0.0465 | -0.0505 | -0.1097 | yes |
+| fvf_stability | extracted | <= 10 | % | 5.908 | 4.795 | 4.899 | 7.914 | yes |
+| startup | extracted | <= 20 | us | 3.147 | 3.657 | 3.357 | 3.615 | yes |
+| model_f3db | model vs extracted | <= 5 | % | 2.249 | 1.289 | 2.246 | 2.25 | yes |
+| im3 | model | <= -46 (stretch) | dBc | -65.92 | -61.13 | -59.73 | -77.87 | yes |
+| trim | extracted | <= 5 (stretch) | % | 0.313 | 0.051 | 0.665 | 1.269 | yes |
+| passband_peak | extracted | <= 0.5 | dB | 0.1596 | 0.3721 | 0.3242 | 0.4516 | yes |
+| iin_rest | extracted | >= -30, <= 30 | mV | 2.426 | -4.64 | 1.168 | -0.5716 | yes |
+| func_spur | extracted | <= -30 | dBc | -39.45 | -44.47 | -44.62 | -34.57 | yes |
+| fvf_peaking | extracted | <= 0.5 | dB | 0.2492 | 0.1294 | 0.1394 | 0.4414 | yes |
+| quad_monotonic | schematic | >= 1 |  | 1 | 1 | 1 | 1 | yes |
+| quad_linear_range | schematic | >= 100 | mV | 218.2 | 116.8 | 236.9 | 226.7 | yes |
+| quad_linear_range_lowhot | schematic | >= 100 | mV | 249.1 | 236.9 | 236.9 | 138.8 | yes |
+| quad_gm_temp | schematic | <= 1.15 |  | 0.9818 | 0.9522 | 0.9522 | 1.007 | yes |
+| f3db_mismatch | extracted | >= 3.5, <= 6.5 | MHz | 4.616 to 5.043 | - | - | - | yes |
+| dc_gain_hot | extracted | >= -0.5, <= 0.5 | dB | -0.1503 | -0.1643 | -0.1643 | -0.1303 | yes |
+| passband_peak_hot | extracted | <= 0.5 | dB | 0.3686 | 0.3242 | 0.3242 | 0.4621 | yes |
+| thd_hot | extracted | <= 1.0 | % | 0.4915 | 0.6857 | 0.6857 | 0.3975 | yes |
+| butterworth_shape | extracted | <= 1.0 | dB | 0.6716 | 0.6777 | 0.4821 | 0.8898 | yes |
+| stopband_floor | extracted | <= -50 | dB | -56.95 | -59.94 | -61.39 | -51.51 | yes |
+| f3db_mismatch_outer | extracted | >= 3.5, <= 6.5 | MHz | - | 3.586 to 4.412 | - | 5.323 to 6.375 | yes |
+| atten_20m_mismatch | extracted | >= 38 | dB | - | - | - | 37.69 to 42.17 | no |
+
+Each row's figure is the worst over its corner's runs. `tools/results_table.py` wrote this
+table from the run's `spec/values.csv`; README's table is the same. A "no" row is listed under
+"Not met" below and on `signoff/pending`. The stretch rows gate nothing.
+
+Key figures at tt from the same run:
+
+| figure | value | from |
+|---|---|---|
+| -3 dB frequency | 4.795 MHz (3.93 to 5.776 over the corners) | extracted |
+| DC current gain | -0.14 dB | extracted |
+| attenuation at 20 MHz | 45.4 dB (40.3 at ff_cold) | extracted |
+| THD, 30 uA peak at 1 MHz | 0.46 % (0.96 % at ss_cold) | extracted |
+| output noise, 10 kHz-5 MHz | 115 nA rms (101-120 over the corners) | extracted (.noise) |
+| dynamic range | 51.5 dB (46.7 at ss_cold); the limit is 54 | extracted |
+| power at 1.8 V, 27 C | 7.82 mW | extracted |
+| start-up from a supply ramp | 3.1-3.7 us | extracted |
+| two-tone IM3, 15 uA each at 0.9 and 1.1 MHz | -65.9 dBc (-59.7 at ss_hot) | model |
+| model's cutoff against the transistors' | 2.25 % low (1.29-2.25 % over the corners) | model vs extracted |
+
+## Curves
+
+![Load current over source current at the four corners](ac_response.png)
+
+`tools/plot_ac.py` from the ac bench of the signoff run of 2026-12-23, 20:04-20:14 UTC (`make plots`); extracted cdta, pbias and qref from the schematic.
+
+![THD against input amplitude at 1 MHz](thd_amplitude.png)
+
+`tools/plot_thd_amp.py` from `make records` of 2026-12-23, 20:51-20:55 UTC: lines from the model (the Verilog-A CDTA model in the ladder), crosses from the transistor filter (extracted cdta). The model's THD is about half the transistors' at 30 uA, and it levels off beyond its fitted range (docs/records.md); the transistors' figures are the ones to design with.
+
+![Output noise current density at the four corners](noise_density.png)
+
+`tools/plot_noise.py` from the dr bench of the signoff run of 2026-12-23, 20:04-20:14 UTC (`make plots`); extracted cdta, pbias and qref from the schematic; .noise on the load current.
+
+![-3 dB frequency against the bias code at the four corners](fc_vs_code.png)
+
+`tools/plot_trim.py` from the trim bench of the signoff run of 2026-12-23, 20:04-20:14 UTC (`make plots`); extracted cdta, pbias and qref from the schematic. At ss_hot the cutoff folds back above code 24 (5.13 MHz at code 24, 2.85 MHz at code 28): use codes up to 24 there (docs/failures.md, item 55).
+
+![The model's two-tone spectra at the four corners](two_tone.png)
+
+`tools/records.py` (`make records` of 2026-12-23, 20:51-20:55 UTC); from the model.
+
+![The drawn CDTA](cdta_layout.png)
+
+`tools/layout_png.py` (KLayout, batch mode) from `build/layout/cdta.gds`, which `make layout` of 2026-12-23, 19:07 UTC wrote from `layout/cdta.tcl`: the drawn layout of one CDTA.
+
+## Placement of the four CDTAs
+
+The filter's DC gain is a ratio of x ports in different CDTAs, and no centroid inside one cell
+covers a gradient between instances ("The drawn CDTA", sections "Placement rule for the four
+instances" and "Threshold gradient across the four instances"). The four CDTAs are placed:
+
+- in one row, in ladder order, at the cell's own pitch;
+- in the same orientation, not mirrored;
+- with pbias and qref in the middle of the row, and the bias lines (vbq, vbp, vbpc, vbnc, vzq)
+  run alongside the row, not fanned out from one side.
+
+With a threshold gradient of 0.5 mV per 100 um across the instances (ac at tt, extracted cdta,
+cells of the second pass, 2026-12-23 09:40 UTC), the DC gain moves by at most 0.002 dB in every
+placement tried; the cutoff moves by -1.0 % at a 150 um pitch and -4.2 % at a 600 um pitch with
+the bias at one end of the row, and by -0.01 % with the bias in the middle. The filter's top
+level is not drawn: its decks carry an estimated 15 fF on each net between CDTAs (about 150 um
+of metal 2). The drawn CDTA is 226.0 um x 308.5 um, 0.070 mm2, over the 0.05 mm2 area budget
+("The drawn CDTA", section "Figures").
+
+## The model
+
+`model/cdta.va` is a Verilog-A model of the CDTA for OpenVAF (`make model`). It has the
+p and n input resistances, the differencing unit's gain, cubic and lag, z's resistance,
+capacitance and lossy branch, and each x port's cubic gm with its output resistance. The
+model bench fits it at each corner on the extracted cdta and puts four models in the
+filter's level. At every corner the cutoff is within 5 % of the transistors' (row
+model_f3db). The model carries no x-port poles, no dynamic distortion, no noise and no
+offsets (model/README.md). Records that use it are in docs/records.md.
+
+## Not met
+
+From the signoff run of 2026-12-23, 20:04-20:14 UTC unless named. Each is on
+`signoff/pending` with its figure:
+
+- **dynamic_range** (limit 54 dB): 46.73 dB at ss_cold, 47.09 ss_hot, 51.45 tt, 51.63 ff_cold,
+  extracted. The noise is 101-120 nA rms against a 75 nA budget, and the 1%-THD amplitude is
+  31-61 uA. Three recorded attempts (docs/attempts, docs/dr-budget.md).
+- **dc_gain_mismatch** (limit +-0.5 dB): -0.584 to +0.368 dB over 30 samples at tt, 2 outside,
+  extracted.
+- **atten_20m_mismatch** (limit 38 dB): 37.69 to 42.17 dB over 30 samples at ff_cold, 1
+  outside, extracted.
+- **Slow transistors with low capacitance at -40 C, 1.62 V**, a crossing that no locked corner
+  runs (`make crossings`, 2026-12-23, 17:36-17:45 UTC, extracted): passband peak 0.509 dB
+  (project limit 0.5), Butterworth shape 1.052 dB (project limit 1).
+- **The cutoff against the code at ss_hot** folds back above code 24 (failures item 55). The
+  stretch row trim is met, with 0.665 % at code 25, but THD there is 10.6 %.
+
+Not met, and gated by no row:
+
+- **Area.** The drawn CDTA is 0.070 mm2 against the 0.05 mm2 budget (docs/layout.md).
+- **Power against its budget.** 7.82 mW at tt is under the 8 mW limit, but 0.02 mW over the
+  7.8 mW budget.
+- **The bias core's mismatch.** Sigma of the coded current is 4.1 % at tt and 7.9 % at ss
+  -40 C against the 3 % budget (block, schematic; docs/attempts/pbias.txt).
+- **The model's distortion.** It is lower than the transistors', so its records (THD against
+  amplitude, IM3) are optimistic (docs/records.md).
