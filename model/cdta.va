@@ -18,8 +18,8 @@
 // the model carries no pole of the quads or their mirrors. Every value is a
 // parameter, fitted at each corner from block simulations of the transistor cell
 // (benches/modelfit.py). Each cubic holds over its fitted range (|u| <= ulim for the
-// ports, |I| <= ilim for the inputs); beyond it the curve carries on along its slope at the edge, so the model stays monotonic
-// where the fit has no data. The port currents return through ref (vcm), and the
+// ports, |I| <= ilim for the inputs); beyond it the curve carries on along its slope at
+// the edge, so the model stays monotonic where the fit has no data. The port currents return through ref (vcm), and the
 // model carries no offsets and no supply current. Continuous-time only (OpenVAF).
 `include "constants.vams"
 `include "disciplines.vams"
