@@ -6,7 +6,6 @@ CONFIG   := signoff/pawl_ladder.toml
 XSCHEM   := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON   ?= python3
 
-# the Verilog-A CDTA model compiled by OpenVAF (the .osdi stays in build/)
 .PHONY: all netlists layout extract model sim test pytest signoff crossings gradient thd-freq zcap records plots clean
 all: netlists
 
@@ -41,6 +40,7 @@ build/pex/cdta.spice: build/layout/cdta.gds build/netlists/cdta.spice tools/merg
 	signoff extract -D pex= signoff/cdta.toml cdta
 	$(PYTHON) tools/merge_fingers.py build/extracted/cdta.spice $@
 
+# the Verilog-A CDTA model compiled by OpenVAF (the .osdi stays in build/)
 model: build/model/cdta.osdi
 build/model/cdta.osdi: model/cdta.va
 	@mkdir -p build/model

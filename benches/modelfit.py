@@ -156,10 +156,6 @@ def _zbranch(d, key):
     return cz, czs, (1e5 if rzs is None else rzs)
 
 
-def _cubic(x, y, lim, what):
-    return meas.cubic_fit(x, y, lim, what)
-
-
 def fit():
     """Fit the model at the run's corner; return its parameters and the fit's own figures."""
     body, control = fit_deck()
@@ -173,12 +169,12 @@ def fit():
     t = d["scale"]
     wu, wp, wn = _window(t, T_U), _window(t, T_P), _window(t, T_N)
     u = d["v(zh)"] - d["v(zq)"]
-    ports = {"n": _cubic(u[wu], d["i(vsx1)"][wu], ULIM, "x1 into an n input"),
-             "p": _cubic(u[wu], d["i(vsx2)"][wu], ULIM, "x2 into a p input"),
-             "o": _cubic(u[wu], d["i(vsxo)"][wu] / 2, ULIM, "the output pair into the load")}
+    ports = {"n": meas.cubic_fit(u[wu], d["i(vsx1)"][wu], ULIM, "x1 into an n input"),
+             "p": meas.cubic_fit(u[wu], d["i(vsx2)"][wu], ULIM, "x2 into a p input"),
+             "o": meas.cubic_fit(u[wu], d["i(vsxo)"][wu] / 2, ULIM, "the output pair into the load")}
     # Iz leaves z into the hold, so the hold's current is -Iz = -kp(Ip) and +kn(In)
-    cdu_p = _cubic(d["i(vspt)"][wp], -d["i(vsz1)"][wp], ILIM, "Iz against Ip")
-    cdu_n = _cubic(d["i(vsnt)"][wn], d["i(vsz1)"][wn], ILIM, "Iz against In")
+    cdu_p = meas.cubic_fit(d["i(vspt)"][wp], -d["i(vsz1)"][wp], ILIM, "Iz against Ip")
+    cdu_n = meas.cubic_fit(d["i(vsnt)"][wn], d["i(vsz1)"][wn], ILIM, "Iz against In")
 
     z, p, n, r = _ac("z"), _ac("p"), _ac("n"), _ac("ro")
     yz1, yz4 = _at(z, "i_vsz1", 10e3), _at(z, "i_vsz4", 10e3)
@@ -311,5 +307,8 @@ def run_model(name, par, body, control):
 
 
 def model_sources():
-    """The model's ladder needs only vdd (the off output pairs' tie), vcm and the code pins' levels."""
+    """The model's ladder needs only vdd (the off output pairs' tie), vcm and the code pins' levels.
+
+    Nothing in it uses iref, so the bench's 20 uA source gives way to a resistor that only
+    holds the pin's node."""
     return [line for line in cb.sources(NOMINAL) if not line.startswith("iiref")] + ["riref iref 0 1meg"]

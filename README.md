@@ -74,7 +74,7 @@ Figures from the signoff run of 2026-12-23, 20:04-20:14 UTC. The column 'from' g
 
 The curves come from the same run's ac bench (extracted cdta, drawn by `tools/plot_ac.py` through `make plots`). The output pair of CDTA4 takes its own reference vzqo through a 2.5 kOhm, 5 pF arm in qref, so the z ripple on the shared vzq no longer sets a floor: the largest response from 30 to 100 MHz is -51.5 dB at ff_cold and lower elsewhere.
 
-Open (`signoff/pending`, with figures):
+Open (`signoff/pending`, with figures; from the same run, extracted, unless named):
 
 - **Dynamic range:** 46.7 dB at worst, against a limit of 54.
 - **DC gain over mismatch:** 2 of 30 samples fall outside +-0.5 dB.
@@ -84,7 +84,7 @@ Open (`signoff/pending`, with figures):
 - **The trim at ss_hot:** the cutoff folds back above code 24 (docs/failures.md, item 55).
 
 The Verilog-A model (model/README.md) agrees with the transistor filter's cutoff within 1.3 to
-2.3 % at every corner. It gives the im3 stretch row (-59.7 dBc at worst), and
+2.3 % at every corner (model against extracted, the same run). It gives the im3 stretch row (-59.7 dBc at worst), and
 the records too long for CI (docs/records.md). Its distortion is about half the transistors',
 which those records state. A second planted fault, a longer x mirror, moves the model's
 agreement past 5 % at three corners.
@@ -93,7 +93,8 @@ Not met, though no row gates them:
 
 - **Area:** the drawn cdta is 0.070 mm2, over the 0.05 mm2 budget (docs/layout.md).
 - **Power:** 7.82 mW at tt is 0.02 mW over the 7.8 mW budget, under the 8 mW limit.
-- **The bias core's mismatch:** 4.1-7.9 % sigma against a 3 % budget (docs/attempts/pbias.txt).
+- **The bias core's mismatch:** 4.1-7.9 % sigma against a 3 % budget (block bench, schematic;
+  docs/attempts/pbias.txt).
 
 ## Set-up
 

@@ -357,7 +357,7 @@ devices, every net and capacitor kept. Both configurations simulate that netlist
 
 52. The first model's cutoff was 7.7 % low, with no passband peak (model bench, signoff sim of
     2026-12-23, about 19:30 UTC, tt). Symptom: four models with rp, rn, rz, cz and static cubic
-    x ports gave 4.43 MHz against the transistors' 4.795 MHz, and a peak of 0 dB against 0.16 dB.
+    x ports gave 4.43 MHz against the transistors' 4.795 MHz (extracted cdta), and a peak of 0 dB against 0.16 dB.
     Cause: the MIM ratios are leaned for the loops' excess phase (docs/attempts/shape.txt), and
     a model without that phase is over-damped. The fit showed where the phase sits: at 5 MHz the
     cdu's Iz/Ip lags by 2.9 degrees and Iz/In by 3.5, while an x port alone lags by 0.4-0.5.
