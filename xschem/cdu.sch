@@ -15,7 +15,7 @@ T {Follower gate vg = vcm + VGS(M1) from the replica MR1 at 1/14 of M1 current d
 T {its 5 uA goes into vcm and MRS/MRC take it back out: the net vcm current is the unit mismatch only.} -400 -460 0 0 0.25 0.25 {}
 T {Loop compensation: MCD on d (dominant pole), CF across ML (its pole becomes a close doublet). The current MCD takes from d is lost} -400 -430 0 0 0.25 0.25 {}
 T {from the follower: on p its far plate goes to the n output cascode's source qn, where the same current leaves Iz again (Iz keeps Ip whole); on n it stays on vss.} -400 -400 0 0 0.25 0.25 {}
-T {Ports: p n z vcm vbpf vbpcf vbnf vbncf vdd vss. Bias drawn: vbpf 34 units (2 x 16 + 2), vbnf 2 units, vbpcf 1 cascode (MBTC), vbncf 1 cascode (MRC).} -400 -370 0 0 0.25 0.25 {}
+T {Ports: p n z vcm vbpf vbpcf vbnf vbncf vdd vss. Bias drawn: vbpf 30 units (14 each in MTp and MTn, MRT, MBT), vbnf 2 units (MRS, MBS), vbpcf 1 cascode (MBTC), vbncf 1 cascode (MRC).} -400 -370 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=p}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=n}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=z}
@@ -170,36 +170,36 @@ C {devices/lab_pin.sym} 1980 900 0 0 {name=l94 lab=vbnf}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l96 lab=vss}
 T {MBS W=2 L=1 nf=1: 1 vbnf unit for the PMOS cascode gate} 1940 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MBP L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MBP L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l97 lab=vcp}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 lab=vcp}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l100 lab=vdd}
-T {MBP W=1 L=2 nf=1: weak diode, L=2: vcp puts the PMOS mirror VSD at 0.27-0.39 V over the corners: out of triode at a +60 uA peak at ss, -40 C (static HD2)} -60 1260 0 0 0.15 0.15 {}
+T {MBP W=3 L=2 nf=1: vcp diode: PMOS mirror VSD 0.19-0.27 V (vdsat + 0.09..0.13 V) over the corners, the rest of vdd left to z: z may rise 0.17 V above vzq at 1.62 V, 85 C with 50 mV margin on MPOC (W=1: VSD 0.27-0.38 V, 29 mV); W=2: 124 mV; W=3 costs 0.02 % THD at ss, -40 C} -60 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPD L=0.7 W=112 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l101 lab=pd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 lab=pg}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l104 lab=vdd}
 T {MPD W=112 L=0.7 nf=8: p inversion mirror, wide: low VSG keeps pg high enough for the NMOS cascode at 1.62 V; W/L as at W=80 L=0.5, twice the area for the p gain's mismatch} 340 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPDC L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPDC L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l105 lab=pg}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 lab=vcp}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l107 lab=pd}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l108 lab=vdd}
-T {MPDC W=80 L=0.5 nf=8: low-voltage cascode diode} 740 1260 0 0 0.15 0.15 {}
+T {MPDC W=160 L=0.5 nf=16: low-voltage cascode diode, matched to MPOC} 740 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MPO L=0.7 W=112 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l109 lab=po}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 lab=pg}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 1220 1200 0 1 {name=l112 lab=vdd}
 T {MPO W=112 L=0.7 nf=8: 1:1 output, same VSD as MPD} 1140 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MPOC L=0.5 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MPOC L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l113 lab=z}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l114 lab=vcp}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l115 lab=po}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l116 lab=vdd}
-T {MPOC W=80 L=0.5 nf=8: output cascode: z resistance} 1540 1260 0 0 0.15 0.15 {}
+T {MPOC W=160 L=0.5 nf=16: output cascode: z resistance; wide: its lower VSG keeps the mirror's VSD up with vcp raised, at the same z window (W=80: MPO 0.04 V nearer triode)} 1540 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MCDp L=5 W=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1170 0 1 {name=l117 lab=qn}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l118 lab=dp}
