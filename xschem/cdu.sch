@@ -220,15 +220,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CFn model=cap_mim_m3_1 W=31
 C {devices/lab_pin.sym} 400 1770 0 1 {name=l127 lab=dn}
 C {devices/lab_pin.sym} 400 1830 0 1 {name=l128 lab=gn}
 T {CFn 2000 fF: feed-forward around the level shift: its pole becomes a doublet} 340 1860 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1600 1770 0 1 {name=l129 lab=vg}
-C {devices/lab_pin.sym} 1600 1830 0 1 {name=l130 lab=vss}
-T {Cw1 20 fF: estimated wire load: follower gate shared by both cells} 1540 1860 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2000 1770 0 1 {name=l131 lab=vcn}
-C {devices/lab_pin.sym} 2000 1830 0 1 {name=l132 lab=vss}
-T {Cw2 20 fF: estimated wire load: cascode gate line to both cells} 1940 1860 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2400 1770 0 1 {name=l133 lab=vcp}
-C {devices/lab_pin.sym} 2400 1830 0 1 {name=l134 lab=vss}
-T {Cw3 10 fF: estimated wire load: PMOS cascode gate line} 2340 1860 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2800 1770 0 1 {name=l135 lab=pg}
-C {devices/lab_pin.sym} 2800 1830 0 1 {name=l136 lab=vss}
-T {Cw4 10 fF: estimated wire load: PMOS mirror gate across the p path} 2740 1860 0 0 0.15 0.15 {}
