@@ -3,6 +3,8 @@
 * (x1 of the CDTA under test and x1 of a second CDTA). Both z nodes are held at vzq by
 * the bench, so the x ports give their rest current and output impedance only; Iz is
 * the current out of z. 1 uA steps into p (at 1 us) and into n (at 3 us), 1 ns edges.
+* The output pair of both CDTAs is off as in CDTA1-3 of the filter: vbqo at vss, vbpo, xo1 and
+* xo2 at vdd.
 vdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
 iiref iref 0 20u
@@ -13,8 +15,8 @@ vc1 code1 0 0
 vc0 code0 0 0
 xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias
 xqr vzq vbp vdd 0 vzqo qref
-xa p n za n pa 0 0 vbq vbp 0 vdd vzq vzq vcm vbpf vbpcf vbnf vbncf vdd 0 cdta
-xb pb nb zb n pc 0 0 vbq vbp 0 vdd vzq vzq vcm vbpf vbpcf vbnf vbncf vdd 0 cdta
+xa p n za n pa vdd vdd vbq vbp 0 vdd vzq vzq vcm vbpf vbpcf vbnf vbncf vdd 0 cdta
+xb pb nb zb n pc vdd vdd vbq vbp 0 vdd vzq vzq vcm vbpf vbpcf vbnf vbncf vdd 0 cdta
 * the second CDTA's own inputs see x ports of their own kind: held at vcm here
 vpb pb vcm 0
 vnb nb vcm 0
