@@ -33,12 +33,15 @@ build/layout/cdta.gds: layout/cdta.tcl
 	@test -s $@ || { echo "no $@"; exit 1; }
 
 # the extracted CDTA that the rows simulate: Magic's extraction (signoff extract, with its LVS
-# match), each device's parallel fingers joined into one multi-finger device
+# match), each device's parallel fingers joined into one multi-finger device with the junctions
+# of its drawn fingers (build/layout/cdta.fingers, written by the layout script; fails, naming
+# the device, where the two disagree); build/pex/cdta_wells.spice adds the wells' junctions as
+# the kit's diodes, which signoff's pex check refuses in the netlist the rows simulate
 extract: build/pex/cdta.spice
 build/pex/cdta.spice: build/layout/cdta.gds build/netlists/cdta.spice tools/merge_fingers.py
 	@mkdir -p build/pex
 	signoff extract -D pex= signoff/cdta.toml cdta
-	$(PYTHON) tools/merge_fingers.py build/extracted/cdta.spice $@
+	$(PYTHON) tools/merge_fingers.py build/extracted/cdta.spice build/layout/cdta.fingers $@ build/pex/cdta_wells.spice || { rm -f $@; exit 1; }
 
 # the Verilog-A CDTA model compiled by OpenVAF (the .osdi stays in build/)
 model: build/model/cdta.osdi

@@ -218,6 +218,7 @@ proc row {name kind groups ringnets {pocket 0}} {
     set xc ""      ;# centre of the last finger
     set run {}
     set nf_ [llength $grp]
+    set flist {}
     for {set i 0} {$i < $nf_} {incr i} {
       lassign [fnets $grp $i] dkind w l fw dn gnet sn
       set key [finger $dkind $fw $l]
@@ -227,6 +228,7 @@ proc row {name kind groups ringnets {pocket 0}} {
       set half [dict get $F half]
       set cx [dict get $F cx]
       # orientation: left contact equal to the last right contact, else a diffusion break
+      set lsh [expr {$prev ne "" && ($prev eq $sn || $prev eq $dn)}]
       if {$prev ne "" && $prev eq $sn} {
         set lc $sn; set rc $dn; set xc [expr {$xc + $pitch}]
       } elseif {$prev ne "" && $prev eq $dn} {
@@ -243,6 +245,12 @@ proc row {name kind groups ringnets {pocket 0}} {
       getcell f_$key child 0 0 parent [um $xc] [um [expr {$fw / 2.0}]]
       if {[lindex [lindex $grp $i] 0] ne "dummy"} {lappend ::FX($name,[lindex $grp $i]) $xc}
       lappend contacts [list [expr {$xc + $cx}] $rc]
+      # the finger's junctions (make extract): its diffusion each side of the gate, half of it
+      # where a neighbour shares the contact; dummies have drain, source and gate on one net
+      set dev [lindex $grp $i]
+      set gn [string trimleft $gnet =]
+      lappend flist [list [expr {[lindex $dev 0] eq "dummy" ? "dummy" : $dev}] $dkind $l $dn $gn $sn \
+          $lc $rc $lsh $gi [expr {$half - $l / 2.0}] $fw]
       set padx [dict get $F padx]
       set pady [expr {[dict get $F pady] + $fw / 2.0}]
       if {[string index $gnet 0] eq "=" && $i > 0 && $i < $nf_ - 1} {
@@ -262,6 +270,12 @@ proc row {name kind groups ringnets {pocket 0}} {
     }
     set x [expr {$xc + $half}]
     lappend gx [list $x0 $x]
+    # a contact is shared on the right when the next finger shares it on its left
+    for {set i 0} {$i < $nf_} {incr i} {
+      set f [lindex $flist $i]
+      set rsh [expr {$i + 1 < $nf_ ? [lindex [lindex $flist [expr {$i + 1}]] 8] : 0}]
+      lappend ::FINGERS($name) [linsert $f 9 $rsh]
+    }
     # gate runs: merge neighbours of one net at one height
     set cur {}
     foreach r $run {
@@ -341,6 +355,9 @@ proc row {name kind groups ringnets {pocket 0}} {
     foreach {p q r s} [list $a0 $y0 $b0 $ybot  $a0 $ytop $b0 $y1  $a0 $y0 $a $y1  $b $y0 $b0 $y1] {
       rect li $p $q $r $s
     }
+    # the ring's diffusion (make extract: Magic may put a net's tap diffusion on one device)
+    lappend ::TAPS($name) [list $n [expr {($b0 - $a0) * ($y1 - $y0) - ($b - $a) * ($ytop - $ybot)}] \
+        [expr {2.0 * ($b0 - $a0 + $y1 - $y0 + $b - $a + $ytop - $ybot)}]]
     # the ring meets its net's bar on its left side
     via 1 [expr {$a - 0.17}] [dict get $by $n]
     if {$kind eq "p"} {rect nwell [expr {$a0 - 0.2}] [expr {$y0 - 0.2}] [expr {$b0 + 0.2}] [expr {$y1 + 0.2}]}
@@ -364,6 +381,19 @@ proc row {name kind groups ringnets {pocket 0}} {
       set rb [expr {[lindex [lindex $rings $k] 0] - 0.34 - 0.8}]
       rect nwell $ra $dy0 $rb $dy1
     }
+    # the junctions the C extraction lists no device for (make extract adds the kit's diodes):
+    # each pocket's p-well to the deep n-well (inside the n-well frame and strips), and the
+    # deep n-well to the substrate
+    set last [expr {[llength $rings] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+      lassign [lindex $rings $k] ra rb rn
+      set px0 [expr {$k == 0 ? $dx0 + 1.03 : $ra - 0.34 - 0.8}]
+      set px1 [expr {$k == $last ? $dx1 - 1.03 : $rb + 0.34 + 0.8}]
+      set py0 [expr {$dy0 + 1.03}]
+      set py1 [expr {$dy1 - 1.03}]
+      lappend ::PWELLS($name) [list $rn [expr {($px1 - $px0) * ($py1 - $py0)}] [expr {2.0 * ($px1 - $px0 + $py1 - $py0)}]]
+    }
+    lappend ::DNWELLS($name) [list [expr {($dx1 - $dx0) * ($dy1 - $dy0)}] [expr {2.0 * ($dx1 - $dx0 + $dy1 - $dy0)}]]
     # the n-well frame's tap, met by the vdd bar on the left side
     set tx [expr {$dx0 + 0.3}]
     rect nsd [expr {$tx - 0.17}] [expr {$dy0 + 0.2}] [expr {$tx + 0.17}] [expr {$dy1 - 0.2}]
@@ -373,6 +403,7 @@ proc row {name kind groups ringnets {pocket 0}} {
     rect m1 [expr {$tx - 0.115}] [expr {$dy0 + 0.2}] [expr {$tx + 0.115}] [expr {$dy1 - 0.2}]
     if {![dict exists $by vdd]} {error "pocket row $name has no vdd bar"}
     via 1 $tx [dict get $by vdd]
+    lappend ::TAPS($name) [list vdd [expr {0.34 * ($dy1 - $dy0 - 0.4)}] [expr {2.0 * (0.34 + $dy1 - $dy0 - 0.4)}]]
     # and a second tap at the right end, so that no part of a long frame lies far from a tap
     # (Magic's nwell.4 looks for a tap within its check area)
     set tx2 [expr {$dx1 - 0.3}]
@@ -382,6 +413,7 @@ proc row {name kind groups ringnets {pocket 0}} {
     rect li [expr {$tx2 - 0.17}] [expr {$dy0 + 0.2}] [expr {$tx2 + 0.17}] [expr {$dy1 - 0.2}]
     rect m1 [expr {$tx2 - 0.115}] [expr {$dy0 + 0.2}] [expr {$tx2 + 0.115}] [expr {$dy1 - 0.2}]
     via 1 $tx2 [dict get $by vdd]
+    lappend ::TAPS($name) [list vdd [expr {0.34 * ($dy1 - $dy0 - 0.4)}] [expr {2.0 * (0.34 + $dy1 - $dy0 - 0.4)}]]
     dict set xmax vdd $tx2
     set left [expr {$dx0 - 0.4}]
   }
@@ -429,10 +461,14 @@ set CROWS {
 
 
 set ROWS {}
+set RKIND [dict create]
 foreach {name kind groups rnets} [concat $XROWS $CROWS] {
+  dict set RKIND $name [list $kind $rnets]
   set glist {}
   foreach gexpr [subst -nocommands -nobackslashes $groups] {lappend glist [eval $gexpr]}
   set R($name) [row $name $kind $glist $rnets [string match xQ* $name]]
+  set bb [dict get $R($name) bbox]
+  puts [format "row %s: %.1f x %.1f um" $name [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
 }
 
 # ---------------------------------------------------------------- the MIMs
@@ -451,6 +487,12 @@ set XPORTS {
   3 xo1 vbqo vbpo vzqo
   4 xo2 vbqo vbpo vzqo
 }
+# the nets as Magic's extraction names them after the match (the schematic's names)
+proc ename {map n} {
+  if {$map ne ""} {return [xmap {*}$map $n]}
+  if {$n in {p n z vcm vbpf vbpcf vbnf vbncf vdd vss}} {return $n}
+  return xcdu_$n
+}
 proc xmap {k x vbq vbp vzq n} {
   switch -- $n {
     db - x {return $x}
@@ -458,6 +500,8 @@ proc xmap {k x vbq vbp vzq n} {
     vbp {return $vbp}
     vzq {return $vzq}
     z - vdd - vss {return $n}
+    a - b {return xq${k}_$n}
+    da {return da$k}
     default {return ${n}_$k}
   }
 }
@@ -470,6 +514,12 @@ foreach {k x vbq vbp vzq} $XPORTS {
   foreach r {xP xN1 xQ xN2} {lappend rowlist [list $r [list $k $x $vbq $vbp $vzq]]}
 }
 foreach r {cP1 cNL1 cP2 cNL2 cN} {lappend rowlist [list $r {}]}
+set FT [open cdta.fingers w]
+puts $FT "# cdta.fingers: written by layout/cdta.tcl; read by tools/merge_fingers.py (make extract)"
+puts $FT "# finger DEVICE MODEL D G S B W L DW DFRAC SFRAC: one drawn finger W wide; DW is the diffusion each side of"
+puts $FT "#   its gate, DFRAC and SFRAC the whole diffusions on its drain and source (0.5 where shared)"
+puts $FT "# tap NET AREA PERIM: a tap's diffusion; pwell NET AREA PERIM: a pocket's p-well in deep n-well;"
+puts $FT "# dnwell AREA PERIM: a deep n-well (on vdd) in the substrate (vss); um2 and um"
 set X0 0.0
 set colw 0.0
 set cdux 0.0
@@ -487,6 +537,36 @@ foreach rl $rowlist {
     if {$map ne ""} {set n [xmap {*}$map $n]}
     lappend BARS [list $n [expr {$by + $oy}]]
   }
+  # the drawn junctions of the row's fingers, its taps and pockets, in the cdta's nets
+  set models {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8}
+  set rkind [lindex [dict get $RKIND $r] 0]
+  set rnets [lindex [dict get $RKIND $r] 1]
+  foreach f $::FINGERS($r) {
+    lassign $f dev kind l d g s lc rc lsh rsh gi dw fw
+    set lf [expr {$lsh ? 0.5 : 1.0}]
+    set rf [expr {$rsh ? 0.5 : 1.0}]
+    if {$d eq $s} {
+      set df $lf; set sf $rf
+    } else {
+      set df [expr {($lc eq $d ? $lf : 0) + ($rc eq $d ? $rf : 0)}]
+      set sf [expr {($lc eq $s ? $lf : 0) + ($rc eq $s ? $rf : 0)}]
+    }
+    set b [lindex $rnets [expr {[llength $rnets] > 1 ? $gi : 0}]]
+    puts $FT [format "finger %s %s %s %s %s %s %.4f %.4f %.4f %.2f %.2f" $dev [dict get $models $kind] \
+        [ename $map $d] [ename $map $g] [ename $map $s] [ename $map $b] $fw $l $dw $df $sf]
+  }
+  foreach t [expr {[info exists ::TAPS($r)] ? $::TAPS($r) : {}}] {
+    lassign $t n a pr
+    puts $FT [format "tap %s %.4f %.4f" [ename $map $n] $a $pr]
+  }
+  foreach t [expr {[info exists ::PWELLS($r)] ? $::PWELLS($r) : {}}] {
+    lassign $t n a pr
+    puts $FT [format "pwell %s %.4f %.4f" [ename $map $n] $a $pr]
+  }
+  foreach t [expr {[info exists ::DNWELLS($r)] ? $::DNWELLS($r) : {}}] {
+    lassign $t a pr
+    puts $FT [format "dnwell %.4f %.4f" $a $pr]
+  }
   set w [expr {[lindex $bb 2] + $ox}]
   if {$w > $colw} {set colw $w}
   if {[string match c* $r]} {
@@ -496,6 +576,7 @@ foreach rl $rowlist {
   set y [expr {$y + [lindex $bb 3] - [lindex $bb 1] + $RGAP}]
 }
 set coltop $y
+close $FT
 
 # MIMs right of the cdu rows; their plates reach the channel on metal4
 set mx [expr {$cdux + 3.0}]
