@@ -2,8 +2,9 @@
 #
 #   magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole layout/cdta.tcl
 #
-# writes build/layout/cdta.mag (with its row cells) and build/layout/cdta.gds, and the
-# quad's pocket row alone as build/layout/xQ.gds.
+# writes build/layout/cdta.mag (with its row cells) and build/layout/cdta.gds, the quad's
+# two pocket rows alone as build/layout/xQ1.gds and xQ2.gds, and build/layout/cdta.fingers
+# (each finger's diffusion, the taps and the wells, for tools/merge_fingers.py).
 # Sizes: edit the device table below only; every row is measured after it is drawn.
 #
 # Plan. Each device is drawn as fingers of the kit's generator (one finger a cell),
@@ -16,7 +17,7 @@
 # with a metal3 trunk in the channel left of the column (metal4 for the MIMs).
 # The quads' lvt devices have their bodies on their own source nodes a and b: each
 # node sits in isolated p-wells (deep n-well), two half pockets per node, placed
-# a b b a in one deep n-well (docs/layout.md gives the reason).
+# a b over b a in two rows that share one deep n-well (docs/layout.md gives the reason).
 
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 set OUT  [file join $ROOT build layout]
@@ -83,7 +84,7 @@ set BARP   0.80    ;# metal2 bar pitch
 set TRKW   0.40    ;# metal3 trunk width
 set TRKP   0.80    ;# metal3 trunk pitch
 set GGAP   1.00    ;# diffusion gap between finger groups in one row
-set RGAP   0.80    ;# gap between stacked rows (ring to ring)
+set RGAP   0.60    ;# gap between stacked rows (ring to ring)
 set PGAP   3.00    ;# gap between the half pockets of a quad (n-well between)
 
 foreach {n k w l nf d g s} $DEVICES {
@@ -301,7 +302,9 @@ proc row {name kind groups ringnets {pocket 0}} {
   foreach n $bnets {dict set by $n [expr {-0.70 - $i * $BARP}]; incr i}
   set ybot [expr {-0.70 - ($i - 1) * $BARP - $BARW / 2.0 - 0.45}]
   set i 0
-  foreach n $gnets {dict set ty $n [expr {$topy + 0.60 + $i * $BARP}]; incr i}
+  # on the 5 nm grid, so that a via's edges round alike and its cut stays (a finger W/nf wide
+  # can put the gate pads off the grid)
+  foreach n $gnets {dict set ty $n [g5 [expr {$topy + 0.60 + $i * $BARP}]]; incr i}
   set ytop [expr {$topy + 0.60 + ($i - 1) * $BARP + $BARW / 2.0 + 0.45}]
   set xl -1.4
   set xr [expr {$x + 0.6}]
@@ -393,6 +396,7 @@ proc row {name kind groups ringnets {pocket 0}} {
       set py1 [expr {$dy1 - 1.03}]
       lappend ::PWELLS($name) [list $rn [expr {($px1 - $px0) * ($py1 - $py0)}] [expr {2.0 * ($px1 - $px0 + $py1 - $py0)}]]
     }
+    set ::DNWW($name) [expr {$dx1 - $dx0}]
     lappend ::DNWELLS($name) [list [expr {($dx1 - $dx0) * ($dy1 - $dy0)}] [expr {2.0 * ($dx1 - $dx0 + $dy1 - $dy0)}]]
     # the n-well frame's tap, met by the vdd bar on the left side
     set tx [expr {$dx0 + 0.3}]
@@ -443,10 +447,10 @@ set NTAIL [expr {[lindex $D(MTA) 3] / 2}]
 set XROWS {
   xP  p  { {abba MP1 $D(MP1,nf) MP2 $D(MP2,nf)} } {vdd}
   xN1 n  { {concat {{dummy vss}} [abba MTA $NTAIL MTB $NTAIL] {{dummy vss}}} } {vss}
-  xQ  nl { {concat {{dummy a}} [seq M3 [half M3 0]] [seq M1 [half M1 0]] {{dummy vdd}}}
-           {concat {{dummy b}} [seq M4 [half M4 0]] [seq M2 [half M2 0]] {{dummy vdd}}}
-           {concat {{dummy vdd}} [seq M2 [half M2 1]] [seq M4 [half M4 1]] {{dummy b}}}
-           {concat {{dummy vdd}} [seq M1 [half M1 1]] [seq M3 [half M3 1]] {{dummy a}}} } {a b b a}
+  xQ1 nl { {concat {{dummy a}} [seq M3 [half M3 0]] [seq M1 [half M1 0]] {{dummy vdd}}}
+            {concat {{dummy b}} [seq M4 [half M4 0]] [seq M2 [half M2 0]] {{dummy vdd}}} } {a b}
+  xQ2 nl { {concat {{dummy vdd}} [seq M2 [half M2 1]] [seq M4 [half M4 1]] {{dummy b}}}
+            {concat {{dummy vdd}} [seq M1 [half M1 1]] [seq M3 [half M3 1]] {{dummy a}}} } {b a}
   xN2 n  { {concat {{dummy vss}} [abba MTB $NTAIL MTA $NTAIL] {{dummy vss}}}
            {abba MN1 $D(MN1,nf) MN2 $D(MN2,nf)} } {vss}
 }
@@ -511,7 +515,7 @@ set NETY [dict create]     ;# net -> list of bar heights in the top cell
 set BARS {}                ;# {net y}
 set rowlist {}
 foreach {k x vbq vbp vzq} $XPORTS {
-  foreach r {xP xN1 xQ xN2} {lappend rowlist [list $r [list $k $x $vbq $vbp $vzq]]}
+  foreach r {xP xN1 xQ1 xQ2 xN2} {lappend rowlist [list $r [list $k $x $vbq $vbp $vzq]]}
 }
 foreach r {cP1 cNL1 cP2 cNL2 cN} {lappend rowlist [list $r {}]}
 set FT [open cdta.fingers w]
@@ -528,11 +532,18 @@ foreach rl $rowlist {
   lassign $rl r map
   set bb [dict get $R($r) bbox]
   set left [dict get $R($r) left]
+  # the quad's second pocket row sits on the first: their n-well frames overlap and their deep
+  # n-wells abut, one deep n-well for the quad (its shared edge is no perimeter)
+  if {$r eq "xQ2"} {
+    set y [expr {$y - $RGAP - 0.8}]
+    puts $FT [format "dnwell 0 %.4f" [expr {-2.0 * $::DNWW(xQ2)}]]
+  }
   # place the row's lower edge at y, its bars' left end at X0
   set oy [expr {$y - [lindex $bb 1]}]
   set ox [expr {$X0 - $left}]
   box values 0 0 0 0
   getcell $r child 0 0 parent [um $ox] [um $oy]
+  if {![info exists ROWY($r)]} {set ROWY($r) $oy}
   foreach {n by} [dict get $R($r) bars] {
     if {$map ne ""} {set n [xmap {*}$map $n]}
     lappend BARS [list $n [expr {$by + $oy}]]
@@ -576,6 +587,7 @@ foreach rl $rowlist {
   set y [expr {$y + [lindex $bb 3] - [lindex $bb 1] + $RGAP}]
 }
 set coltop $y
+
 close $FT
 
 # MIMs right of the cdu rows; their plates reach the channel on metal4
@@ -670,8 +682,7 @@ puts [format "cdta: %.1f x %.1f um, %.0f um2, %d tracks" [expr {[lindex $BB 2] -
 save cdta
 gds write cdta.gds
 # the quad's pockets alone, for their own DRC runs (docs/layout.md)
-load xQ
-gds write xQ.gds
+foreach r {xQ1 xQ2} {load $r; gds write $r.gds}
 
 # centroids of the matched devices, about the middle of their row (um)
 proc centroid {rows dev} {
@@ -679,10 +690,23 @@ proc centroid {rows dev} {
   foreach row $rows {lappend xs {*}$::FX($row,$dev)}
   return [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
 }
-set Q {xQ}
+set Q {xQ1 xQ2}
 set mid [expr {([centroid $Q M1] + [centroid $Q M2] + [centroid $Q M3] + [centroid $Q M4]) / 4.0}]
-puts -nonewline "centroids xQ:"
+puts -nonewline "centroids xQ1+xQ2, x:"
 foreach d {M1 M2 M3 M4} {puts -nonewline [format " %s %+.2f" $d [expr {[centroid $Q $d] - $mid}]]}
+puts ""
+# and across the two rows: each device's fingers weighted by the height of their row
+proc ycentroid {rows dev} {
+  set sy 0.0; set n 0
+  foreach row $rows {
+    set k [llength $::FX($row,$dev)]
+    set sy [expr {$sy + $k * $::ROWY($row)}]; incr n $k
+  }
+  return [expr {$sy / $n}]
+}
+set ymid [expr {([ycentroid $Q M1] + [ycentroid $Q M2] + [ycentroid $Q M3] + [ycentroid $Q M4]) / 4.0}]
+puts -nonewline "centroids xQ1+xQ2, y:"
+foreach d {M1 M2 M3 M4} {puts -nonewline [format " %s %+.2f" $d [expr {[ycentroid $Q $d] - $ymid}]]}
 puts ""
 foreach r {xN1 xN2} {
   puts [format "centroids %s: MTA %.2f MTB %.2f" $r [centroid $r MTA] [centroid $r MTB]]
