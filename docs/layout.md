@@ -3,16 +3,18 @@
 `layout/cdta.tcl` draws the CDTA (`cdu` and four x ports, each a `quad` and an
 `xmirror`) in Magic on SKY130. It places the kit's device generators (one finger a
 cell), its own finger orders, and its own wires. `make layout` runs it and writes
-`build/layout/cdta.gds` and `.mag`. `signoff/cdta.toml` judges the cell alone: DRC,
-LVS, extraction and one row at every locked corner.
+`build/layout/cdta.gds` and `.mag`, and `build/layout/cdta.fingers`, the table of every
+drawn finger's diffusion, the taps and the wells that `make extract` reads.
+`signoff/cdta.toml` judges the cell alone: DRC, LVS, extraction and one row at every
+locked corner.
 
 ![The drawn CDTA](cdta_layout.png)
 
-`tools/layout_png.py` draws the picture from `build/layout/cdta.gds` (KLayout, batch mode).
-The channel of metal3 trunks is on the left. From the bottom up come the four x ports,
-each four rows: the xmirror's PMOS, then a tail row, then the quad's pockets in deep
-n-well, then the second tail row. The cdu's five rows are at the top, with the two MIMs
-of its compensation on their right.
+`tools/layout_png.py` draws the picture from `build/layout/cdta.gds` (KLayout, batch mode;
+the cell of 2026-12-23, 23:11 UTC). The channel of metal3 trunks is on the left. From the
+bottom up come the four x ports, each five rows: the xmirror's PMOS, then a tail row, then
+the quad's two pocket rows in one deep n-well, then the second tail row. The cdu's five
+rows are at the top, with the two MIMs of its compensation on their right.
 
 ## Wells of the quad (design review R7)
 
@@ -20,38 +22,35 @@ Each quad's lvt devices have their bodies on their source nodes, a (M1, M3) and 
 (M2, M4). So each node needs its own p-well, isolated in deep n-well. The two ways out
 were:
 
-- Isolated p-wells, placed a b b a at the pocket level. This keeps the circuit as
-  designed.
+- Isolated p-wells, two half pockets per node, placed in common centroid. This keeps the
+  circuit as designed.
 - Bodies at vss, with the quad re-centred. The body effect would then move each source
   node's threshold with the signal. That is a change to the circuit (n, vzq and the z
   window at ss_cold all rest on body = source), so it was the fallback only if pockets
   proved impossible.
 
-**Choice: isolated p-wells, a b b a at the pocket level.** Each node's fingers are split
-over two half pockets. The row holds four half pockets, a' b' b'' a'', in one deep n-well.
-An n-well frame surrounds them, and n-well strips separate them. The frame has its own
-n-tap, tied to vdd. Each half pocket has a p-tap ring tied to its own node. The small
-device sits at the inner end of each half pocket, with an idle finger at each end. The
-tails lie outside the deep n-well, in two rows in p-substrate (body vss), in a b b a pairs
-mirrored between the rows. Pockets are possible, and they cost area, not circuit: the
-pocket row of one quad is 120.5 um x 15.3 um.
+**Choice: isolated p-wells, a b over b a.** Each node's fingers are split over two half
+pockets. The first pocket row holds a' b', the second b'' a'' (the first row mirrored), and
+both rows share one deep n-well: their n-well frames overlap into the strip that parts the
+upper pockets from the lower ones. An n-well frame surrounds each row, and an n-well strip
+separates its two pockets. The frame has an n-tap at each end, tied to vdd. Each half
+pocket has a p-tap ring tied to its own node. The small device sits at the inner end of
+each half pocket, with an idle finger at each end. The tails lie outside the deep n-well,
+in two rows in p-substrate (body vss), in a b b a pairs mirrored between the rows.
 
-DRC runs of the pocket row alone (`build/layout/xQ.gds`, written by the same script), on
-2026-12-23 at 08:40 UTC:
-- Magic with the full rule set (`drc style drc(full)`): 0 errors.
-- The kit's KLayout deck (`sky130A_mr.drc` with feol, beol and offgrid, one thread):
-  0 items.
+Until 2026-12-23 the four half pockets lay in one row, a b b a, 204.0 um x 13.5 um on the
+third-pass cells (42-finger wide devices): that row set the cell's width, and the cell was
+226.0 um x 308.5 um = 69,717 um2, over the 0.05 mm2 budget. In two rows each pocket row is
+102.8 um x 13.5 um; the widest row is now the xmirror's PMOS (118.0 um).
 
-The whole cell passes both in the signoff run below.
-
-Centroids of the quad's devices, as the script prints them, measured from the middle of
-the pocket row (second-pass cells, 08:40 UTC): M1 +0.51 um, M2 +1.69 um, M3 -2.40 um, M4 +0.20 um.
-On the third-pass cells (4 and 42 fingers) every device splits evenly and the script prints
-0.00 um for all four (`make layout`, 12:15 UTC). Before, the 21 fingers of each
-wide device split 11 and 10 between their two half pockets, and this split leaves that
-residue. Both tail rows together are exactly common-centroid: MTA and MTB sit at 46.48 um
-and 48.19 um in one row and the other way round in the other. At the 0.5 mV per 100 um
-threshold gradient of design review R8, 2.6 um between M3 and M4 is about 0.013 mV.
+Centroids of the quad's devices, as the script prints them (`make layout`, 2026-12-23
+23:11 UTC), about the middle of the two pocket rows: in x, M1, M2, M3 and M4 all at 0.00 um;
+in y, all four at 0.00 um. Each device has half its fingers in each row (21 and 21 of the
+wide ones, 2 and 2 of the small ones), and the second row is the first mirrored, so every
+device's centroid is the middle of the pair of rows. Both tail rows together are exactly
+common-centroid: MTA and MTB sit at 46.48 um and 48.19 um in one row and the other way round
+in the other. At the 0.5 mV per 100 um threshold gradient of design review R8, 1.7 um
+between MTA and MTB within one row is under 0.01 mV, and it cancels between the rows.
 
 ## Placement rule for the four instances (design review R8)
 
@@ -64,20 +63,24 @@ follows:
 
 ## Figures
 
-Signoff run of `signoff/cdta.toml` on 2026-12-23 at 08:41 UTC (extracted, parasitics "c"):
-SIGNOFF PASS.
-- **Area:** 142.5 um x 330.4 um = 47,100 um2, or 0.0471 mm2 against the 0.05 mm2 budget, on the
-  cells of the second pass. On the third-pass cells (quad wide device 42 fingers) the pocket row
-  grows to 204 um and the cell to 226.0 um x 308.5 um = 69,717 um2 (0.070 mm2, `make layout`,
-  2026-12-23 12:15 UTC): **over the 0.05 mm2 budget**. A split of the pocket row into two rows
-  (a b over b a) came to 55,497 um2 but did not match in LVS in the time there was; it is open.
-- **DRC:** 0 errors in the kit's KLayout deck and in Magic's full rules.
-- **LVS:** a match by netgen against `build/netlists/cdta.spice`. That netlist is made by
-  `make netlists` from the three leaf netlists and `spice/cdta.spice`, and is free of wire
-  loads.
-- **Extracted wiring capacitance:** 5.93 pF in all. On the signal nets: z 269 fF, vzq
-  222 fF, x1 146 fF, x2 149 fF, p 48 fF, n 58 fF. The schematics had estimated 20 fF on z
-  and vzq, and 30 fF on x.
+Signoff run of `signoff/cdta.toml` (`-j 2`) on 2026-12-23, 23:10 UTC (extracted, parasitics
+"c"): **SIGNOFF PASS** (lock, drc, lvs, pex, spec, faults).
+- **Area:** 140.0 um x 355.0 um = 49,694 um2, or 0.0497 mm2 against the 0.05 mm2 budget
+  (figure `cdta.area_um2` of that run; `make layout`, 23:11 UTC, prints the same). The
+  margin is 306 um2, 0.6 %. Before the pocket rows were split: 69,717 um2 (`make layout`,
+  22:59 UTC, third-pass cells). The rows now stand 0.6 um apart (ring to ring, was 0.8 um),
+  which gave the last 588 um2.
+- **DRC:** 0 errors in the kit's KLayout deck and in Magic's full rules (same run).
+- **LVS:** a match by netgen against `build/netlists/cdta.spice` (same run; and
+  `signoff extract`, 23:09 UTC). That netlist is made by `make netlists` from the three leaf
+  netlists and `spice/cdta.spice`, and is free of wire loads.
+- **Extracted wiring capacitance:** 6.39 pF in all (`cdta.wiring_fF` = 6386.7 of the same
+  run). On each signal net, every capacitor of Magic's extraction that touches the net
+  (`build/extracted/cdta.spice`, 23:10 UTC): z 360 fF, vzq 194 fF, x1 147 fF, x2 151 fF,
+  p 51 fF, n 61 fF (vzqo 169 fF, xo1 140 fF, xo2 128 fF). The single-row cell of the third
+  pass, counted the same way (`signoff extract`, 23:12 UTC): 6.41 pF; z 362, vzq 185, x1
+  150, x2 155, p 51, n 61 fF. The schematics had estimated 20 fF on z and vzq, and 30 fF on
+  x.
 
 Row `cdta_dc_gain` (bench `cdta_dc`): the DC current gain x2/p of the extracted cell as a
 lossy integrator. x1 is fed back to n, z sits on a 4 pF MIM, and p is driven through
@@ -86,15 +89,57 @@ limit is +-0.15 dB, the filter's budget for the systematic DC gain.
 
 | corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gain_dc_db (extracted) | -0.0225 | -0.0477 | -0.0386 | -0.0191 |
-
-The schematic gives -0.0224 dB at tt (`signoff sim signoff/cdta.toml cdta_dc --corner tt
---schematic`, 2026-12-23 08:37 UTC).
+| gain_dc_db (extracted, 23:10 UTC run) | -0.0175 | -0.0232 | -0.0205 | -0.0158 |
 
 Fault `m3_finger_in_pocket_b` (`tests/faults/m3_finger_in_pocket_b.patch`): one finger of
-each quad's M3 is drawn in node b's half pocket, so its body is b. LVS refuses the layout
-(four more lvt devices than the schematic, and the M3 finger's drain on each x port), and
-the faults check counts the fault as caught.
+each quad's M3 is drawn in node b's half pocket of the first pocket row, so its body is b.
+LVS refuses the layout, and the faults check of the 23:10 UTC run counts the fault as caught.
+
+## Junctions and wells in the extraction (design review R14)
+
+Magic gives a net's diffusion to the devices on it as it finds them. On the single-row cell
+(`signoff extract`, 2026-12-23 22:59 UTC) all of vdd's n-diffusion, n-tap rings included,
+landed on one idle finger pair of the output quad: as = 479.0 um2, ps = 2880 um, from vdd to
+node xq4_b, about 0.5 pF that the chip does not have. Each pocket's idle finger on a and b
+got 26.5 um2 (the p-tap ring's share), vss's idle tail fingers 175.3 um2, and the cdu's MOS
+capacitor MCDp 20 um2 more than its own diffusion; the finger merge summed them.
+
+Now the layout script writes, for every finger it draws, its diffusion on each side of the
+gate (0.29 um for every generator used here) and whether a neighbour shares that contact
+(`build/layout/cdta.fingers`). `tools/merge_fingers.py` gives each joined device the
+junctions of its own fingers: a shared inner contact split between the two neighbours,
+an outer one whole (so a device's own inner contacts count whole, as the kit's xschem
+formula counts them). It fails, naming the device, when an extracted device's fingers are
+not all in the table, when drawn fingers are missing from the extraction, or when a
+device's junction as written exceeds what its fingers can have (every diffusion whole).
+Where Magic's own figure exceeds that bound, it prints the surplus by net, beside the tap
+diffusion drawn on that net, and writes the fingers' figure instead.
+
+On the cell of 23:09 UTC (`make extract`): the largest junction in `build/pex/cdta.spice` is
+28.4 um2, the drain of the cdu's MPD (112 um in 8 fingers); the quad's M3 has ad = 12.63 um2,
+as = 12.06 um2; every idle pair of the pockets 0.86 um2 a side. Magic's surplus, not
+written: vdd +477.6 um2 (450.7 um2 of n-tap drawn on vdd), vss +152.1 um2 (739 um2 of p-tap),
+each pocket node +25.1 um2 (77.1 um2 of p-tap), xcdu_qn +20.0 um2 on MCDp (no tap on that
+net: the surplus there is Magic's, not a tap's; the drawn MCDp has 5.51 um2 a side).
+
+The wells: each pocket's p-well in the deep n-well is a junction from its node (a or b) to
+vdd, and the deep n-well a junction from vdd to the substrate (vss). The C extraction lists
+no device for either. `make extract` writes them as the kit's diodes, from the drawn wells,
+into `build/pex/cdta_wells.spice` (the same netlist plus the diodes):
+`sky130_fd_pr__model__parasitic__diode_pw2dn` on every a and b node, area 1047.5 um2 and
+perimeter 239.6 um each (two half pockets of 523.8 um2): 0.33 pF at 1.4 V reverse (ngspice
+.op at tt, 23:13 UTC), from each source node to vdd; and one
+`sky130_fd_pr__model__parasitic__diode_ps2dn` from vss to vdd, 10,327 um2 and 1017 um (the
+four quads' deep n-wells), 1.0 pF at 1.8 V. **signoff's pex check refuses them** in the netlist
+that the rows simulate (`signoff run signoff/cdta.toml --only pex` on that netlist,
+2026-12-23 23:06 UTC): "build/pex/cdta.spice is not an extraction of this cell:
+model__parasitic__diode_ps2dn: 1 in the layout, 0 in the schematic (parallel ones as one);
+model__parasitic__diode_pw2dn: 8 in the layout, 0 in the schematic (parallel ones as one);
+in the layout, port vdd also has 1 model__parasitic__diode_ps2dn pin 2, 8
+model__parasitic__diode_pw2dn pin 2". The same diodes inside a subcircuit of the netlist are
+refused the same way. So `build/pex/cdta.spice`, which signoff simulates, goes without them,
+and the wells' junctions are **not in the signed-off rows**. Drawing them into the schematic
+instead would fail LVS, since Magic extracts no such diode from the layout.
 
 ## How the script draws
 
@@ -119,10 +164,18 @@ the faults check counts the fault as caught.
   - The rows are stacked by their measured boxes.
   - Each net gets one metal3 trunk over the span of its bars, with via2 at each bar. Nets
     whose spans do not meet share a track: 27 tracks at a 0.8 um pitch.
+  - Every bar sits on the 5 nm grid: a via whose edges round apart loses its cut in the
+    GDS (the split pocket rows first failed LVS this way; failures note of 23:09 UTC).
+  - The quad's second pocket row overlaps the first by their n-well frames, so that their
+    deep n-wells abut into one.
   - The MIMs (`sky130::sky130_fd_pr__cap_mim_m3_1_draw`) reach their trunks on metal4.
   - Every port is labelled on its trunk's top end, on metal3, and made a port in the order
     of `spice/cdta.spice`.
-- **x ports.** The four x ports are the same four row cells, placed four times. At each
+- **Junction table.** Each finger's diffusion each side of its gate and its shared
+  contacts, each tap ring's diffusion, each pocket's p-well and each deep n-well go into
+  `build/layout/cdta.fingers`, in the nets as the extraction names them (xq1_a, da1,
+  xcdu_vg, ...).
+- **x ports.** The four x ports are the same five row cells, placed four times. At each
   place, the local nets are mapped to the cdta nets: db and x go to x1, x2, xo1 or xo2;
   vbq and vbp go to vbqo and vbpo for the output pair.
 
@@ -130,13 +183,15 @@ the faults check counts the fault as caught.
 
 1. Edit the device table at the top of `layout/cdta.tcl`: W (total), L and nf, as in the
    new schematics. Nothing else in the script holds a size. The quad's half pockets take
-   ceil(nf/2) and floor(nf/2) fingers, and the tails take nf/2 per row. Rows, trunks and
+   ceil(nf/2) (first row) and floor(nf/2) (second row) fingers, and the tails take nf/2
+   per row. An odd nf leaves a centroid residue, which the script prints. Rows, trunks and
    the channel follow the measured boxes.
 2. Run `make netlists layout`. The log line `cdta: W x H um, area um2` gives the area, and
    the `centroids` lines in `build/layout/cdta.log` give the matching residue.
-3. Run `signoff extract signoff/cdta.toml cdta` for the LVS match alone (seconds). Then
-   run `signoff run signoff/cdta.toml -j 2` for DRC, LVS, the row at the four corners and
-   the fault (about a minute).
+3. Run `make extract` for the LVS match alone (seconds) and the joined netlist with its
+   junctions; it prints Magic's surplus by net and fails on a device whose fingers disagree.
+   Then run `signoff run signoff/cdta.toml -j 2` for DRC, LVS, the row at the four corners
+   and the fault (about a minute and a half).
 4. Run `klayout -zz -r tools/layout_png.py -rd gds=build/layout/cdta.gds -rd
    png=docs/cdta_layout.png -rd width=600` for the picture.
 
@@ -154,8 +209,10 @@ children are no longer listed, and the decks no longer include `spice/cdta.spice
 netlist that both configurations simulate (`extracted`) is Magic's extraction with each
 device's parallel fingers joined into one multi-finger device (`make extract`,
 tools/merge_fingers.py; docs/failures.md, item 36): one transistor a finger made the filter's
-transients 10 to 25 times slower. signoff's pex check finds that netlist matches the
-schematic. The quad bench keeps the schematic x port (it includes the leaf netlists).
+transients 10 to 25 times slower. Each joined device carries its own fingers' junctions
+(above). signoff's pex check finds that netlist matches the schematic; it holds no well
+diodes, which the check refuses (`build/pex/cdta_wells.spice` has them, for runs outside
+signoff). The quad bench keeps the schematic x port (it includes the leaf netlists).
 
 ## Threshold gradient across the four instances (design review R8)
 
