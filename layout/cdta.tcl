@@ -444,13 +444,18 @@ proc half {dev part} {
   return [expr {$part == 0 ? ($nf + 1) / 2 : $nf / 2}]
 }
 set NTAIL [expr {[lindex $D(MTA) 3] / 2}]
+# an idle finger beside a device's outer end, on that device's drain net (the contact it meets)
+proc idle {dev} {
+  global D
+  return [list [list dummy [lindex $D($dev) 4]]]
+}
 set XROWS {
   xP  p  { {abba MP1 $D(MP1,nf) MP2 $D(MP2,nf)} } {vdd}
   xN1 n  { {concat {{dummy vss}} [abba MTA $NTAIL MTB $NTAIL] {{dummy vss}}} } {vss}
-  xQ1 nl { {concat {{dummy a}} [seq M3 [half M3 0]] [seq M1 [half M1 0]] {{dummy vdd}}}
-            {concat {{dummy b}} [seq M4 [half M4 0]] [seq M2 [half M2 0]] {{dummy vdd}}} } {a b}
-  xQ2 nl { {concat {{dummy vdd}} [seq M2 [half M2 1]] [seq M4 [half M4 1]] {{dummy b}}}
-            {concat {{dummy vdd}} [seq M1 [half M1 1]] [seq M3 [half M3 1]] {{dummy a}}} } {b a}
+  xQ1 nl { {concat {{dummy a}} [seq M3 [half M3 0]] [seq M1 [half M1 0]] [idle M1]}
+            {concat {{dummy b}} [seq M4 [half M4 0]] [seq M2 [half M2 0]] [idle M2]} } {a b}
+  xQ2 nl { {concat [idle M2] [seq M2 [half M2 1]] [seq M4 [half M4 1]] {{dummy b}}}
+            {concat [idle M1] [seq M1 [half M1 1]] [seq M3 [half M3 1]] {{dummy a}}} } {b a}
   xN2 n  { {concat {{dummy vss}} [abba MTB $NTAIL MTA $NTAIL] {{dummy vss}}}
            {abba MN1 $D(MN1,nf) MN2 $D(MN2,nf)} } {vss}
 }
