@@ -82,7 +82,7 @@ set MIMS {
 set BARW   0.40    ;# metal2 bar width (via1 0.26 and via2 0.28 inside with their surround)
 set BARP   0.80    ;# metal2 bar pitch
 set TRKW   0.40    ;# metal3 trunk width
-set TRKP   0.80    ;# metal3 trunk pitch
+set TRKP   0.70    ;# metal3 trunk pitch (0.3 um apart; the vias on a trunk are no wider)
 set GGAP   1.00    ;# diffusion gap between finger groups in one row
 set RGAP   0.60    ;# gap between stacked rows (ring to ring)
 set PGAP   3.00    ;# gap between the half pockets of a quad (n-well between)
@@ -115,8 +115,8 @@ proc via {kind x y} {
     2 {rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
        rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
        rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]}
-    3 {rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-       rect m4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    3 {rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+       rect m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
        rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]}
   }
 }
