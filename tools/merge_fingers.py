@@ -190,10 +190,12 @@ def main():
         raise SystemExit(1)
 
     text, count, diodes = [], 0, []
+    # the kit's combined models (those signoff simulates with) hold these diodes as
+    # subcircuits with area (um2) and perim (um)
     for k, (net, (a, p)) in enumerate(sorted(pwell.items())):
-        diodes.append(f"D{k} {net} vdd {PW2DN} area={a:.6g} pj={p:.6g}")
+        diodes.append(f"XD{k} {net} vdd {PW2DN} area={a:.6g} perim={p:.6g}")
     if dnwell[0] > 0:
-        diodes.append(f"D{len(pwell)} vss vdd {PS2DN} area={dnwell[0]:.6g} pj={dnwell[1]:.6g}")
+        diodes.append(f"XD{len(pwell)} vss vdd {PS2DN} area={dnwell[0]:.6g} perim={dnwell[1]:.6g}")
     for item in body:
         if isinstance(item, tuple):
             grp = groups[item]

@@ -126,7 +126,8 @@ net: the surplus there is Magic's, not a tap's; the drawn MCDp has 5.51 um2 a si
 The wells: each pocket's p-well in the deep n-well is a junction from its node (a or b) to
 vdd, and the deep n-well a junction from vdd to the substrate (vss). The C extraction lists
 no device for either. `make extract` writes them as the kit's diodes, from the drawn wells,
-into `build/pex/cdta_wells.spice` (the same netlist plus the diodes):
+into `build/pex/cdta_wells.spice` (the same netlist plus the diodes, as the kit's combined
+models that signoff simulates with hold them: subcircuits with area in um2 and perim in um):
 `sky130_fd_pr__model__parasitic__diode_pw2dn` on every a and b node, area 1047.5 um2 and
 perimeter 239.6 um each (two half pockets of 523.8 um2): 0.33 pF at 1.4 V reverse (ngspice
 .op at tt, 23:13 UTC), from each source node to vdd; and one
@@ -137,10 +138,20 @@ that the rows simulate (`signoff run signoff/cdta.toml --only pex` on that netli
 model__parasitic__diode_ps2dn: 1 in the layout, 0 in the schematic (parallel ones as one);
 model__parasitic__diode_pw2dn: 8 in the layout, 0 in the schematic (parallel ones as one);
 in the layout, port vdd also has 1 model__parasitic__diode_ps2dn pin 2, 8
-model__parasitic__diode_pw2dn pin 2". The same diodes inside a subcircuit of the netlist are
-refused the same way. So `build/pex/cdta.spice`, which signoff simulates, goes without them,
+model__parasitic__diode_pw2dn pin 2". The same diodes as the kit's subcircuits (23:17 UTC),
+or wrapped in a subcircuit of the netlist, are refused the same way. So `build/pex/cdta.spice`, which signoff simulates, goes without them,
 and the wells' junctions are **not in the signed-off rows**. Drawing them into the schematic
-instead would fail LVS, since Magic extracts no such diode from the layout.
+instead would fail LVS (not tried): Magic extracts no such diode from the layout.
+
+The filter on the corrected extraction, against the single-row cell with Magic's junctions
+(`signoff sim signoff/pawl_ladder.toml ac thd --corner ss_cold --samples 0`, extracted cdta,
+both at 2026-12-23 23:15 UTC; the two differ in the junctions and in the wiring of the split
+pocket rows): f3db 3.9305 -> 3.9479 MHz, atten_20m 50.27 -> 50.03 dB, stopband floor -59.94
+-> -59.54 dB, passband peak 0.372 -> 0.365 dB, thd_1m 0.964 -> 0.979 %, thd_hot 0.686 ->
+0.695 %, dc_gain -0.13 dB both. The wells' diodes are in neither run: a run of those decks on
+`build/pex/cdta_wells.spice` outside signoff stopped at ngspice's BSIM check of a pbias
+device before simulating (run by hand, not by signoff), so their effect on the filter is
+not measured here.
 
 ## How the script draws
 
