@@ -15,37 +15,37 @@ C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=db}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vbq}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -200 240 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M1 L=1.5 W=7.9 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l1 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M1 L=1.5 W=3.95 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l1 lab=da}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l2 lab=z}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l3 lab=a}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l4 lab=a}
 T {small, z side of node a: W=7.9 L=1.5 (4 fingers; 7.3 until the uncascoded xmirror took 1.6 % of gm: 8 % wider gives it back); Ib=IB/(n+1) ~8.7 uA; area against Vth mismatch, which splits IB and so sets gm; body=source (deep n-well)} 140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M3 L=1.5 W=82.95 nf=42 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M3 L=1.5 W=35.55 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l5 lab=db}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l6 lab=vzq}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l7 lab=a}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l8 lab=a}
 T {wide n=10.5 x small (42 fingers), gate vzq; n IB/(n+1) ~91 uA to db} 540 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MTA L=4 W=80 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MTA L=4 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l9 lab=a}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l10 lab=vbq}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l12 lab=vss}
 T {tail of node a: 20 vbq units (W=4 L=4 each) = 100 uA (IB); L=4 for low flicker and thermal noise (it reaches x whole)} 940 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=M2 L=1.5 W=7.9 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l13 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=M2 L=1.5 W=3.95 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l13 lab=db}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l14 lab=vzq}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l15 lab=b}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l16 lab=b}
 T {small, vzq side of node b (same size as M1)} 1340 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M4 L=1.5 W=82.95 nf=42 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M4 L=1.5 W=35.55 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l17 lab=da}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l18 lab=z}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l19 lab=b}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l20 lab=b}
 T {wide, gate z: its current rises with Vz (da)} 1740 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MTB L=4 W=80 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MTB L=4 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 170 0 1 {name=l21 lab=b}
 C {devices/lab_pin.sym} 2180 200 0 0 {name=l22 lab=vbq}
 C {devices/lab_pin.sym} 2220 230 0 1 {name=l23 lab=vss}
