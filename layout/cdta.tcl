@@ -61,16 +61,20 @@ set DEVICES {
   MKn   n   1     1     1   gn   vcm   vss
   MCDp  n   19    5     1   qn   dp    qn
   MCDn  n   28.5  5     1   vss  dn    vss
-  M1    nl  7.9   1.5   4   vdd  z     a
-  M3    nl  82.95 1.5   42  db   vzq   a
-  M2    nl  7.9   1.5   4   vdd  vzq   b
-  M4    nl  82.95 1.5   42  da   z     b
-  MTA   n   80    4     20  a    vbq   vss
-  MTB   n   80    4     20  b    vbq   vss
-  MP1   p   50    2     25  da   vbp   vdd
-  MP2   p   50    2     25  x    vbp   vdd
-  MN1   n   8     2     2   da   da    vss
-  MN2   n   8     2     2   x    da    vss
+  M1    nl  3.95  1.5   2   da   z     a
+  M3    nl  35.55 1.5   18  db   vzq   a
+  M2    nl  3.95  1.5   2   db   vzq   b
+  M4    nl  35.55 1.5   18  da   z     b
+  MTA   n   40    4     10  a    vbq   vss
+  MTB   n   40    4     10  b    vbq   vss
+  MP1   p   44    2     22  da   vbp   vdd
+  MP2   p   44    2     22  x    vbp   vdd
+  MP3   p   2     2     1   vc   vbp   vdd
+  MN1C  n   32    0.5   8   da   vc    g1
+  MN2C  n   32    0.5   8   x    vc    g2
+  MN1   n   12    2     4   g1   da    vss
+  MN2   n   12    2     4   g2   da    vss
+  MNB   n   0.6   4     1   vc   vc    vss
 }
 # MIMs: name W L top bottom (top plate first, as the kit's LVS reads it)
 set MIMS {
@@ -295,6 +299,8 @@ proc row {name kind groups ringnets {pocket 0}} {
   set bnets {}
   foreach c $contacts {if {[lsearch -exact $bnets [lindex $c 1]] < 0} {lappend bnets [lindex $c 1]}}
   foreach r $ringnets {if {[lsearch -exact $bnets $r] < 0} {lappend bnets $r}}
+  # a pocket row's n-well frame is tied to vdd through a bar of its own
+  if {$pocket && [lsearch -exact $bnets vdd] < 0} {lappend bnets vdd}
   set gnets {}
   foreach s $segs {if {[lsearch -exact $gnets [lindex $s 3]] < 0} {lappend gnets [lindex $s 3]}}
   set bars {}
@@ -450,14 +456,14 @@ proc idle {dev} {
   return [list [list dummy [lindex $D($dev) 4]]]
 }
 set XROWS {
-  xP  p  { {abba MP1 $D(MP1,nf) MP2 $D(MP2,nf)} } {vdd}
+  xP  p  { {concat [abba MP1 $D(MP1,nf) MP2 $D(MP2,nf)] MP3} } {vdd}
   xN1 n  { {concat {{dummy vss}} [abba MTA $NTAIL MTB $NTAIL] {{dummy vss}}} } {vss}
   xQ1 nl { {concat {{dummy a}} [seq M3 [half M3 0]] [seq M1 [half M1 0]] [idle M1]}
             {concat {{dummy b}} [seq M4 [half M4 0]] [seq M2 [half M2 0]] [idle M2]} } {a b}
   xQ2 nl { {concat [idle M2] [seq M2 [half M2 1]] [seq M4 [half M4 1]] {{dummy b}}}
             {concat [idle M1] [seq M1 [half M1 1]] [seq M3 [half M3 1]] {{dummy a}}} } {b a}
   xN2 n  { {concat {{dummy vss}} [abba MTB $NTAIL MTA $NTAIL] {{dummy vss}}}
-           {abba MN1 $D(MN1,nf) MN2 $D(MN2,nf)} } {vss}
+           {abba MN1C $D(MN1C,nf) MN2C $D(MN2C,nf)} {abba MN1 $D(MN1,nf) MN2 $D(MN2,nf)} {seq MNB 1} } {vss}
 }
 set CROWS {
   cP1  p  { {concat MRT [abba MTp $D(MTp,nf) MTn $D(MTn,nf)] MBT} {seq MBTC 1} } {vdd}
@@ -510,6 +516,7 @@ proc xmap {k x vbq vbp vzq n} {
     vzq {return $vzq}
     z - vdd - vss {return $n}
     a - b {return xq${k}_$n}
+    g1 - g2 - vc {return xm${k}_$n}
     da {return da$k}
     default {return ${n}_$k}
   }
