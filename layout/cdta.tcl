@@ -153,7 +153,8 @@ proc finger {kind w l} {
 # ---------------------------------------------------------------- finger sequences
 # A group is a list of fingers: a device name, or {dummy NET} (an idle finger with source,
 # drain and gate on NET; at a group's end its gate is tied to its outer contact, inside a
-# group to NET's bar). Helpers build matched orders.
+# group to NET's bar; NET * takes the net of the contact before it). Helpers build matched
+# orders.
 proc seq {dev n} {return [lrepeat $n $dev]}
 # devices sharing a source, interleaved pair by pair A B B A A B ...; a device's odd finger
 # goes to an end of the group, the first device's to the left, the second's to the right
@@ -222,6 +223,11 @@ proc row {name kind groups ringnets {pocket 0}} {
     set flist {}
     for {set i 0} {$i < $nf_} {incr i} {
       lassign [fnets $grp $i] dkind w l fw dn gnet sn
+      # {dummy *}: an idle finger on the net of the contact it meets
+      if {$dn eq "*"} {
+        if {$prev eq ""} {error "row $name: {dummy *} cannot open a group"}
+        set dn $prev; set sn $prev; set gnet "=$prev"
+      }
       set key [finger $dkind $fw $l]
       global FING
       set F $FING($key)
@@ -295,6 +301,8 @@ proc row {name kind groups ringnets {pocket 0}} {
   set bnets {}
   foreach c $contacts {if {[lsearch -exact $bnets [lindex $c 1]] < 0} {lappend bnets [lindex $c 1]}}
   foreach r $ringnets {if {[lsearch -exact $bnets $r] < 0} {lappend bnets $r}}
+  # a pocket row's n-well frame is tied to vdd through a bar of its own
+  if {$pocket && [lsearch -exact $bnets vdd] < 0} {lappend bnets vdd}
   set gnets {}
   foreach s $segs {if {[lsearch -exact $gnets [lindex $s 3]] < 0} {lappend gnets [lindex $s 3]}}
   set bars {}
@@ -444,6 +452,22 @@ proc half {dev part} {
   return [expr {$part == 0 ? ($nf + 1) / 2 : $nf / 2}]
 }
 set NTAIL [expr {[lindex $D(MTA) 3] / 2}]
+# group GI of a row already drawn, right to left, its idle fingers on the nets they took:
+# the quad's second pocket row is its first mirrored, so every device's centroid is the
+# middle of the pair (each device's nf must then be even)
+proc mirrored {row gi} {
+  global D
+  set out {}
+  foreach f [lreverse $::FINGERS($row)] {
+    lassign $f dev kind l d g s lc rc lsh rsh fgi
+    if {$fgi != $gi} continue
+    if {$dev eq "dummy"} {lappend out [list dummy $d]} else {
+      if {[lindex $D($dev) 3] % 2} {error "$dev: an odd nf cannot be split over two mirrored rows"}
+      lappend out $dev
+    }
+  }
+  return $out
+}
 # an idle finger beside a device's outer end, on that device's drain net (the contact it meets)
 proc idle {dev} {
   global D
@@ -452,10 +476,9 @@ proc idle {dev} {
 set XROWS {
   xP  p  { {abba MP1 $D(MP1,nf) MP2 $D(MP2,nf)} } {vdd}
   xN1 n  { {concat {{dummy vss}} [abba MTA $NTAIL MTB $NTAIL] {{dummy vss}}} } {vss}
-  xQ1 nl { {concat {{dummy a}} [seq M3 [half M3 0]] [seq M1 [half M1 0]] [idle M1]}
-            {concat {{dummy b}} [seq M4 [half M4 0]] [seq M2 [half M2 0]] [idle M2]} } {a b}
-  xQ2 nl { {concat [idle M2] [seq M2 [half M2 1]] [seq M4 [half M4 1]] {{dummy b}}}
-            {concat [idle M1] [seq M1 [half M1 1]] [seq M3 [half M3 1]] {{dummy a}}} } {b a}
+  xQ1 nl { {concat [idle M1] [seq M1 [half M1 0]] [seq M3 [half M3 0]] {{dummy *}}}
+            {concat [idle M2] [seq M2 [half M2 0]] [seq M4 [half M4 0]] {{dummy *}}} } {a b}
+  xQ2 nl { {mirrored xQ1 1} {mirrored xQ1 0} } {b a}
   xN2 n  { {concat {{dummy vss}} [abba MTB $NTAIL MTA $NTAIL] {{dummy vss}}}
            {abba MN1 $D(MN1,nf) MN2 $D(MN2,nf)} } {vss}
 }

@@ -11,7 +11,7 @@ locked corner.
 ![The drawn CDTA](cdta_layout.png)
 
 `tools/layout_png.py` draws the picture from `build/layout/cdta.gds` (KLayout, batch mode;
-the cell of 2026-12-23, 23:13 UTC). The channel of metal3 trunks is on the left. From the
+the cell of 2026-12-23, 23:29 UTC). The channel of metal3 trunks is on the left. From the
 bottom up come the four x ports, each five rows: the xmirror's PMOS, then a tail row, then
 the quad's two pocket rows in one deep n-well, then the second tail row. The cdu's five
 rows are at the top, with the two MIMs of its compensation on their right.
@@ -34,8 +34,11 @@ pockets. The first pocket row holds a' b', the second b'' a'' (the first row mir
 both rows share one deep n-well: their n-well frames overlap into the strip that parts the
 upper pockets from the lower ones. An n-well frame surrounds each row, and an n-well strip
 separates its two pockets. The frame has an n-tap at each end, tied to vdd. Each half
-pocket has a p-tap ring tied to its own node. The small device sits at the inner end of
-each half pocket, with an idle finger at each end. The tails lie outside the deep n-well,
+pocket has a p-tap ring tied to its own node. A half pocket of the first row holds, left
+to right, an idle finger on the small device's drain net, the small device's fingers, the
+wide device's fingers, and an idle finger on the net of the contact before it; the second
+row is the first drawn right to left (the script reads the first row's fingers back), so
+the two rows are exact mirrors and each device needs an even nf. The tails lie outside the deep n-well,
 in two rows in p-substrate (body vss), in a b b a pairs mirrored between the rows.
 
 Until 2026-12-23 the four half pockets lay in one row, a b b a, 204.0 um x 13.5 um on the
@@ -44,7 +47,7 @@ third-pass cells (42-finger wide devices): that row set the cell's width, and th
 102.8 um x 13.5 um; the widest row is now the xmirror's PMOS (118.0 um).
 
 Centroids of the quad's devices, as the script prints them (`make layout`, 2026-12-23
-23:13 UTC), about the middle of the two pocket rows: in x, M1, M2, M3 and M4 all at 0.00 um;
+23:29 UTC), about the middle of the two pocket rows: in x, M1, M2, M3 and M4 all at 0.00 um;
 in y, all four at 0.00 um. Each device has half its fingers in each row (21 and 21 of the
 wide ones, 2 and 2 of the small ones), and the second row is the first mirrored, so every
 device's centroid is the middle of the pair of rows. Both tail rows together are exactly
@@ -63,10 +66,10 @@ follows:
 
 ## Figures
 
-Signoff run of `signoff/cdta.toml` (`-j 2`) on 2026-12-23, 23:14 UTC, after `make extract`
-of 23:14 UTC (extracted, parasitics "c"): **SIGNOFF PASS** (lock, drc, lvs, pex, spec, faults).
+Signoff run of `signoff/cdta.toml` (`-j 2`) on 2026-12-23, 23:30 UTC, after `make extract`
+of 23:29 UTC (extracted, parasitics "c"): **SIGNOFF PASS** (lock, drc, lvs, pex, spec, faults).
 - **Area:** 137.4 um x 355.0 um = 48,771 um2, or 0.0488 mm2 against the 0.05 mm2 budget
-  (figure `cdta.area_um2` of that run; `make layout`, 23:13 UTC, prints the same), 1,229 um2
+  (figure `cdta.area_um2` of that run; `make layout`, 23:29 UTC, prints the same), 1,229 um2
   (2.5 %) under it. Before the pocket rows were split: 69,717 um2 (`make layout`, 22:59 UTC,
   third-pass cells); split, with the rows 0.8 um apart and the trunks at a 0.8 um pitch:
   50,282 um2 (23:08 UTC); rows 0.6 um apart (ring to ring): 49,694 um2 (signoff run of
@@ -74,10 +77,10 @@ of 23:14 UTC (extracted, parasitics "c"): **SIGNOFF PASS** (lock, drc, lvs, pex,
 - **DRC:** 0 errors in the kit's KLayout deck and in Magic's full rules (same run).
 - **LVS:** a match by netgen against `build/netlists/cdta.spice` (same run). That netlist is made by `make netlists` from the three leaf
   netlists and `spice/cdta.spice`, and is free of wire loads.
-- **Extracted wiring capacitance:** 6.43 pF in all (`cdta.wiring_fF` = 6427.2 of the same
+- **Extracted wiring capacitance:** 6.43 pF in all (`cdta.wiring_fF` = 6426.3 of the same
   run). On each signal net, every capacitor of Magic's extraction that touches the net
-  (`build/extracted/cdta.spice`, 23:14 UTC): z 366 fF, vzq 201 fF, x1 151 fF, x2 158 fF,
-  p 52 fF, n 63 fF (vzqo 173 fF, xo1 145 fF, xo2 132 fF). The single-row cell of the third
+  (`build/extracted/cdta.spice`, 23:29 UTC): z 367 fF, vzq 198 fF, x1 153 fF, x2 160 fF,
+  p 52 fF, n 63 fF (vzqo 173 fF, xo1 146 fF, xo2 133 fF). The single-row cell of the third
   pass, counted the same way (`signoff extract`, 23:12 UTC): 6.41 pF; z 362, vzq 185, x1
   150, x2 155, p 51, n 61 fF. The schematics had estimated 20 fF on z and vzq, and 30 fF on
   x.
@@ -89,11 +92,13 @@ limit is +-0.15 dB, the filter's budget for the systematic DC gain.
 
 | corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gain_dc_db (extracted, 23:14 UTC run) | -0.0175 | -0.0232 | -0.0205 | -0.0158 |
+| gain_dc_db (extracted, 23:30 UTC run) | -0.0175 | -0.0232 | -0.0205 | -0.0158 |
 
 Fault `m3_finger_in_pocket_b` (`tests/faults/m3_finger_in_pocket_b.patch`): one finger of
-each quad's M3 is drawn in node b's half pocket of the first pocket row, so its body is b.
-LVS refuses the layout, and the faults check of the 23:14 UTC run counts the fault as caught.
+each quad's M3 is drawn at the outer end of node b's half pocket in the first pocket row (and,
+mirrored, in the second), so its body is b. LVS refuses the layout (34 lvt devices against
+30, an M3 drain on each x port; `signoff extract` on the patched script, 23:29 UTC), and the
+faults check of the 23:30 UTC run counts the fault as caught.
 
 ## Junctions and wells in the extraction (design review R14)
 
@@ -115,9 +120,10 @@ device's junction as written exceeds what its fingers can have (every diffusion 
 Where Magic's own figure exceeds that bound, it prints the surplus by net, beside the tap
 diffusion drawn on that net, and writes the fingers' figure instead.
 
-On the cell of 23:13 UTC (`make extract`, 23:14 UTC): the largest junction in `build/pex/cdta.spice` is
+On the cell of 23:29 UTC (`make extract`, 23:29 UTC): the largest junction in `build/pex/cdta.spice` is
 28.4 um2, the drain of the cdu's MPD (112 um in 8 fingers); the quad's M3 has ad = 12.63 um2,
-as = 12.06 um2; every idle pair of the pockets 0.86 um2 a side. Magic's surplus, not
+as = 12.06 um2 (xq1: x1 drain, source a), M1 ad = 1.72 um2, as = 1.15 um2; every idle pair
+of the pockets 0.86 um2 a side. Magic's surplus, not
 written: vdd +511.0 um2 and +3071 um, all on one idle pair of xq3's b pocket (484.1 um2 of
 n-tap drawn on vdd; +477.6 um2 on the single-row cell), vss +152.1 um2 (739 um2 of p-tap),
 each pocket node +25.1 um2 (77.1 um2 of p-tap), xcdu_qn +20.0 um2 on MCDp (no tap on that
