@@ -186,10 +186,12 @@ proc fnets {grp i} {
     set gnet "=$cnet"
     foreach r $grp {if {[lindex $r 0] ne "dummy"} {set real $r; break}}
     lassign $D($real) k w l nf
-    return [list $k [expr {double($w) / $nf}] $l [expr {double($w) / $nf}] $cnet $gnet $cnet]
+    return [list $k [g5 [expr {double($w) / $nf}]] $l [g5 [expr {double($w) / $nf}]] $cnet $gnet $cnet]
   }
+  # on the grid, so that fingers of one width from different devices (3.95/2 and 35.55/18)
+  # are one number, and neighbours sit at one height
   lassign $D($f) k w l nf d g s
-  return [list $k [expr {double($w) / $nf}] $l [expr {double($w) / $nf}] $d $g $s]
+  return [list $k [g5 [expr {double($w) / $nf}]] $l [g5 [expr {double($w) / $nf}]] $d $g $s]
 }
 
 # ---------------------------------------------------------------- one row cell
@@ -237,11 +239,11 @@ proc row {name kind groups ringnets {pocket 0}} {
       # orientation: left contact equal to the last right contact, else a diffusion break
       set lsh [expr {$prev ne "" && ($prev eq $sn || $prev eq $dn)}]
       if {$prev ne "" && $prev eq $sn} {
-        set lc $sn; set rc $dn; set xc [expr {$xc + $pitch}]
+        set lc $sn; set rc $dn; set xc [g5 [expr {$xc + $pitch}]]
       } elseif {$prev ne "" && $prev eq $dn} {
-        set lc $dn; set rc $sn; set xc [expr {$xc + $pitch}]
+        set lc $dn; set rc $sn; set xc [g5 [expr {$xc + $pitch}]]
       } else {
-        set xc [expr {$xc eq "" ? $x0 + $half : $xc + 2 * $half + 0.28}]
+        set xc [g5 [expr {$xc eq "" ? $x0 + $half : $xc + 2 * $half + 0.28}]]
         set lc $sn; set rc $dn
         if {$i + 1 < $nf_} {
           lassign [fnets $grp [expr {$i + 1}]] _ _ _ _ ndn _ nsn
