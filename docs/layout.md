@@ -68,6 +68,7 @@ follows:
 
 Signoff run of `signoff/cdta.toml` (`-j 2`) on 2026-12-23, 23:30 UTC, after `make extract`
 of 23:29 UTC (extracted, parasitics "c"): **SIGNOFF PASS** (lock, drc, lvs, pex, spec, faults).
+Rerun at 23:34 UTC after the fingers were put on the grid (below): PASS, the same figures.
 - **Area:** 137.4 um x 355.0 um = 48,771 um2, or 0.0488 mm2 against the 0.05 mm2 budget
   (figure `cdta.area_um2` of that run; `make layout`, 23:29 UTC, prints the same), 1,229 um2
   (2.5 %) under it. Before the pocket rows were split: 69,717 um2 (`make layout`, 22:59 UTC,
@@ -185,6 +186,8 @@ not measured here.
     apart; the via2 and via3 pads on a trunk are no wider than it).
   - Every bar sits on the 5 nm grid: a via whose edges round apart loses its cut in the
     GDS (the split pocket rows first failed LVS this way; failures note of 23:09 UTC).
+  - Finger widths (W/nf) and finger places sit on the grid too: two devices with one finger
+    width then place their fingers at one height (failures note of 23:31 UTC).
   - The quad's second pocket row overlaps the first by their n-well frames, so that their
     deep n-wells abut into one.
   - The MIMs (`sky130::sky130_fd_pr__cap_mim_m3_1_draw`) reach their trunks on metal4.
