@@ -18,8 +18,9 @@
 * Bias lines (gate-only nets from pbias). Each is the gate of a diode-connected unit
 * device; a block draws bias by copying the unit, same L, W a whole multiple:
 *   vbq   nfet_01v8 W=4 L=4, source vss, 5 uA x code/16 x t(T)  (t rises with T, t(27 C) = 1)
-*   vbp   pfet_01v8 W=2 L=2 (plain diode), source vdd, the same coded current; the x
-*         mirrors have no cascodes, so pbias's vbnc and vbpc lines reach no x port
+*   vbp   pfet_01v8 W=2 L=2 (plain diode), source vdd, the same coded current; each x
+*         mirror makes its own cascode gate from one vbp unit (xmirror MP3, MNB), so
+*         pbias's vbnc and vbpc lines reach no x port
 *   vbnf  nfet_01v8 W=2 L=1, vbpf pfet_01v8 W=4 L=1: 5 uA from iref, no code, no slope
 *   vbncf, vbpcf  cascode gates over the fixed units
 * vzq: the quads' reference gate, from the replica qref, shared by x1 and x2 of all four CDTAs.
@@ -28,7 +29,7 @@
 *
 .subckt cdta p n z x1 x2 xo1 xo2 vbq vbp vbqo vbpo vzq vzqo vcm vbpf vbpcf vbnf vbncf vdd vss
 xcdu p n z vcm vbpf vbpcf vbnf vbncf vdd vss cdu
-* x1 (the quad's db drain sinks I(db) straight from the port)
+* x1 (the quad's db drains, M2 and M3 cross-summed, sink IB - s straight from the port)
 xq1 z vzq da1 x1 vbq vdd vss quad
 xm1 da1 x1 vbp vdd vss xmirror
 * x2
