@@ -81,6 +81,10 @@ set MIMS {
   CFp 31.623 31.623 dp gp
   CFn 31.623 31.623 dn gn
 }
+# and each x port's (local nets)
+set XMIMS {
+  CC  15     15     z  db
+}
 
 # ---------------------------------------------------------------- pitches and spacings (um)
 set BARW   0.40    ;# metal2 bar width (via1 0.26 and via2 0.28 inside with their surround)
@@ -510,7 +514,7 @@ foreach {name kind groups rnets} [concat $XROWS $CROWS] {
 }
 
 # ---------------------------------------------------------------- the MIMs
-foreach {name w l top bot} $MIMS {
+foreach {name w l top bot} [concat $MIMS $XMIMS] {
   load m_$name -silent
   sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
   save m_$name
@@ -579,6 +583,8 @@ foreach rl $rowlist {
   box values 0 0 0 0
   getcell $r child 0 0 parent [um $ox] [um $oy]
   if {![info exists ROWY($r)]} {set ROWY($r) $oy}
+  # where the x port's MIM goes: right of its pocket rows, from the first one's foot
+  if {$r eq "xQ1"} {set XQAT([lindex $map 0]) [list [expr {$ox + [lindex $bb 2]}] $y]}
   foreach {n by} [dict get $R($r) bars] {
     if {$map ne ""} {set n [xmap {*}$map $n]}
     lappend BARS [list $n [expr {$by + $oy}]]
@@ -625,11 +631,11 @@ set coltop $y
 
 close $FT
 
-# MIMs right of the cdu rows; their plates reach the channel on metal4
-set mx [expr {$cdux + 3.0}]
-set my [expr {$cduy0 + 1.0}]
+# a MIM with its lower left corner at (mx, my); its plates reach the channel on metal4 (the
+# rows below hold metal1 and metal2 only). Returns the height of its bottom plate's tab.
 set M4LINES {}
-foreach {name w l top bot} $MIMS {
+proc placemim {name top bot mx my} {
+  global MB M4LINES coltop colw
   set b $MB($name)
   set ox [expr {$mx - [lindex $b 0]}]
   set oy [expr {$my - [lindex $b 1]}]
@@ -644,9 +650,22 @@ foreach {name w l top bot} $MIMS {
   rect m3 [expr {$xtab - 0.3}] [expr {$oy + [lindex $b 3] - 0.5}] [expr {$xtab + 0.3}] [expr {$ytab + 0.3}]
   via 3 $xtab $ytab
   lappend M4LINES [list $bot $ytab $xtab]
-  set my [expr {$ytab + 3.0}]
   if {$ytab + 1.0 > $coltop} {set coltop [expr {$ytab + 1.0}]}
   if {$ox + [lindex $b 2] > $colw} {set colw [expr {$ox + [lindex $b 2]}]}
+  return $ytab
+}
+# the cdu's MIMs right of its rows, one above the other
+set mx [expr {$cdux + 3.0}]
+set my [expr {$cduy0 + 1.0}]
+foreach {name w l top bot} $MIMS {
+  set my [expr {[placemim $name $top $bot $mx $my] + 3.0}]
+}
+# each x port's MIM right of its pocket rows, which are the narrowest of its rows
+foreach {name w l top bot} $XMIMS {
+  foreach {k x vbq vbp vzq} $XPORTS {
+    lassign $XQAT($k) qx qy
+    placemim $name [xmap $k $x $vbq $vbp $vzq $top] [xmap $k $x $vbq $vbp $vzq $bot] [expr {$qx + 3.0}] [expr {$qy + 1.0}]
+  }
 }
 
 # ---------------------------------------------------------------- trunks in the channel
