@@ -9,7 +9,7 @@
 xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias
 xqr vzq vbp vdd 0 vzqo qref
 xq z vzq da x vbq vdd 0 quad
-xm da x vbp vdd 0 xmirror
+xm da x vbp vdd 0 z xmirror
 vdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
 iiref iref 0 20u

@@ -31,13 +31,13 @@
 xcdu p n z vcm vbpf vbpcf vbnf vbncf vdd vss cdu
 * x1 (the quad's db drains, M2 and M3 cross-summed, sink IB - s straight from the port)
 xq1 z vzq da1 x1 vbq vdd vss quad
-xm1 da1 x1 vbp vdd vss xmirror
+xm1 da1 x1 vbp vdd vss z xmirror
 * x2
 xq2 z vzq da2 x2 vbq vdd vss quad
-xm2 da2 x2 vbp vdd vss xmirror
+xm2 da2 x2 vbp vdd vss z xmirror
 * output pair, biased through vbqo/vbpo
 xq3 z vzqo da3 xo1 vbqo vdd vss quad
-xm3 da3 xo1 vbpo vdd vss xmirror
+xm3 da3 xo1 vbpo vdd vss z xmirror
 xq4 z vzqo da4 xo2 vbqo vdd vss quad
-xm4 da4 xo2 vbpo vdd vss xmirror
+xm4 da4 xo2 vbpo vdd vss z xmirror
 .ends cdta

@@ -57,7 +57,3 @@ T {estimated wire load on z (route to the cdu and the MIM)} 140 600 0 0 0.2 0.2 
 C {devices/lab_pin.sym} 600 520 0 1 {name=l27 lab=vzq}
 C {devices/lab_pin.sym} 600 580 0 1 {name=l28 lab=vss}
 T {estimated wire load on vzq (shared line from qref)} 540 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 200 0 0 {name=CC model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 170 0 1 {name=lCCt lab=z}
-C {devices/lab_pin.sym} 2600 230 0 1 {name=lCCb lab=db}
-T {phase lead, MIM 15 x 15 um (0.45 pF), top plate on z, bottom on db (x): adds j w CC Vz to Ix, about the lead that cancels the port's excess lag (-1.1 deg at 5.75 MHz, tt): with it the ladder sits on the prototype ratio C2/C1 = 2.414, peak 0.05 dB, shape within 0.28 dB at tt. Without it the loops peaked 0.7 dB, once the biased-off pairs stopped loading z with their leakage (docs/attempts/xport.txt, Y5-Y6)} 2540 250 0 0 0.2 0.2 {}

@@ -7,12 +7,13 @@ E {}
 T {xmirror: PMOS sources + cascoded NMOS unity-gain negative mirror; out of x: Ix = I(da) - I(x path)} 0 -400 0 0 0.4 0.4 {}
 T {The quad (cross-summed) sinks IB + s from da and IB - s from x (s odd in Vz - Vzq); MP1 feeds Ip into da, the diode takes Ip - IB - s, its copy sinks that from x, MP2 returns Ip: out of x = 2 s.} 0 -340 0 0 0.25 0.25 {}
 T {Each path carries only the odd part, so the mirror's gain or phase error scales gm and adds no HD2 (design review R9). Low-voltage cascode: MN1 and MN2 sit at the same VDS, so the ratio does not follow vcm or vdd (R10).} 0 -315 0 0 0.25 0.25 {}
-T {vc, the cascode gate, comes from this port's own vbp unit into a long diode: it follows code and temperature with the mirror, needs no line from pbias, and falls to 0 V with the output pair off (vbpo = vdd), which opens the mirror.} 0 -290 0 0 0.25 0.25 {}
+T {Ports: da x vbp vdd vss z (z for the phase-lead MIM CC). vc, the cascode gate, comes from this port's own vbp unit into a long diode: it follows code and temperature with the mirror, needs no line from pbias, and falls to 0 V with the output pair off (vbpo = vdd), which opens the mirror.} 0 -290 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=da}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=x}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=vbp}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vss}
+C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=z}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MP1 L=2 W=44 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 230 0 1 {name=lMP1d lab=da}
 C {devices/lab_pin.sym} 180 200 0 0 {name=lMP1g lab=vbp}
@@ -61,3 +62,7 @@ C {devices/lab_pin.sym} 2980 200 0 0 {name=lMNBg lab=vc}
 C {devices/lab_pin.sym} 3020 230 0 1 {name=lMNBs lab=vss}
 C {devices/lab_pin.sym} 3020 200 0 1 {name=lMNBb lab=vss}
 T {cascode-gate diode, W=0.6 L=4: vc = 1.01-1.25 V over the corners, MN1 keeps VDS - vdsat >= 40 mV at the 84 uA peak and MP3 its VSD (within 30 mV of vdsat at ss, 85 C)} 2940 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CC model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3400 170 0 1 {name=lCCt lab=z}
+C {devices/lab_pin.sym} 3400 230 0 1 {name=lCCb lab=g2}
+T {phase lead: MIM 15 x 15 um (0.45 pF) from z into g2, the output cascode's source: the current it carries leaves MN2C's share, so the port sinks j w CC Vz less from x, a lead that cancels the port's excess lag (-1.1 deg at 5.75 MHz, tt). Through g2 (about 1.7 kOhm, pole near 160 MHz) and not onto x itself, so the next cdu's input does not carry 0.45 pF a port (on x the stab bench gave 21 % overshoot at ss -40 C). With it the ladder sits on the prototype ratio C2/C1 = 2.414 (docs/attempts/xport.txt, Y6-Y11)} 3340 250 0 0 0.2 0.2 {}

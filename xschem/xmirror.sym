@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 140 {}
-T {@symname} -50 145 0 0 0.3 0.3 {}
+B 4 -60 -10 60 160 {}
+T {@symname} -50 165 0 0 0.3 0.3 {}
 T {@name} -50 -30 0 0 0.3 0.3 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=da dir=inout}
 L 4 -80 10 -60 10 {}
@@ -25,3 +25,6 @@ T {vdd} -55 84 0 0 0.2 0.2 {}
 B 5 -82.5 107.5 -77.5 112.5 {name=vss dir=inout}
 L 4 -80 110 -60 110 {}
 T {vss} -55 104 0 0 0.2 0.2 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=z dir=inout}
+L 4 -80 130 -60 130 {}
+T {z} -55 124 0 0 0.2 0.2 {}

@@ -21,7 +21,7 @@ XR vzq vbp vdd vss vzqo qref
 * z = vzq + vd; x held at vcm by a 0 V source (Ix = current out of x)
 Vd z vzq dc 0
 XQ z vzq da x vbq vddp vss quad
-XM da x vbp vddp vss xmirror
+XM da x vbp vddp vss z xmirror
 Vx x xs dc 0
 Vxs xs 0 {vcm}
 .control

@@ -21,7 +21,7 @@ Xr vzq vbp vdd 0 vzqo qref
 * z at vzq for DC, 1 V ac
 Vz z vzq dc 0 ac 1
 Xq z vzq da x vbq vdd 0 quad
-Xm da x vbp vdd 0 xmirror
+Xm da x vbp vdd 0 z xmirror
 Vx x vcm 0
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ Vsig zs zs0 dc 0 sin(0 0.1 1meg) ac 1
 Rz zs z 1k
 * the port
 Xq z vzq da x vbq vdd 0 quad
-Xm da x vbp vdd 0 xmirror
+Xm da x vbp vdd 0 z xmirror
 Vx x xc 0
 * the next stage's input: a cdu's p input; its z held at vzq, its n input as a quiet node
 Xcdu xc nn zc vcm vbpf vbpcf vbnf vbncf vdd 0 cdu
@@ -44,7 +44,8 @@ Xqi z vzq dai dbi vbq vdd 0 quad
 Vdai dai 0 0.8
 Vdbi dbi 0 0.8
 * the mirror path alone
-Xmm dam xm vbp vdd 0 xmirror
+Xmm dam xm vbp vdd 0 zm xmirror
+Vzm zm 0 0.9
 Imm dam 0 dc 50u ac 1
 Vxm xm vcm 0
 .control
