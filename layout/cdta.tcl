@@ -35,11 +35,11 @@ set DEVICES {
   MTp   p   56    1     14  dp   vbpf  vdd
   MTn   p   56    1     14  dn   vbpf  vdd
   MBTC  p   4     0.5   1   vcn  vbpcf vbt
-  MBP   p   1     2     1   vcp  vcp   vdd
+  MBP   p   3     2     1   vcp  vcp   vdd
   MPD   p   112   0.7   8   pd   pg    vdd
-  MPDC  p   80    0.5   8   pg   vcp   pd
+  MPDC  p   160   0.5   16  pg   vcp   pd
   MPO   p   112   0.7   8   po   pg    vdd
-  MPOC  p   80    0.5   8   z    vcp   po
+  MPOC  p   160   0.5   16  z    vcp   po
   MR1   nl  4.8   0.35  1   vg   vg    vcm
   MBD   nl  0.5   2     1   vcn  vcn   vss
   M1p   nl  78.4  0.35  14  dp   vg    p
@@ -83,7 +83,7 @@ set MIMS {
 }
 # and each x port's (local nets)
 set XMIMS {
-  CC  15     15     z  db
+  CC  15     15     z  g2
 }
 
 # ---------------------------------------------------------------- pitches and spacings (um)
