@@ -1,13 +1,14 @@
 * xport_hd: HD2 and HD3 of one x port (quad + xmirror) at 30 and 60 uA peak output, 1 MHz,
-* Run from benches/blocks with the kit's ngspice settings: cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 * beside the same quad with both drain paths ideal (a bench reference, not the IP).
 * Bias from pbias (code 16) and qref as in the filter. z is driven from a sine about vzq through
 * 1 kOhm (its own gate load on it, as a z node sees); x feeds the p input of a cdu (the next
 * stage's input), whose z is held at vzq. The reference quad hangs on the same z with its da and db
 * held at the real port's rest voltages; its Ix is I(da) - I(db) formed in the bench.
 * The mirror path alone: the xmirror with a current into da (ac 1) against the current out of x
-* (gain error and phase at 1 and 2 MHz).
+* (gain error and phase at 1 and 2 MHz; its z port held at a fixed voltage, so the phase-lead MIM
+* only loads g2).
 * Corner: ss, -40 C, 1.62 V here; for others change the .lib corner, vsup and .temp.
+* Run from benches/blocks with the kit's ngspice settings: cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 .param vsup=1.62
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include ../../build/netlists/pbias.spice
