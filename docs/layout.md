@@ -1,7 +1,9 @@
 # The drawn CDTA
 
 `layout/cdta.tcl` draws the CDTA (`cdu` and four x ports, each a `quad` and an
-`xmirror`) in Magic on SKY130. It places the kit's device generators (one finger a
+`xmirror`) in Magic on SKY130, on the fourth-pass cells (cross-summed quad with 2 and 18
+fingers, tails of 10 units, cascoded NMOS mirror with its phase-lead MIM; cdu with the wider
+PMOS output cascode). It places the kit's device generators (one finger a
 cell), its own finger orders, and its own wires. `make layout` runs it and writes
 `build/layout/cdta.gds` and `.mag`, and `build/layout/cdta.fingers`, the table of every
 drawn finger's diffusion, the taps and the wells that `make extract` reads.
@@ -11,10 +13,12 @@ locked corner.
 ![The drawn CDTA](cdta_layout.png)
 
 `tools/layout_png.py` draws the picture from `build/layout/cdta.gds` (KLayout, batch mode;
-the cell of 2026-12-23, 23:29 UTC). The channel of metal3 trunks is on the left. From the
-bottom up come the four x ports, each five rows: the xmirror's PMOS, then a tail row, then
-the quad's two pocket rows in one deep n-well, then the second tail row. The cdu's five
-rows are at the top, with the two MIMs of its compensation on their right.
+the cell of 2026-12-24, 00:10 UTC). The channel of metal3 trunks is on the left. From the
+bottom up come the four x ports, each five rows: the xmirror's PMOS (with MP3 at its end),
+then a tail row, then the quad's two pocket rows in one deep n-well, with the mirror's
+phase-lead MIM (CC, z to g2) right of them, then the second tail row with the mirror's NMOS
+(MN1C and MN2C, MN1 and MN2, MNB). The cdu's five rows are at the top, with the two MIMs of
+its compensation on their right.
 
 ## Wells of the quad (design review R7)
 
@@ -43,17 +47,21 @@ in two rows in p-substrate (body vss), in a b b a pairs mirrored between the row
 
 Until 2026-12-23 the four half pockets lay in one row, a b b a, 204.0 um x 13.5 um on the
 third-pass cells (42-finger wide devices): that row set the cell's width, and the cell was
-226.0 um x 308.5 um = 69,717 um2, over the 0.05 mm2 budget. In two rows each pocket row is
-102.8 um x 13.5 um; the widest row is now the xmirror's PMOS (118.0 um).
+226.0 um x 308.5 um = 69,717 um2, over the 0.05 mm2 budget. In two rows each pocket row was
+102.8 um x 13.5 um on those cells, and is 55.1 um x 13.5 um on the fourth-pass cells (18-finger
+wide devices); the widest row is now the xmirror's PMOS (113.4 um), then the second tail row
+with the mirror's NMOS (99.1 um).
 
-Centroids of the quad's devices, as the script prints them (`make layout`, 2026-12-23
-23:29 UTC), about the middle of the two pocket rows: in x, M1, M2, M3 and M4 all at 0.00 um;
-in y, all four at 0.00 um. Each device has half its fingers in each row (21 and 21 of the
-wide ones, 2 and 2 of the small ones), and the second row is the first mirrored, so every
-device's centroid is the middle of the pair of rows. Both tail rows together are exactly
-common-centroid: MTA and MTB sit at 46.48 um and 48.19 um in one row and the other way round
-in the other. At the 0.5 mV per 100 um threshold gradient of design review R8, 1.7 um
-between MTA and MTB within one row is under 0.01 mV, and it cancels between the rows.
+Centroids of the quad's devices, as the script prints them (`make layout`, 2026-12-24
+00:09 UTC), about the middle of the two pocket rows: in x, M1, M2, M3 and M4 all at 0.00 um;
+in y, all four at 0.00 um. Each device has half its fingers in each row (9 and 9 of the wide
+ones, 1 and 1 of the small ones), and the second row is the first mirrored, so every
+device's centroid is the middle of the pair of rows (on the third-pass cells, 21 and 2 a row,
+also 0.00 um). Both tail rows together are exactly common-centroid: MTA and MTB sit at
+22.48 um and 30.54 um in one row and the other way round in the other (5 fingers each a row:
+an odd count leaves 8.1 um within a row). At the 0.5 mV per 100 um threshold gradient of
+design review R8 that is 0.04 mV within one row, and it cancels between the rows. The
+mirror's pairs (MP1/MP2, MN1C/MN2C, MN1/MN2) are interleaved pair by pair in one row each.
 
 ## Placement rule for the four instances (design review R8)
 
@@ -66,25 +74,28 @@ follows:
 
 ## Figures
 
-Signoff run of `signoff/cdta.toml` (`-j 2`) on 2026-12-23, 23:30 UTC, after `make extract`
-of 23:29 UTC (extracted, parasitics "c"): **SIGNOFF PASS** (lock, drc, lvs, pex, spec, faults).
-Rerun at 23:34 UTC after the fingers were put on the grid (below): PASS, the same figures.
-- **Area:** 137.4 um x 355.0 um = 48,771 um2, or 0.0488 mm2 against the 0.05 mm2 budget
-  (figure `cdta.area_um2` of that run; `make layout`, 23:29 UTC, prints the same), 1,229 um2
-  (2.5 %) under it. Before the pocket rows were split: 69,717 um2 (`make layout`, 22:59 UTC,
-  third-pass cells); split, with the rows 0.8 um apart and the trunks at a 0.8 um pitch:
-  50,282 um2 (23:08 UTC); rows 0.6 um apart (ring to ring): 49,694 um2 (signoff run of
-  23:10 UTC, PASS); trunks at a 0.7 um pitch, the via3 pads no wider than a trunk: 48,771 um2.
+Signoff run of `signoff/cdta.toml` (`-j 2`) on 2026-12-24, 00:10 UTC, fourth-pass cells, after
+`make extract` of 00:09 UTC (extracted, parasitics "c"): **SIGNOFF PASS** (lock, drc, lvs,
+pex, spec, faults).
+- **Area:** 132.8 um x 371.0 um = 49,259 um2, or 0.0493 mm2 against the 0.05 mm2 budget
+  (figure `cdta.area_um2` of that run; `make layout` prints the same), 741 um2 (1.5 %) under
+  it. History of the area, each from `make layout` at the time: single pocket row, third-pass
+  cells, 69,717 um2 (2026-12-23 22:59 UTC); pocket rows split, rows 0.8 um apart, trunks at
+  0.8 um, 50,282 um2 (23:08 UTC); rows 0.6 um apart (ring to ring), 49,694 um2 (signoff run of
+  23:10 UTC, PASS); trunks at a 0.7 um pitch with the via3 pads no wider than a trunk,
+  48,771 um2 (signoff runs of 23:30 and 23:34 UTC, PASS); fourth-pass cells, 49,259 um2.
 - **DRC:** 0 errors in the kit's KLayout deck and in Magic's full rules (same run).
-- **LVS:** a match by netgen against `build/netlists/cdta.spice` (same run). That netlist is made by `make netlists` from the three leaf
-  netlists and `spice/cdta.spice`, and is free of wire loads.
-- **Extracted wiring capacitance:** 6.43 pF in all (`cdta.wiring_fF` = 6426.3 of the same
+- **LVS:** a match by netgen against `build/netlists/cdta.spice` (same run). That netlist is
+  made by `make netlists` from the three leaf netlists and `spice/cdta.spice`, and is free
+  of wire loads.
+- **Extracted wiring capacitance:** 5.34 pF in all (`cdta.wiring_fF` = 5339.0 of the same
   run). On each signal net, every capacitor of Magic's extraction that touches the net
-  (`build/extracted/cdta.spice`, 23:29 UTC): z 367 fF, vzq 198 fF, x1 153 fF, x2 160 fF,
-  p 52 fF, n 63 fF (vzqo 173 fF, xo1 146 fF, xo2 133 fF). The single-row cell of the third
-  pass, counted the same way (`signoff extract`, 23:12 UTC): 6.41 pF; z 362, vzq 185, x1
-  150, x2 155, p 51, n 61 fF. The schematics had estimated 20 fF on z and vzq, and 30 fF on
-  x.
+  (`build/extracted/cdta.spice`, 00:09 UTC): z 388 fF, vzq 143 fF, x1 172 fF, x2 160 fF,
+  p 52 fF, n 63 fF (vzqo 114 fF, xo1 146 fF, xo2 132 fF). On the third-pass cells in two
+  pocket rows (23:29 UTC): 6.43 pF; z 367, vzq 198, x1 153, x2 160, p 52, n 63 fF. On the
+  single-row third-pass cell (`signoff extract`, 2026-12-23 23:12 UTC): 6.41 pF; z 362,
+  vzq 185, x1 150, x2 155, p 51, n 61 fF. The schematics had estimated 20 fF on z and vzq,
+  and 30 fF on x.
 
 Row `cdta_dc_gain` (bench `cdta_dc`): the DC current gain x2/p of the extracted cell as a
 lossy integrator. x1 is fed back to n, z sits on a 4 pF MIM, and p is driven through
@@ -93,13 +104,20 @@ limit is +-0.15 dB, the filter's budget for the systematic DC gain.
 
 | corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gain_dc_db (extracted, 23:30 UTC run) | -0.0175 | -0.0232 | -0.0205 | -0.0158 |
+| gain_dc_db (extracted, fourth-pass cells, 2026-12-24 00:10 UTC run) | -0.0213 | -0.0318 | -0.0218 | -0.0183 |
+| gain_dc_db (extracted, third-pass cells in two pocket rows, 23:30 UTC run) | -0.0175 | -0.0232 | -0.0205 | -0.0158 |
 
 Fault `m3_finger_in_pocket_b` (`tests/faults/m3_finger_in_pocket_b.patch`): one finger of
 each quad's M3 is drawn at the outer end of node b's half pocket in the first pocket row (and,
 mirrored, in the second), so its body is b. LVS refuses the layout (34 lvt devices against
-30, an M3 drain on each x port; `signoff extract` on the patched script, 23:29 UTC), and the
-faults check of the 23:30 UTC run counts the fault as caught.
+30, an M3 drain on each x port; `signoff extract` on the patched script, third-pass cells,
+23:29 UTC), and the faults check of the 00:10 UTC run counts the fault as caught.
+
+Fault `xmirror_long_l` (`tests/faults/xmirror_long_l.patch`, a row of
+`signoff/pawl_ladder.toml`) is remade on the cascoded mirror: MN1 and MN2 at L = 4 in
+`xschem/xmirror.sch` and in the layout's table alike. With it LVS still matches (`signoff
+extract`, 2026-12-23 23:58 UTC; 134.5 um x 371.0 um). Whether the model's row still misses with
+it on the new cells is not checked here: the model has not been refitted on them.
 
 ## Junctions and wells in the extraction (design review R14)
 
@@ -121,25 +139,30 @@ device's junction as written exceeds what its fingers can have (every diffusion 
 Where Magic's own figure exceeds that bound, it prints the surplus by net, beside the tap
 diffusion drawn on that net, and writes the fingers' figure instead.
 
-On the cell of 23:29 UTC (`make extract`, 23:29 UTC): the largest junction in `build/pex/cdta.spice` is
-28.4 um2, the drain of the cdu's MPD (112 um in 8 fingers); the quad's M3 has ad = 12.63 um2,
-as = 12.06 um2 (xq1: x1 drain, source a), M1 ad = 1.72 um2, as = 1.15 um2; every idle pair
-of the pockets 0.86 um2 a side. Magic's surplus, not
-written: vdd +511.0 um2 and +3071 um, all on one idle pair of xq3's b pocket (484.1 um2 of
-n-tap drawn on vdd; +477.6 um2 on the single-row cell), vss +152.1 um2 (739 um2 of p-tap),
-each pocket node +25.1 um2 (77.1 um2 of p-tap), xcdu_qn +20.0 um2 on MCDp (no tap on that
-net: the surplus there is Magic's, not a tap's; the drawn MCDp has 5.51 um2 a side).
+On the fourth-pass cell (`make extract`, 2026-12-24 00:09 UTC): the largest junction in
+`build/pex/cdta.spice` is 37.7 um2, the pg side of the cdu's MPDC (160 um in 16 fingers); the
+quad's M3 has ad = as = 5.17 um2 (18 fingers), M1 0.57 um2 a side; every idle pair of the
+pockets 0.86 um2 a side. Magic's surplus, not written: each da net +15.9 um2 and each x net
++14.7 um2, on one idle pair in a pocket (so from da or x to a pocket node; no tap is drawn on
+these nets), vss +111.0 um2 (609.5 um2 of p-tap drawn), xcdu_qn +20.0 um2 on MCDp (no tap
+on that net: the drawn MCDp has 5.51 um2 a side). With no n-diffusion of the quads on vdd
+any more, vdd has no surplus. On the third-pass cells in two rows (23:29 UTC) the surplus was
+vdd +511.0 um2 and +3071 um, all on one idle pair of xq3's b pocket (484.1 um2 of n-tap
+drawn on vdd; +477.6 um2 on the single-row cell), vss +152.1 um2, each pocket node +25.1 um2
+(77.1 um2 of p-tap), xcdu_qn +20.0 um2; the largest junction written 28.4 um2 (MPD), M3
+ad = 12.63 um2, as = 12.06 um2 (42 fingers).
 
 The wells: each pocket's p-well in the deep n-well is a junction from its node (a or b) to
 vdd, and the deep n-well a junction from vdd to the substrate (vss). The C extraction lists
 no device for either. `make extract` writes them as the kit's diodes, from the drawn wells,
 into `build/pex/cdta_wells.spice` (the same netlist plus the diodes, as the kit's combined
 models that signoff simulates with hold them: subcircuits with area in um2 and perim in um):
-`sky130_fd_pr__model__parasitic__diode_pw2dn` on every a and b node, area 1047.5 um2 and
-perimeter 239.6 um each (two half pockets of 523.8 um2): 0.33 pF at 1.4 V reverse (ngspice
-.op at tt, 23:13 UTC), from each source node to vdd; and one
-`sky130_fd_pr__model__parasitic__diode_ps2dn` from vss to vdd, 10,327 um2 and 1017 um (the
-four quads' deep n-wells), 1.0 pF at 1.8 V. **signoff's pex check refuses them** in the netlist
+`sky130_fd_pr__model__parasitic__diode_pw2dn` on every a and b node, area 540.6 um2 and
+perimeter 144.2 um each on the fourth-pass cells (two half pockets): 0.18 pF at 1.4 V reverse
+(ngspice .op at tt with the kit's combined models, 2026-12-24 00:11 UTC), from each source
+node to vdd; and one `sky130_fd_pr__model__parasitic__diode_ps2dn` from vss to vdd,
+5485 um2 and 635 um (the four quads' deep n-wells), 0.59 pF at 1.8 V. On the third-pass
+cells: 1047.5 um2 and 239.6 um a node (0.33 pF), 10,327 um2 and 1017 um (1.0 pF). **signoff's pex check refuses them** in the netlist
 that the rows simulate (`signoff run signoff/cdta.toml --only pex` on that netlist,
 2026-12-23 23:06 UTC): "build/pex/cdta.spice is not an extraction of this cell:
 model__parasitic__diode_ps2dn: 1 in the layout, 0 in the schematic (parallel ones as one);
@@ -150,7 +173,8 @@ or wrapped in a subcircuit of the netlist, are refused the same way. So `build/p
 and the wells' junctions are **not in the signed-off rows**. Drawing them into the schematic
 instead would fail LVS (not tried): Magic extracts no such diode from the layout.
 
-The filter on the corrected extraction, against the single-row cell with Magic's junctions
+The filter on the corrected extraction of the third-pass cells, against the single-row cell
+with Magic's junctions
 (`signoff sim signoff/pawl_ladder.toml ac thd --corner ss_cold --samples 0`, extracted cdta,
 both at 2026-12-23 23:15 UTC; the two differ in the junctions and in the wiring of the split
 pocket rows): f3db 3.9305 -> 3.9479 MHz, atten_20m 50.27 -> 50.03 dB, stopband floor -59.94
@@ -197,6 +221,9 @@ not measured here.
   contacts, each tap ring's diffusion, each pocket's p-well and each deep n-well go into
   `build/layout/cdta.fingers`, in the nets as the extraction names them (xq1_a, da1,
   xcdu_vg, ...).
+- **MIMs.** The cdu's two sit right of its rows; each x port's phase-lead MIM sits right of
+  its pocket rows, the narrowest of its rows. Their plates reach the channel on metal4, over
+  rows that hold metal1 and metal2 only.
 - **x ports.** The four x ports are the same five row cells, placed four times. At each
   place, the local nets are mapped to the cdta nets: db and x go to x1, x2, xo1 or xo2;
   vbq and vbp go to vbqo and vbpo for the output pair.
@@ -205,8 +232,9 @@ not measured here.
 
 1. Edit the device table at the top of `layout/cdta.tcl`: W (total), L and nf, as in the
    new schematics. Nothing else in the script holds a size. The quad's half pockets take
-   ceil(nf/2) (first row) and floor(nf/2) (second row) fingers, and the tails take nf/2
-   per row. An odd nf leaves a centroid residue, which the script prints. Rows, trunks and
+   nf/2 fingers in each pocket row (the script stops on an odd nf of M1 to M4), and the
+   tails take nf/2 per row. An odd count within a row leaves a centroid residue, which the
+   script prints. Rows, trunks and
    the channel follow the measured boxes.
 2. Run `make netlists layout`. The log line `cdta: W x H um, area um2` gives the area, and
    the `centroids` lines in `build/layout/cdta.log` give the matching residue.
@@ -219,7 +247,9 @@ not measured here.
 
 If a new device or net is added:
 - Add the device to the table, and its name to the group of the row it belongs in
-  (`XROWS` or `CROWS`).
+  (`XROWS` or `CROWS`); a MIM goes in `MIMS` (cdu) or `XMIMS` (x port), top plate first.
+- A net inside an x port's child keeps the extraction's name through `xmap` (xq1_a, da1,
+  xm1_g1, ...), which the junction table needs.
 - A new port of the cdta (for example a separate reference for the output pair) goes in
   `PORTS`, in the order of `spice/cdta.spice`. If it replaces a shared net in the output
   pair only, map it in `xmap` for x ports 3 and 4, as vbqo and vbpo are.
