@@ -2,8 +2,9 @@
 #
 #   magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole layout/cdta.tcl
 #
-# writes build/layout/cdta.mag (with its row cells) and build/layout/cdta.gds, and the
-# quad's pocket row alone as build/layout/xQ.gds.
+# writes build/layout/cdta.mag (with its row cells) and build/layout/cdta.gds, the quad's
+# two pocket rows alone as build/layout/xQ1.gds and xQ2.gds, and build/layout/cdta.fingers
+# (each finger's diffusion, the taps and the wells, for tools/merge_fingers.py).
 # Sizes: edit the device table below only; every row is measured after it is drawn.
 #
 # Plan. Each device is drawn as fingers of the kit's generator (one finger a cell),
@@ -16,7 +17,7 @@
 # with a metal3 trunk in the channel left of the column (metal4 for the MIMs).
 # The quads' lvt devices have their bodies on their own source nodes a and b: each
 # node sits in isolated p-wells (deep n-well), two half pockets per node, placed
-# a b b a in one deep n-well (docs/layout.md gives the reason).
+# a b over b a in two rows that share one deep n-well (docs/layout.md gives the reason).
 
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 set OUT  [file join $ROOT build layout]
@@ -34,11 +35,11 @@ set DEVICES {
   MTp   p   56    1     14  dp   vbpf  vdd
   MTn   p   56    1     14  dn   vbpf  vdd
   MBTC  p   4     0.5   1   vcn  vbpcf vbt
-  MBP   p   1     2     1   vcp  vcp   vdd
+  MBP   p   3     2     1   vcp  vcp   vdd
   MPD   p   112   0.7   8   pd   pg    vdd
-  MPDC  p   80    0.5   8   pg   vcp   pd
+  MPDC  p   160   0.5   16  pg   vcp   pd
   MPO   p   112   0.7   8   po   pg    vdd
-  MPOC  p   80    0.5   8   z    vcp   po
+  MPOC  p   160   0.5   16  z    vcp   po
   MR1   nl  4.8   0.35  1   vg   vg    vcm
   MBD   nl  0.5   2     1   vcn  vcn   vss
   M1p   nl  78.4  0.35  14  dp   vg    p
@@ -60,30 +61,38 @@ set DEVICES {
   MKn   n   1     1     1   gn   vcm   vss
   MCDp  n   19    5     1   qn   dp    qn
   MCDn  n   28.5  5     1   vss  dn    vss
-  M1    nl  7.9   1.5   4   vdd  z     a
-  M3    nl  82.95 1.5   42  db   vzq   a
-  M2    nl  7.9   1.5   4   vdd  vzq   b
-  M4    nl  82.95 1.5   42  da   z     b
-  MTA   n   80    4     20  a    vbq   vss
-  MTB   n   80    4     20  b    vbq   vss
-  MP1   p   50    2     25  da   vbp   vdd
-  MP2   p   50    2     25  x    vbp   vdd
-  MN1   n   8     2     2   da   da    vss
-  MN2   n   8     2     2   x    da    vss
+  M1    nl  3.95  1.5   2   da   z     a
+  M3    nl  35.55 1.5   18  db   vzq   a
+  M2    nl  3.95  1.5   2   db   vzq   b
+  M4    nl  35.55 1.5   18  da   z     b
+  MTA   n   40    4     10  a    vbq   vss
+  MTB   n   40    4     10  b    vbq   vss
+  MP1   p   44    2     22  da   vbp   vdd
+  MP2   p   44    2     22  x    vbp   vdd
+  MP3   p   2     2     1   vc   vbp   vdd
+  MN1C  n   32    0.5   8   da   vc    g1
+  MN2C  n   32    0.5   8   x    vc    g2
+  MN1   n   12    2     4   g1   da    vss
+  MN2   n   12    2     4   g2   da    vss
+  MNB   n   0.6   4     1   vc   vc    vss
 }
 # MIMs: name W L top bottom (top plate first, as the kit's LVS reads it)
 set MIMS {
   CFp 31.623 31.623 dp gp
   CFn 31.623 31.623 dn gn
 }
+# and each x port's (local nets)
+set XMIMS {
+  CC  15     15     z  g2
+}
 
 # ---------------------------------------------------------------- pitches and spacings (um)
 set BARW   0.40    ;# metal2 bar width (via1 0.26 and via2 0.28 inside with their surround)
 set BARP   0.80    ;# metal2 bar pitch
 set TRKW   0.40    ;# metal3 trunk width
-set TRKP   0.80    ;# metal3 trunk pitch
+set TRKP   0.70    ;# metal3 trunk pitch (0.3 um apart; the vias on a trunk are no wider)
 set GGAP   1.00    ;# diffusion gap between finger groups in one row
-set RGAP   0.80    ;# gap between stacked rows (ring to ring)
+set RGAP   0.60    ;# gap between stacked rows (ring to ring)
 set PGAP   3.00    ;# gap between the half pockets of a quad (n-well between)
 
 foreach {n k w l nf d g s} $DEVICES {
@@ -114,8 +123,8 @@ proc via {kind x y} {
     2 {rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
        rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
        rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]}
-    3 {rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-       rect m4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    3 {rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+       rect m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
        rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]}
   }
 }
@@ -152,7 +161,8 @@ proc finger {kind w l} {
 # ---------------------------------------------------------------- finger sequences
 # A group is a list of fingers: a device name, or {dummy NET} (an idle finger with source,
 # drain and gate on NET; at a group's end its gate is tied to its outer contact, inside a
-# group to NET's bar). Helpers build matched orders.
+# group to NET's bar; NET * takes the net of the contact before it). Helpers build matched
+# orders.
 proc seq {dev n} {return [lrepeat $n $dev]}
 # devices sharing a source, interleaved pair by pair A B B A A B ...; a device's odd finger
 # goes to an end of the group, the first device's to the left, the second's to the right
@@ -184,10 +194,12 @@ proc fnets {grp i} {
     set gnet "=$cnet"
     foreach r $grp {if {[lindex $r 0] ne "dummy"} {set real $r; break}}
     lassign $D($real) k w l nf
-    return [list $k [expr {double($w) / $nf}] $l [expr {double($w) / $nf}] $cnet $gnet $cnet]
+    return [list $k [g5 [expr {double($w) / $nf}]] $l [g5 [expr {double($w) / $nf}]] $cnet $gnet $cnet]
   }
+  # on the grid, so that fingers of one width from different devices (3.95/2 and 35.55/18)
+  # are one number, and neighbours sit at one height
   lassign $D($f) k w l nf d g s
-  return [list $k [expr {double($w) / $nf}] $l [expr {double($w) / $nf}] $d $g $s]
+  return [list $k [g5 [expr {double($w) / $nf}]] $l [g5 [expr {double($w) / $nf}]] $d $g $s]
 }
 
 # ---------------------------------------------------------------- one row cell
@@ -218,8 +230,14 @@ proc row {name kind groups ringnets {pocket 0}} {
     set xc ""      ;# centre of the last finger
     set run {}
     set nf_ [llength $grp]
+    set flist {}
     for {set i 0} {$i < $nf_} {incr i} {
       lassign [fnets $grp $i] dkind w l fw dn gnet sn
+      # {dummy *}: an idle finger on the net of the contact it meets
+      if {$dn eq "*"} {
+        if {$prev eq ""} {error "row $name: {dummy *} cannot open a group"}
+        set dn $prev; set sn $prev; set gnet "=$prev"
+      }
       set key [finger $dkind $fw $l]
       global FING
       set F $FING($key)
@@ -227,12 +245,13 @@ proc row {name kind groups ringnets {pocket 0}} {
       set half [dict get $F half]
       set cx [dict get $F cx]
       # orientation: left contact equal to the last right contact, else a diffusion break
+      set lsh [expr {$prev ne "" && ($prev eq $sn || $prev eq $dn)}]
       if {$prev ne "" && $prev eq $sn} {
-        set lc $sn; set rc $dn; set xc [expr {$xc + $pitch}]
+        set lc $sn; set rc $dn; set xc [g5 [expr {$xc + $pitch}]]
       } elseif {$prev ne "" && $prev eq $dn} {
-        set lc $dn; set rc $sn; set xc [expr {$xc + $pitch}]
+        set lc $dn; set rc $sn; set xc [g5 [expr {$xc + $pitch}]]
       } else {
-        set xc [expr {$xc eq "" ? $x0 + $half : $xc + 2 * $half + 0.28}]
+        set xc [g5 [expr {$xc eq "" ? $x0 + $half : $xc + 2 * $half + 0.28}]]
         set lc $sn; set rc $dn
         if {$i + 1 < $nf_} {
           lassign [fnets $grp [expr {$i + 1}]] _ _ _ _ ndn _ nsn
@@ -243,6 +262,12 @@ proc row {name kind groups ringnets {pocket 0}} {
       getcell f_$key child 0 0 parent [um $xc] [um [expr {$fw / 2.0}]]
       if {[lindex [lindex $grp $i] 0] ne "dummy"} {lappend ::FX($name,[lindex $grp $i]) $xc}
       lappend contacts [list [expr {$xc + $cx}] $rc]
+      # the finger's junctions (make extract): its diffusion each side of the gate, half of it
+      # where a neighbour shares the contact; dummies have drain, source and gate on one net
+      set dev [lindex $grp $i]
+      set gn [string trimleft $gnet =]
+      lappend flist [list [expr {[lindex $dev 0] eq "dummy" ? "dummy" : $dev}] $dkind $l $dn $gn $sn \
+          $lc $rc $lsh $gi [expr {$half - $l / 2.0}] $fw]
       set padx [dict get $F padx]
       set pady [expr {[dict get $F pady] + $fw / 2.0}]
       if {[string index $gnet 0] eq "=" && $i > 0 && $i < $nf_ - 1} {
@@ -262,6 +287,12 @@ proc row {name kind groups ringnets {pocket 0}} {
     }
     set x [expr {$xc + $half}]
     lappend gx [list $x0 $x]
+    # a contact is shared on the right when the next finger shares it on its left
+    for {set i 0} {$i < $nf_} {incr i} {
+      set f [lindex $flist $i]
+      set rsh [expr {$i + 1 < $nf_ ? [lindex [lindex $flist [expr {$i + 1}]] 8] : 0}]
+      lappend ::FINGERS($name) [linsert $f 9 $rsh]
+    }
     # gate runs: merge neighbours of one net at one height
     set cur {}
     foreach r $run {
@@ -280,6 +311,8 @@ proc row {name kind groups ringnets {pocket 0}} {
   set bnets {}
   foreach c $contacts {if {[lsearch -exact $bnets [lindex $c 1]] < 0} {lappend bnets [lindex $c 1]}}
   foreach r $ringnets {if {[lsearch -exact $bnets $r] < 0} {lappend bnets $r}}
+  # a pocket row's n-well frame is tied to vdd through a bar of its own
+  if {$pocket && [lsearch -exact $bnets vdd] < 0} {lappend bnets vdd}
   set gnets {}
   foreach s $segs {if {[lsearch -exact $gnets [lindex $s 3]] < 0} {lappend gnets [lindex $s 3]}}
   set bars {}
@@ -287,7 +320,9 @@ proc row {name kind groups ringnets {pocket 0}} {
   foreach n $bnets {dict set by $n [expr {-0.70 - $i * $BARP}]; incr i}
   set ybot [expr {-0.70 - ($i - 1) * $BARP - $BARW / 2.0 - 0.45}]
   set i 0
-  foreach n $gnets {dict set ty $n [expr {$topy + 0.60 + $i * $BARP}]; incr i}
+  # on the 5 nm grid, so that a via's edges round alike and its cut stays (a finger W/nf wide
+  # can put the gate pads off the grid)
+  foreach n $gnets {dict set ty $n [g5 [expr {$topy + 0.60 + $i * $BARP}]]; incr i}
   set ytop [expr {$topy + 0.60 + ($i - 1) * $BARP + $BARW / 2.0 + 0.45}]
   set xl -1.4
   set xr [expr {$x + 0.6}]
@@ -341,6 +376,9 @@ proc row {name kind groups ringnets {pocket 0}} {
     foreach {p q r s} [list $a0 $y0 $b0 $ybot  $a0 $ytop $b0 $y1  $a0 $y0 $a $y1  $b $y0 $b0 $y1] {
       rect li $p $q $r $s
     }
+    # the ring's diffusion (make extract: Magic may put a net's tap diffusion on one device)
+    lappend ::TAPS($name) [list $n [expr {($b0 - $a0) * ($y1 - $y0) - ($b - $a) * ($ytop - $ybot)}] \
+        [expr {2.0 * ($b0 - $a0 + $y1 - $y0 + $b - $a + $ytop - $ybot)}]]
     # the ring meets its net's bar on its left side
     via 1 [expr {$a - 0.17}] [dict get $by $n]
     if {$kind eq "p"} {rect nwell [expr {$a0 - 0.2}] [expr {$y0 - 0.2}] [expr {$b0 + 0.2}] [expr {$y1 + 0.2}]}
@@ -364,6 +402,20 @@ proc row {name kind groups ringnets {pocket 0}} {
       set rb [expr {[lindex [lindex $rings $k] 0] - 0.34 - 0.8}]
       rect nwell $ra $dy0 $rb $dy1
     }
+    # the junctions the C extraction lists no device for (make extract adds the kit's diodes):
+    # each pocket's p-well to the deep n-well (inside the n-well frame and strips), and the
+    # deep n-well to the substrate
+    set last [expr {[llength $rings] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+      lassign [lindex $rings $k] ra rb rn
+      set px0 [expr {$k == 0 ? $dx0 + 1.03 : $ra - 0.34 - 0.8}]
+      set px1 [expr {$k == $last ? $dx1 - 1.03 : $rb + 0.34 + 0.8}]
+      set py0 [expr {$dy0 + 1.03}]
+      set py1 [expr {$dy1 - 1.03}]
+      lappend ::PWELLS($name) [list $rn [expr {($px1 - $px0) * ($py1 - $py0)}] [expr {2.0 * ($px1 - $px0 + $py1 - $py0)}]]
+    }
+    set ::DNWW($name) [expr {$dx1 - $dx0}]
+    lappend ::DNWELLS($name) [list [expr {($dx1 - $dx0) * ($dy1 - $dy0)}] [expr {2.0 * ($dx1 - $dx0 + $dy1 - $dy0)}]]
     # the n-well frame's tap, met by the vdd bar on the left side
     set tx [expr {$dx0 + 0.3}]
     rect nsd [expr {$tx - 0.17}] [expr {$dy0 + 0.2}] [expr {$tx + 0.17}] [expr {$dy1 - 0.2}]
@@ -373,6 +425,7 @@ proc row {name kind groups ringnets {pocket 0}} {
     rect m1 [expr {$tx - 0.115}] [expr {$dy0 + 0.2}] [expr {$tx + 0.115}] [expr {$dy1 - 0.2}]
     if {![dict exists $by vdd]} {error "pocket row $name has no vdd bar"}
     via 1 $tx [dict get $by vdd]
+    lappend ::TAPS($name) [list vdd [expr {0.34 * ($dy1 - $dy0 - 0.4)}] [expr {2.0 * (0.34 + $dy1 - $dy0 - 0.4)}]]
     # and a second tap at the right end, so that no part of a long frame lies far from a tap
     # (Magic's nwell.4 looks for a tap within its check area)
     set tx2 [expr {$dx1 - 0.3}]
@@ -382,6 +435,7 @@ proc row {name kind groups ringnets {pocket 0}} {
     rect li [expr {$tx2 - 0.17}] [expr {$dy0 + 0.2}] [expr {$tx2 + 0.17}] [expr {$dy1 - 0.2}]
     rect m1 [expr {$tx2 - 0.115}] [expr {$dy0 + 0.2}] [expr {$tx2 + 0.115}] [expr {$dy1 - 0.2}]
     via 1 $tx2 [dict get $by vdd]
+    lappend ::TAPS($name) [list vdd [expr {0.34 * ($dy1 - $dy0 - 0.4)}] [expr {2.0 * (0.34 + $dy1 - $dy0 - 0.4)}]]
     dict set xmax vdd $tx2
     set left [expr {$dx0 - 0.4}]
   }
@@ -408,15 +462,35 @@ proc half {dev part} {
   return [expr {$part == 0 ? ($nf + 1) / 2 : $nf / 2}]
 }
 set NTAIL [expr {[lindex $D(MTA) 3] / 2}]
+# group GI of a row already drawn, right to left, its idle fingers on the nets they took:
+# the quad's second pocket row is its first mirrored, so every device's centroid is the
+# middle of the pair (each device's nf must then be even)
+proc mirrored {row gi} {
+  global D
+  set out {}
+  foreach f [lreverse $::FINGERS($row)] {
+    lassign $f dev kind l d g s lc rc lsh rsh fgi
+    if {$fgi != $gi} continue
+    if {$dev eq "dummy"} {lappend out [list dummy $d]} else {
+      if {[lindex $D($dev) 3] % 2} {error "$dev: an odd nf cannot be split over two mirrored rows"}
+      lappend out $dev
+    }
+  }
+  return $out
+}
+# an idle finger beside a device's outer end, on that device's drain net (the contact it meets)
+proc idle {dev} {
+  global D
+  return [list [list dummy [lindex $D($dev) 4]]]
+}
 set XROWS {
-  xP  p  { {abba MP1 $D(MP1,nf) MP2 $D(MP2,nf)} } {vdd}
+  xP  p  { {concat [abba MP1 $D(MP1,nf) MP2 $D(MP2,nf)] MP3} } {vdd}
   xN1 n  { {concat {{dummy vss}} [abba MTA $NTAIL MTB $NTAIL] {{dummy vss}}} } {vss}
-  xQ  nl { {concat {{dummy a}} [seq M3 [half M3 0]] [seq M1 [half M1 0]] {{dummy vdd}}}
-           {concat {{dummy b}} [seq M4 [half M4 0]] [seq M2 [half M2 0]] {{dummy vdd}}}
-           {concat {{dummy vdd}} [seq M2 [half M2 1]] [seq M4 [half M4 1]] {{dummy b}}}
-           {concat {{dummy vdd}} [seq M1 [half M1 1]] [seq M3 [half M3 1]] {{dummy a}}} } {a b b a}
+  xQ1 nl { {concat [idle M1] [seq M1 [half M1 0]] [seq M3 [half M3 0]] {{dummy *}}}
+            {concat [idle M2] [seq M2 [half M2 0]] [seq M4 [half M4 0]] {{dummy *}}} } {a b}
+  xQ2 nl { {mirrored xQ1 1} {mirrored xQ1 0} } {b a}
   xN2 n  { {concat {{dummy vss}} [abba MTB $NTAIL MTA $NTAIL] {{dummy vss}}}
-           {abba MN1 $D(MN1,nf) MN2 $D(MN2,nf)} } {vss}
+           {abba MN1C $D(MN1C,nf) MN2C $D(MN2C,nf)} {abba MN1 $D(MN1,nf) MN2 $D(MN2,nf)} {seq MNB 1} } {vss}
 }
 set CROWS {
   cP1  p  { {concat MRT [abba MTp $D(MTp,nf) MTn $D(MTn,nf)] MBT} {seq MBTC 1} } {vdd}
@@ -429,14 +503,18 @@ set CROWS {
 
 
 set ROWS {}
+set RKIND [dict create]
 foreach {name kind groups rnets} [concat $XROWS $CROWS] {
+  dict set RKIND $name [list $kind $rnets]
   set glist {}
   foreach gexpr [subst -nocommands -nobackslashes $groups] {lappend glist [eval $gexpr]}
   set R($name) [row $name $kind $glist $rnets [string match xQ* $name]]
+  set bb [dict get $R($name) bbox]
+  puts [format "row %s: %.1f x %.1f um" $name [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
 }
 
 # ---------------------------------------------------------------- the MIMs
-foreach {name w l top bot} $MIMS {
+foreach {name w l top bot} [concat $MIMS $XMIMS] {
   load m_$name -silent
   sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $l]]
   save m_$name
@@ -451,6 +529,12 @@ set XPORTS {
   3 xo1 vbqo vbpo vzqo
   4 xo2 vbqo vbpo vzqo
 }
+# the nets as Magic's extraction names them after the match (the schematic's names)
+proc ename {map n} {
+  if {$map ne ""} {return [xmap {*}$map $n]}
+  if {$n in {p n z vcm vbpf vbpcf vbnf vbncf vdd vss}} {return $n}
+  return xcdu_$n
+}
 proc xmap {k x vbq vbp vzq n} {
   switch -- $n {
     db - x {return $x}
@@ -458,6 +542,9 @@ proc xmap {k x vbq vbp vzq n} {
     vbp {return $vbp}
     vzq {return $vzq}
     z - vdd - vss {return $n}
+    a - b {return xq${k}_$n}
+    g1 - g2 - vc {return xm${k}_$n}
+    da {return da$k}
     default {return ${n}_$k}
   }
 }
@@ -467,9 +554,15 @@ set NETY [dict create]     ;# net -> list of bar heights in the top cell
 set BARS {}                ;# {net y}
 set rowlist {}
 foreach {k x vbq vbp vzq} $XPORTS {
-  foreach r {xP xN1 xQ xN2} {lappend rowlist [list $r [list $k $x $vbq $vbp $vzq]]}
+  foreach r {xP xN1 xQ1 xQ2 xN2} {lappend rowlist [list $r [list $k $x $vbq $vbp $vzq]]}
 }
 foreach r {cP1 cNL1 cP2 cNL2 cN} {lappend rowlist [list $r {}]}
+set FT [open cdta.fingers w]
+puts $FT "# cdta.fingers: written by layout/cdta.tcl; read by tools/merge_fingers.py (make extract)"
+puts $FT "# finger DEVICE MODEL D G S B W L DW DFRAC SFRAC: one drawn finger W wide; DW is the diffusion each side of"
+puts $FT "#   its gate, DFRAC and SFRAC the whole diffusions on its drain and source (0.5 where shared)"
+puts $FT "# tap NET AREA PERIM: a tap's diffusion; pwell NET AREA PERIM: a pocket's p-well in deep n-well;"
+puts $FT "# dnwell AREA PERIM: a deep n-well (on vdd) in the substrate (vss); um2 and um"
 set X0 0.0
 set colw 0.0
 set cdux 0.0
@@ -478,14 +571,53 @@ foreach rl $rowlist {
   lassign $rl r map
   set bb [dict get $R($r) bbox]
   set left [dict get $R($r) left]
+  # the quad's second pocket row sits on the first: their n-well frames overlap and their deep
+  # n-wells abut, one deep n-well for the quad (its shared edge is no perimeter)
+  if {$r eq "xQ2"} {
+    set y [expr {$y - $RGAP - 0.8}]
+    puts $FT [format "dnwell 0 %.4f" [expr {-2.0 * $::DNWW(xQ2)}]]
+  }
   # place the row's lower edge at y, its bars' left end at X0
   set oy [expr {$y - [lindex $bb 1]}]
   set ox [expr {$X0 - $left}]
   box values 0 0 0 0
   getcell $r child 0 0 parent [um $ox] [um $oy]
+  if {![info exists ROWY($r)]} {set ROWY($r) $oy}
+  # where the x port's MIM goes: right of its pocket rows, from the first one's foot
+  if {$r eq "xQ1"} {set XQAT([lindex $map 0]) [list [expr {$ox + [lindex $bb 2]}] $y]}
   foreach {n by} [dict get $R($r) bars] {
     if {$map ne ""} {set n [xmap {*}$map $n]}
     lappend BARS [list $n [expr {$by + $oy}]]
+  }
+  # the drawn junctions of the row's fingers, its taps and pockets, in the cdta's nets
+  set models {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8}
+  set rkind [lindex [dict get $RKIND $r] 0]
+  set rnets [lindex [dict get $RKIND $r] 1]
+  foreach f $::FINGERS($r) {
+    lassign $f dev kind l d g s lc rc lsh rsh gi dw fw
+    set lf [expr {$lsh ? 0.5 : 1.0}]
+    set rf [expr {$rsh ? 0.5 : 1.0}]
+    if {$d eq $s} {
+      set df $lf; set sf $rf
+    } else {
+      set df [expr {($lc eq $d ? $lf : 0) + ($rc eq $d ? $rf : 0)}]
+      set sf [expr {($lc eq $s ? $lf : 0) + ($rc eq $s ? $rf : 0)}]
+    }
+    set b [lindex $rnets [expr {[llength $rnets] > 1 ? $gi : 0}]]
+    puts $FT [format "finger %s %s %s %s %s %s %.4f %.4f %.4f %.2f %.2f" $dev [dict get $models $kind] \
+        [ename $map $d] [ename $map $g] [ename $map $s] [ename $map $b] $fw $l $dw $df $sf]
+  }
+  foreach t [expr {[info exists ::TAPS($r)] ? $::TAPS($r) : {}}] {
+    lassign $t n a pr
+    puts $FT [format "tap %s %.4f %.4f" [ename $map $n] $a $pr]
+  }
+  foreach t [expr {[info exists ::PWELLS($r)] ? $::PWELLS($r) : {}}] {
+    lassign $t n a pr
+    puts $FT [format "pwell %s %.4f %.4f" [ename $map $n] $a $pr]
+  }
+  foreach t [expr {[info exists ::DNWELLS($r)] ? $::DNWELLS($r) : {}}] {
+    lassign $t a pr
+    puts $FT [format "dnwell %.4f %.4f" $a $pr]
   }
   set w [expr {[lindex $bb 2] + $ox}]
   if {$w > $colw} {set colw $w}
@@ -497,11 +629,13 @@ foreach rl $rowlist {
 }
 set coltop $y
 
-# MIMs right of the cdu rows; their plates reach the channel on metal4
-set mx [expr {$cdux + 3.0}]
-set my [expr {$cduy0 + 1.0}]
+close $FT
+
+# a MIM with its lower left corner at (mx, my); its plates reach the channel on metal4 (the
+# rows below hold metal1 and metal2 only). Returns the height of its bottom plate's tab.
 set M4LINES {}
-foreach {name w l top bot} $MIMS {
+proc placemim {name top bot mx my} {
+  global MB M4LINES coltop colw
   set b $MB($name)
   set ox [expr {$mx - [lindex $b 0]}]
   set oy [expr {$my - [lindex $b 1]}]
@@ -516,9 +650,22 @@ foreach {name w l top bot} $MIMS {
   rect m3 [expr {$xtab - 0.3}] [expr {$oy + [lindex $b 3] - 0.5}] [expr {$xtab + 0.3}] [expr {$ytab + 0.3}]
   via 3 $xtab $ytab
   lappend M4LINES [list $bot $ytab $xtab]
-  set my [expr {$ytab + 3.0}]
   if {$ytab + 1.0 > $coltop} {set coltop [expr {$ytab + 1.0}]}
   if {$ox + [lindex $b 2] > $colw} {set colw [expr {$ox + [lindex $b 2]}]}
+  return $ytab
+}
+# the cdu's MIMs right of its rows, one above the other
+set mx [expr {$cdux + 3.0}]
+set my [expr {$cduy0 + 1.0}]
+foreach {name w l top bot} $MIMS {
+  set my [expr {[placemim $name $top $bot $mx $my] + 3.0}]
+}
+# each x port's MIM right of its pocket rows, which are the narrowest of its rows
+foreach {name w l top bot} $XMIMS {
+  foreach {k x vbq vbp vzq} $XPORTS {
+    lassign $XQAT($k) qx qy
+    placemim $name [xmap $k $x $vbq $vbp $vzq $top] [xmap $k $x $vbq $vbp $vzq $bot] [expr {$qx + 3.0}] [expr {$qy + 1.0}]
+  }
 }
 
 # ---------------------------------------------------------------- trunks in the channel
@@ -589,8 +736,7 @@ puts [format "cdta: %.1f x %.1f um, %.0f um2, %d tracks" [expr {[lindex $BB 2] -
 save cdta
 gds write cdta.gds
 # the quad's pockets alone, for their own DRC runs (docs/layout.md)
-load xQ
-gds write xQ.gds
+foreach r {xQ1 xQ2} {load $r; gds write $r.gds}
 
 # centroids of the matched devices, about the middle of their row (um)
 proc centroid {rows dev} {
@@ -598,10 +744,23 @@ proc centroid {rows dev} {
   foreach row $rows {lappend xs {*}$::FX($row,$dev)}
   return [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
 }
-set Q {xQ}
+set Q {xQ1 xQ2}
 set mid [expr {([centroid $Q M1] + [centroid $Q M2] + [centroid $Q M3] + [centroid $Q M4]) / 4.0}]
-puts -nonewline "centroids xQ:"
+puts -nonewline "centroids xQ1+xQ2, x:"
 foreach d {M1 M2 M3 M4} {puts -nonewline [format " %s %+.2f" $d [expr {[centroid $Q $d] - $mid}]]}
+puts ""
+# and across the two rows: each device's fingers weighted by the height of their row
+proc ycentroid {rows dev} {
+  set sy 0.0; set n 0
+  foreach row $rows {
+    set k [llength $::FX($row,$dev)]
+    set sy [expr {$sy + $k * $::ROWY($row)}]; incr n $k
+  }
+  return [expr {$sy / $n}]
+}
+set ymid [expr {([ycentroid $Q M1] + [ycentroid $Q M2] + [ycentroid $Q M3] + [ycentroid $Q M4]) / 4.0}]
+puts -nonewline "centroids xQ1+xQ2, y:"
+foreach d {M1 M2 M3 M4} {puts -nonewline [format " %s %+.2f" $d [expr {[ycentroid $Q $d] - $ymid}]]}
 puts ""
 foreach r {xN1 xN2} {
   puts [format "centroids %s: MTA %.2f MTB %.2f" $r [centroid $r MTA] [centroid $r MTB]]
