@@ -9,11 +9,11 @@ T {Two flipped-voltage-follower (FVF) current cells, p and n. In each: MT (vbpf 
 T {whose source is the input; the shunt M2 sinks Ib + Iin; MO copies M2 (shared gate, both cascoded at vcn).} -400 -640 0 0 0.25 0.25 {}
 T {Level shift in the loop: the follower drain d drives the shunt gate g through the source follower ML,} -400 -610 0 0 0.25 0.25 {}
 T {so d = g + VGS(ML) sits above vcm + VDS(sat) at 1.98 V and below vdd - VSD(sat, MT) at 1.62 V.} -400 -580 0 0 0.25 0.25 {}
-T {ML runs from MK, whose gate is vcm: more shift at 1.98 V, less at 1.62 V, tracking the supply.} -400 -550 0 0 0.25 0.25 {}
+T {ML runs from MK, whose gate is vcm: more shift at 1.98 V, less at 1.62 V, tracking the supply. vcn from MBD over MBD2 (in triode) tracks the shunts' VDS(sat).} -400 -550 0 0 0.25 0.25 {}
 T {The n copy sinks Ib + In from z; the p copy is turned by a PMOS low-voltage cascode mirror (vcp) to source Ib + Ip into z.} -400 -520 0 0 0.25 0.25 {}
 T {Follower gate vg = vcm + VGS(M1) from the replica MR1 at 1/14 of M1 current density (width trimmed for its larger VDS);} -400 -490 0 0 0.25 0.25 {}
 T {its 5 uA goes into vcm and MRS/MRC take it back out: the net vcm current is the unit mismatch only.} -400 -460 0 0 0.25 0.25 {}
-T {Loop compensation: MCD on d (dominant pole), CF across ML (its pole becomes a close doublet). The current MCD takes from d is lost} -400 -430 0 0 0.25 0.25 {}
+T {Loop compensation: MCD on d (dominant pole), CF across ML (its pole becomes a close doublet; on n, CF carries most of it). The current MCD takes from d is lost} -400 -430 0 0 0.25 0.25 {}
 T {from the follower: on p its far plate goes to the n output cascode's source qn, where the same current leaves Iz again (Iz keeps Ip whole); on n it stays on vss.} -400 -400 0 0 0.25 0.25 {}
 T {Ports: p n z vcm vbpf vbpcf vbnf vbncf vdd vss. Bias drawn: vbpf 30 units (14 each in MTp and MTn, MRT, MBT), vbnf 2 units (MRS, MBS), vbpcf 1 cascode (MBTC), vbncf 1 cascode (MRC).} -400 -370 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=p}
@@ -62,12 +62,12 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbpcf}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l23 lab=vbt}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=vdd}
 T {MBTC W=4 L=0.5 nf=1: its vbpcf cascode} 1940 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MBD L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MBD L=0.5 W=2.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l25 lab=vcn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=vcn}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l27 lab=vcnm}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l28 lab=vss}
-T {MBD W=0.5 L=2 nf=1: weak lvt diode: vcn puts the shunt and mirror VDS at 0.22-0.34 V over the corners} -60 360 0 0 0.15 0.15 {}
+T {MBD W=2.9 L=0.5 nf=1: cascode replica at the output cascodes' current density (5 uA against 70 uA on W=40): vcn = VGS(cascode) + V(vcnm)} -60 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MTp L=1 W=56 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l29 lab=dp}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=vbpf}
@@ -80,36 +80,36 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l34 lab=vg}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l35 lab=p}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l36 lab=vss}
 T {M1p W=78.4 L=0.35 nf=14: follower, weak inversion: VDS(sat) ~ 0.1 V at ff, 1.98 V} 740 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MLp L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MLp L=0.35 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=dp}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l39 lab=gp}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l40 lab=vss}
-T {MLp W=2.5 L=0.5 nf=1: level shift in the loop: d = g + VGS, closes the FVF headroom at both supply ends} 1140 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MKp L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MLp W=40 L=0.35 nf=8: level shift in the loop, d = g + VGS; wide and short (weak inversion, lower VT): about 0.1 V less shift than W=2.5 L=0.5, which the W/L-10 shunt's higher VGS takes (MT keeps 0.07 V over VDS(sat) at 1.62 V, -40 C)} 1140 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MKp L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l41 lab=gp}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l42 lab=vcm}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l44 lab=vss}
-T {MKp W=1 L=1 nf=1: shift current follows vcm: more shift at 1.98 V, less at 1.62 V} 1540 360 0 0 0.15 0.15 {}
+T {MKp W=3 L=1 nf=1: shift current follows vcm (13 uA at 1.62 V, -40 C; 36 uA at tt; 70 uA at 1.98 V, -40 C): 3.4 x W=1, so the shift's pole at g (gm(ML) over the shunt and copy gates) moves up 3 x and the loop keeps its phase with the W/L-10 shunt} 1540 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=MC2p L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l45 lab=p}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 lab=vcn}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l47 lab=sp}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
 T {MC2p W=40 L=0.5 nf=4: cascode: shunt VDS = mirror VDS} 1940 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M2p L=1.4 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=M2p L=2.8 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l49 lab=sp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l50 lab=gp}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
-T {M2p W=56 L=1.4 nf=4: FVF shunt, carries Ib + Iin; twice the n shunt's area at the same W/L (same VGS): the p gain's mismatch (MOp/M2p)} -60 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MOp L=1.4 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M2p W=28 L=2.8 nf=4: FVF shunt, carries Ib + Iin; W/L 10 (gm/I 8-10 /V, was 14-17 at W/L 40): its noise current, which MOp copies to z, falls 2 dB; area 78 um2 as before (the p gain's mismatch, MOp/M2p)} -60 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MOp L=2.8 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l53 lab=qp}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l54 lab=gp}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l56 lab=vss}
-T {MOp W=56 L=1.4 nf=4: 1:1 copy of the shunt, matched to M2p} 340 660 0 0 0.15 0.15 {}
+T {MOp W=28 L=2.8 nf=4: 1:1 copy of the shunt, matched to M2p} 340 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MCOp L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l57 lab=pg}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l58 lab=vcn}
@@ -128,36 +128,36 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 lab=vg}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l67 lab=n}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l68 lab=vss}
 T {M1n W=78.4 L=0.35 nf=14: follower, weak inversion: VDS(sat) ~ 0.1 V at ff, 1.98 V} 1540 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MLn L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MLn L=0.35 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=dn}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l71 lab=gn}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l72 lab=vss}
-T {MLn W=2.5 L=0.5 nf=1: level shift in the loop: d = g + VGS, closes the FVF headroom at both supply ends} 1940 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MKn L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MLn W=40 L=0.35 nf=8: level shift in the loop, d = g + VGS; wide and short (weak inversion, lower VT): about 0.1 V less shift than W=2.5 L=0.5, which the W/L-10 shunt's higher VGS takes (MT keeps 0.07 V over VDS(sat) at 1.62 V, -40 C)} 1940 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MKn L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l73 lab=gn}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=vcm}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l76 lab=vss}
-T {MKn W=1 L=1 nf=1: shift current follows vcm: more shift at 1.98 V, less at 1.62 V} -60 960 0 0 0.15 0.15 {}
+T {MKn W=3 L=1 nf=1: shift current follows vcm (13 uA at 1.62 V, -40 C; 36 uA at tt; 70 uA at 1.98 V, -40 C): 3.4 x W=1, so the shift's pole at g (gm(ML) over the shunt and copy gates) moves up 3 x and the loop keeps its phase with the W/L-10 shunt} -60 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 900 0 0 {name=MC2n L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l77 lab=n}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=vcn}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l79 lab=sn}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l80 lab=vss}
 T {MC2n W=40 L=0.5 nf=4: cascode: shunt VDS = mirror VDS} 340 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=M2n L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=M2n L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l81 lab=sn}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l82 lab=gn}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l84 lab=vss}
-T {M2n W=40 L=1 nf=4: FVF shunt, carries Ib + Iin} 740 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MOn L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M2n W=20 L=2 nf=4: FVF shunt, carries Ib + Iin; W/L 10 (gm/I 8-10 /V, was 14-17 at W/L 40): its noise current, which MOn copies to z, falls 2 dB} 740 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MOn L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l85 lab=qn}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=gn}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l88 lab=vss}
-T {MOn W=40 L=1 nf=4: 1:1 copy of the shunt} 1140 960 0 0 0.15 0.15 {}
+T {MOn W=20 L=2 nf=4: 1:1 copy of the shunt} 1140 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=MCOn L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 870 0 1 {name=l89 lab=z}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l90 lab=vcn}
@@ -200,23 +200,29 @@ C {devices/lab_pin.sym} 1580 1200 0 0 {name=l114 lab=vcp}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l115 lab=po}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l116 lab=vdd}
 T {MPOC W=160 L=0.5 nf=16: output cascode: z resistance; wide: its lower VSG keeps the mirror's VSD up with vcp raised, at the same z window (W=80: MPO 0.04 V nearer triode)} 1540 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MCDp L=5 W=19 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MCDp L=5 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1170 0 1 {name=l117 lab=qn}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l118 lab=dp}
 C {devices/lab_pin.sym} 2020 1230 0 1 {name=l119 lab=qn}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l120 lab=vss}
-T {MCDp W=19 L=5 nf=1: MOS cap ~800 fF on dp (inverted: dp - qn > 0.8 V), dominant pole of the p loop; far plate on qn: the current dp loses to it stops sinking from z, so Iz keeps Ip whole (no C dVd/dt HD2); 800 fF: step overshoot < 4 %} 1940 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCDn L=5 W=28.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MCDp W=14 L=5 nf=1: MOS cap ~600 fF on dp (inverted: dp - qn > 0.8 V), dominant pole of the p loop (scaled with the shunt's lower gm); far plate on qn: the current dp loses to it stops sinking from z, so Iz keeps Ip whole (no C dVd/dt HD2)} 1940 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCDn L=5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l121 lab=vss}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=dn}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l124 lab=vss}
-T {MCDn W=28.5 L=5 nf=1: MOS cap ~1.2 pF on dn (inverted: dn > 1 V) to vss: dominant pole of the n loop. 1.2 pF, not 0.5: the n signal on qn reaches dp through MCDp and comes back through the slower p path (PMOS mirror); a slower n loop keeps Iz/In peaking at 0.3 dB at ff, -40 C. Returned to qp instead, it runs through the PMOS mirror and peaks Iz/In: kept on vss} -60 1560 0 0 0.15 0.15 {}
+T {MCDn W=6 L=5 nf=1: MOS cap ~250 fF on dn (inverted: dn > 1 V) to vss: with CFn 5 pF the n loop's dominant capacitance is mostly CFn in series with the gates at g; a small MCDn leaves Iz/In less lag at 5-20 MHz (the filter's passband peak) and the n echo through MCDp damped} -60 1560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CFp model=cap_mim_m3_1 W=31.623 L=31.623 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l125 lab=dp}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l126 lab=gp}
 T {CFp 2000 fF: feed-forward around the level shift: its pole becomes a doublet} -60 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CFn model=cap_mim_m3_1 W=31.623 L=31.623 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CFn model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1770 0 1 {name=l127 lab=dn}
 C {devices/lab_pin.sym} 400 1830 0 1 {name=l128 lab=gn}
-T {CFn 2000 fF: feed-forward around the level shift: its pole becomes a doublet} 340 1860 0 0 0.15 0.15 {}
+T {CFn 5000 fF: feed-forward around the level shift: its pole becomes a doublet; larger than CFp: it carries the n loop's compensation (MCDn small), which keeps the n step at 5-6 % with the W/L-10 shunt} 340 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 300 0 0 {name=MBD2 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 270 0 1 {name=l137 lab=vcnm}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l138 lab=vcn}
+C {devices/lab_pin.sym} 2420 330 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 2420 300 0 1 {name=l140 lab=vss}
+T {MBD2 W=0.5 L=2 nf=1: in triode under MBD (gate on vcn): V(vcnm), and so the shunts' and copies' VDS, follows their VDS(sat): margin 0.07-0.12 V at every corner, with the p copy's cascode still 0.07 V out of triode at 1.62 V, -40 C} 2340 360 0 0 0.15 0.15 {}
