@@ -200,22 +200,22 @@ C {devices/lab_pin.sym} 1580 1200 0 0 {name=l114 lab=vcp}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l115 lab=po}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l116 lab=vdd}
 T {MPOC W=160 L=0.5 nf=16: output cascode: z resistance; wide: its lower VSG keeps the mirror's VSD up with vcp raised, at the same z window (W=80: MPO 0.04 V nearer triode)} 1540 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MCDp L=5 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MCDp L=5 W=17 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1170 0 1 {name=l117 lab=qn}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l118 lab=dp}
 C {devices/lab_pin.sym} 2020 1230 0 1 {name=l119 lab=qn}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l120 lab=vss}
-T {MCDp W=14 L=5 nf=1: MOS cap ~600 fF on dp (inverted: dp - qn > 0.8 V), dominant pole of the p loop (scaled with the shunt's lower gm); far plate on qn: the current dp loses to it stops sinking from z, so Iz keeps Ip whole (no C dVd/dt HD2)} 1940 1260 0 0 0.15 0.15 {}
+T {MCDp W=17 L=5 nf=1: MOS cap ~700 fF on dp (inverted: dp - qn > 0.8 V), dominant pole of the p loop (scaled with the shunt's lower gm); far plate on qn: the current dp loses to it stops sinking from z, so Iz keeps Ip whole (no C dVd/dt HD2)} 1940 1260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MCDn L=5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l121 lab=vss}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l122 lab=dn}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l124 lab=vss}
 T {MCDn W=6 L=5 nf=1: MOS cap ~250 fF on dn (inverted: dn > 1 V) to vss: with CFn 5 pF the n loop's dominant capacitance is mostly CFn in series with the gates at g; a small MCDn leaves Iz/In less lag at 5-20 MHz (the filter's passband peak) and the n echo through MCDp damped} -60 1560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CFp model=cap_mim_m3_1 W=31.623 L=31.623 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CFp model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l125 lab=dp}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l126 lab=gp}
-T {CFp 2000 fF: feed-forward around the level shift: its pole becomes a doublet} -60 1860 0 0 0.15 0.15 {}
+T {CFp 1000 fF: feed-forward around the level shift: its pole becomes a doublet; its current from dp is not returned to z as MCDp's is, so it is kept small: 2 pF lagged Iz/Ip 3.1 deg at 5 MHz (tt) against 2.7 at 1 pF and took the filter's Butterworth shape at tt to 0.96 dB (0.83 at 1 pF)} -60 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CFn model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1770 0 1 {name=l127 lab=dn}
 C {devices/lab_pin.sym} 400 1830 0 1 {name=l128 lab=gn}
