@@ -691,17 +691,27 @@ foreach p $PORTS {
   lassign [dict get $SPAN $p] a c
   dict set SPAN $p [list $a [expr {$coltop + 2.0}]]
 }
-set order [lsort -real -index 1 [lmap n [dict keys $SPAN] {list $n [lindex [dict get $SPAN $n] 0]}]]
-set tracks {}   ;# last top of each track
+# Three groups of tracks from the column leftwards: the signal and local nets, then vss alone
+# (a grounded shield along the whole channel), then the coded bias lines of the x ports. A bias
+# line beside z modulates every tail with z, and so every gm: HD2 (docs/failures.md).
+set BIAS {vbq vbqo vbp vbpo}
 set TX [dict create]
-foreach o $order {
-  set n [lindex $o 0]
-  lassign [dict get $SPAN $n] a c
-  set t 0
-  while {$t < [llength $tracks] && [lindex $tracks $t] > $a - 1.2} {incr t}
-  if {$t == [llength $tracks]} {lappend tracks $c} else {lset tracks $t $c}
-  dict set TX $n [expr {$X0 - 1.0 - $t * $TRKP}]
+set ntrk 0
+foreach group [list [lmap n [dict keys $SPAN] {expr {$n in [concat $BIAS vss] ? [continue] : $n}}] \
+                   {vss} [lmap n $BIAS {expr {[dict exists $SPAN $n] ? $n : [continue]}}]] {
+  set order [lsort -real -index 1 [lmap n $group {list $n [lindex [dict get $SPAN $n] 0]}]]
+  set tracks {}   ;# last top of each track of this group
+  foreach o $order {
+    set n [lindex $o 0]
+    lassign [dict get $SPAN $n] a c
+    set t 0
+    while {$t < [llength $tracks] && [lindex $tracks $t] > $a - 1.2} {incr t}
+    if {$t == [llength $tracks]} {lappend tracks $c} else {lset tracks $t $c}
+    dict set TX $n [expr {$X0 - 1.0 - ($ntrk + $t) * $TRKP}]
+  }
+  incr ntrk [llength $tracks]
 }
+set tracks [lrepeat $ntrk 0]
 foreach n [dict keys $SPAN] {
   lassign [dict get $SPAN $n] a c
   set tx [dict get $TX $n]

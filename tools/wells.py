@@ -88,6 +88,9 @@ def main():
             text = open(cells).read()
             old = subckt(text, "cdta")
             open(cells, "w").write(text.replace(old, cell))
+            # the kit's ngspice settings (BSIM compatibility mode for nf and W), as signoff's runs have
+            shutil.copyfile(os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined",
+                                         "spinit"), os.path.join(diodes, ".spiceinit"))
             proc = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=diodes,
                                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
             log = open(os.path.join(diodes, "run.log")).read()
