@@ -41,26 +41,27 @@ set DEVICES {
   MPO   p   112   0.7   8   po   pg    vdd
   MPOC  p   160   0.5   16  z    vcp   po
   MR1   nl  4.8   0.35  1   vg   vg    vcm
-  MBD   nl  0.5   2     1   vcn  vcn   vss
+  MBD   nl  2.9   0.5   1   vcn  vcn   vcnm
+  MBD2  nl  0.5   2     1   vcnm vcn   vss
   M1p   nl  78.4  0.35  14  dp   vg    p
   M1n   nl  78.4  0.35  14  dn   vg    n
-  MLp   nl  2.5   0.5   1   vdd  dp    gp
-  MLn   nl  2.5   0.5   1   vdd  dn    gn
+  MLp   nl  40    0.35  8   vdd  dp    gp
+  MLn   nl  40    0.35  8   vdd  dn    gn
   MC2p  nl  40    0.5   4   p    vcn   sp
   MCOp  nl  40    0.5   4   pg   vcn   qp
   MC2n  nl  40    0.5   4   n    vcn   sn
   MCOn  nl  40    0.5   4   z    vcn   qn
-  M2p   nl  56    1.4   4   sp   gp    vss
-  MOp   nl  56    1.4   4   qp   gp    vss
-  M2n   nl  40    1     4   sn   gn    vss
-  MOn   nl  40    1     4   qn   gn    vss
+  M2p   nl  28    2.8   4   sp   gp    vss
+  MOp   nl  28    2.8   4   qp   gp    vss
+  M2n   nl  20    2     4   sn   gn    vss
+  MOn   nl  20    2     4   qn   gn    vss
   MRC   n   2     0.5   1   vrs  vbncf vcm
   MRS   n   2     1     1   vrs  vbnf  vss
   MBS   n   2     1     1   vcp  vbnf  vss
-  MKp   n   1     1     1   gp   vcm   vss
-  MKn   n   1     1     1   gn   vcm   vss
-  MCDp  n   19    5     1   qn   dp    qn
-  MCDn  n   28.5  5     1   vss  dn    vss
+  MKp   n   3     1     1   gp   vcm   vss
+  MKn   n   3     1     1   gn   vcm   vss
+  MCDp  n   17    5     1   qn   dp    qn
+  MCDn  n   6     5     1   vss  dn    vss
   M1    nl  3.95  1.5   2   da   z     a
   M3    nl  35.55 1.5   18  db   vzq   a
   M2    nl  3.95  1.5   2   db   vzq   b
@@ -78,8 +79,8 @@ set DEVICES {
 }
 # MIMs: name W L top bottom (top plate first, as the kit's LVS reads it)
 set MIMS {
-  CFp 31.623 31.623 dp gp
-  CFn 31.623 31.623 dn gn
+  CFp 22.4   22.4   dp gp
+  CFn 50     50     dn gn
 }
 # and each x port's (local nets)
 set XMIMS {
@@ -495,7 +496,7 @@ set XROWS {
 set CROWS {
   cP1  p  { {concat MRT [abba MTp $D(MTp,nf) MTn $D(MTn,nf)] MBT} {seq MBTC 1} } {vdd}
   cP2  p  { {abba MPD $D(MPD,nf) MPO $D(MPO,nf)} {abba MPDC $D(MPDC,nf) MPOC $D(MPOC,nf)} {seq MBP 1} } {vdd}
-  cNL1 nl { {abba M1p $D(M1p,nf) M1n $D(M1n,nf)} {seq MR1 1} {concat MLp MLn} {seq MBD 1} } {vss}
+  cNL1 nl { {abba M1p $D(M1p,nf) M1n $D(M1n,nf)} {seq MR1 1} {seq MLp $D(MLp,nf)} {seq MLn $D(MLn,nf)} {seq MBD 1} {seq MBD2 1} } {vss}
   cNL2 nl { {concat [seq MC2p $D(MC2p,nf)] [seq MCOp $D(MCOp,nf)] [seq MC2n $D(MC2n,nf)] [seq MCOn $D(MCOn,nf)]}
             {abba M2p $D(M2p,nf) MOp $D(MOp,nf)} {abba M2n $D(M2n,nf) MOn $D(MOn,nf)} } {vss}
   cN   n  { {concat MRS MBS} {seq MRC 1} {concat MKp MKn} {seq MCDp 1} {seq MCDn 1} } {vss}
