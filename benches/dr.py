@@ -36,7 +36,8 @@ noise = meas.integrated_noise(nz["scale"], nz["onoise"], 10e3, 5e6)
 # ---- the per-device noise table, summed by role
 NAMES = {"vbq": "quad tails", "vbqo": "quad tails", "z": "quad pairs", "vzq": "quad pairs",
          "vzqo": "quad pairs", "vbp": "x-mirror PMOS sources", "vbpo": "x-mirror PMOS sources",
-         "da": "x-mirror NMOS mirror", "rsrc": "source's 20 kOhm", "rload": "load (sensed apart)"}
+         "da": "x-mirror NMOS mirror", "vc": "x-mirror NMOS cascodes and their gate",
+         "rsrc": "source's 20 kOhm", "rload": "load (sensed apart)"}
 BLOCKS = {"pbias": "bias (pbias)", "qref": "vzq reference (qref)"}
 netlist = meas.read_subckts("\n".join(open(path).read() for path in cb.NETLISTS))
 
