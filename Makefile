@@ -41,7 +41,7 @@ extract: build/pex/cdta.spice
 build/pex/cdta.spice: build/layout/cdta.gds build/netlists/cdta.spice tools/merge_fingers.py
 	@mkdir -p build/pex
 	signoff extract -D pex= signoff/cdta.toml cdta
-	$(PYTHON) tools/merge_fingers.py build/extracted/cdta.spice build/layout/cdta.fingers $@ build/pex/cdta_wells.spice || { rm -f $@; exit 1; }
+	$(PYTHON) tools/merge_fingers.py build/extracted/cdta.spice build/layout/cdta.fingers $@ || { rm -f $@; exit 1; }
 
 # the Verilog-A CDTA model compiled by OpenVAF (the .osdi stays in build/)
 model: build/model/cdta.osdi

@@ -23,15 +23,22 @@ device exceeds that bound, the surplus is printed by net, beside the tap diffusi
 that net, and not written.
 
 The pockets' p-well to deep n-well junctions (nodes a and b of each quad, cathode vdd) and
-the deep n-well to substrate junction are not devices in the C extraction: they are added as
-the kit's diodes, sky130_fd_pr__model__parasitic__diode_pw2dn and ..._ps2dn, one per node,
-with the drawn wells' area (um2) and perimeter (um), in a second netlist WELLS_OUT: signoff's
-pex check refuses devices that the schematic lacks, so OUT, which the signoff rows simulate,
-goes without them.
-Usage: tools/merge_fingers.py MAGIC_NETLIST FINGER_TABLE OUT [WELLS_OUT]
+the deep n-well to substrate junction are not devices in the C extraction. They are written
+into OUT as capacitors, as Magic writes every other parasitic: each one the capacitance of the
+kit's diode (sky130_fd_pr__model__parasitic__diode_pw2dn, ..._ps2dn) with the drawn well's
+area (um2) and perimeter (um), from a small ngspice run of that diode alone at the typical
+corner, 27 C, with 1.4 V across it (vdd 1.8 V less the pockets' rest near 0.4 V; the deep
+n-well to substrate with 1.8 V). signoff's pex check refuses the diodes themselves (devices
+that the schematic lacks, and Magic extracts none), and the kit's diode instanced in the
+filter gives a wrong operating point (its series resistance scales to about 2e-12 Ohm at
+these areas). The capacitors are linear and at one corner: the junction's voltage dependence
+and its spread over the corners (+-21 % on the unit capacitance) are left out.
+Usage: tools/merge_fingers.py MAGIC_NETLIST FINGER_TABLE OUT
 """
 import collections
+import os
 import re
+import subprocess
 import sys
 
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$",
@@ -91,9 +98,36 @@ def read_table(path):
     return fingers, taps, pwell, dnwell
 
 
+def junction_caps(wells, work):
+    """The capacitance of each well junction: the kit's diode alone, tt, 27 C, reverse biased."""
+    os.makedirs(work, exist_ok=True)
+    kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
+    lines = ["* well junctions of the drawn cdta (tools/merge_fingers.py)",
+             f".lib {kit}/sky130.lib.spice tt", ".temp 27", "vc c 0 1.8"]
+    for k, (_, _, _, model, area, perim) in enumerate(wells):
+        bias = 0.4 if model == PW2DN else 0.0
+        lines += [f"va{k} a{k} 0 {bias} ac 1", f"vm{k} a{k} m{k} 0",
+                  f"xd{k} m{k} c {model} area={area:.6g} perim={perim:.6g}"]
+    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
+    for k in range(len(wells)):
+        lines += [f"let cj{k} = imag(i(vm{k}))/(2*pi*1e6)", f"print cj{k}"]
+    lines += [".endc", ".end", ""]
+    with open(os.path.join(work, "wells.sp"), "w") as fh:
+        fh.write("\n".join(lines))
+    with open(os.path.join(kit, "spinit")) as fi, open(os.path.join(work, ".spiceinit"), "w") as fo:
+        fo.write(fi.read())
+    out = subprocess.run(["ngspice", "-b", "wells.sp"], cwd=work, text=True,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT).stdout
+    caps = [abs(float(v)) for v in re.findall(r"^cj\d+\s*=\s*([-+0-9.eE]+)\s*$", out, re.M)]
+    if len(caps) != len(wells) or not all(1e-15 < c < 1e-10 for c in caps):
+        raise SystemExit(f"merge_fingers: the well junctions' capacitance not read ({work}/wells.sp)")
+    return caps
+
+
 def main():
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: tools/merge_fingers.py MAGIC_NETLIST FINGER_TABLE OUT")
     src, table, out = sys.argv[1], sys.argv[2], sys.argv[3]
-    wells_out = sys.argv[4] if len(sys.argv) > 4 else None
     drawn, taps, pwell, dnwell = read_table(table)
     lines = []
     for raw in open(src).read().splitlines():
@@ -189,13 +223,12 @@ def main():
             print(f"merge_fingers: {e}", file=sys.stderr)
         raise SystemExit(1)
 
-    text, count, diodes = [], 0, []
-    # the kit's combined models (those signoff simulates with) hold these diodes as
-    # subcircuits with area (um2) and perim (um)
-    for k, (net, (a, p)) in enumerate(sorted(pwell.items())):
-        diodes.append(f"XD{k} {net} vdd {PW2DN} area={a:.6g} perim={p:.6g}")
+    text, count = [], 0
+    wells = [(f"CW{k}", net, "vdd", PW2DN, a, p) for k, (net, (a, p)) in enumerate(sorted(pwell.items()))]
     if dnwell[0] > 0:
-        diodes.append(f"XD{len(pwell)} vss vdd {PS2DN} area={dnwell[0]:.6g} perim={dnwell[1]:.6g}")
+        wells.append((f"CW{len(pwell)}", "vss", "vdd", PS2DN, dnwell[0], dnwell[1]))
+    caps = junction_caps(wells, os.path.join(os.path.dirname(out) or ".", "junctions"))
+    diodes = [f"{name} {a} {c} {cap:.4e}" for (name, a, c, _, _, _), cap in zip(wells, caps)]
     for item in body:
         if isinstance(item, tuple):
             grp = groups[item]
@@ -208,21 +241,16 @@ def main():
             text.append(item)
         else:
             text.append(item)
-    # OUT without the wells' diodes (signoff's pex check refuses devices the schematic lacks),
-    # WELLS_OUT with them
-    for path, extra in ((out, []), (wells_out, diodes)):
-        if path is None:
-            continue
-        head = (f"* {path}: written by tools/merge_fingers.py from {src} (Magic's extraction) and\n"
-                f"* {table} (the drawn fingers' junctions and wells);\n"
-                f"* {sum(groups[k]['nf'] for k in order)} fingers joined into {count} devices, "
-                f"{len(extra)} well diodes\n")
-        body_text = "\n".join(text).replace("@WELLS@", "\n".join(extra)).replace("\n\n.ends", "\n.ends")
-        with open(path, "w") as fh:
-            fh.write(head + body_text.replace("@WELLS@\n", "") + "\n")
+    head = (f"* {out}: written by tools/merge_fingers.py from {src} (Magic's extraction) and\n"
+            f"* {table} (the drawn fingers' junctions and wells);\n"
+            f"* {sum(groups[k]['nf'] for k in order)} fingers joined into {count} devices, "
+            f"{len(diodes)} well junctions as capacitors\n")
+    body_text = "\n".join(text).replace("@WELLS@", "\n".join(diodes)).replace("\n\n.ends", "\n.ends")
+    with open(out, "w") as fh:
+        fh.write(head + body_text.replace("@WELLS@\n", "") + "\n")
     big = max(order, key=lambda k: max(groups[k]["ad"], groups[k]["as"]))
-    for dd in diodes:
-        print(f"well diode: {dd}")
+    for (name, a, c, model, area, perim), dd in zip(wells, diodes):
+        print(f"well junction: {dd} ({model.split('__')[-1]}, {area:.6g} um2, {perim:.6g} um)")
     print(f"{out}: {sum(groups[k]['nf'] for k in order)} fingers in {count} devices; largest junction "
           f"{max(groups[big]['ad'], groups[big]['as']):.4g} um2 "
           f"({groups[big]['d']} {big[1]} {groups[big]['s']} {big[2]}, {'/'.join(groups[big]['devs'])})")
