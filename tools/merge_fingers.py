@@ -224,9 +224,9 @@ def main():
         raise SystemExit(1)
 
     text, count = [], 0
-    wells = [(f"CW{k}", net, "vdd", PW2DN, a, p) for k, (net, (a, p)) in enumerate(sorted(pwell.items()))]
+    wells = [(f"Cwell{k}", net, "vdd", PW2DN, a, p) for k, (net, (a, p)) in enumerate(sorted(pwell.items()))]
     if dnwell[0] > 0:
-        wells.append((f"CW{len(pwell)}", "vss", "vdd", PS2DN, dnwell[0], dnwell[1]))
+        wells.append((f"Cwell{len(pwell)}", "vss", "vdd", PS2DN, dnwell[0], dnwell[1]))
     caps = junction_caps(wells, os.path.join(os.path.dirname(out) or ".", "junctions"))
     diodes = [f"{name} {a} {c} {cap:.4e}" for (name, a, c, _, _, _), cap in zip(wells, caps)]
     for item in body:
