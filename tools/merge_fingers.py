@@ -232,7 +232,7 @@ def main():
     for item in body:
         if isinstance(item, tuple):
             grp = groups[item]
-            text.append(f"X{count} {grp['d']} {item[1]} {grp['s']} {item[2]} {grp['model']} "
+            text.append(f"XM{count} {grp['d']} {item[1]} {grp['s']} {item[2]} {grp['model']} "
                         f"ad={grp['ad']:.6g} pd={grp['pd']:.6g} as={grp['as']:.6g} "
                         f"ps={grp['ps']:.6g} w={grp['w']:.6g} l={grp['l']:.6g} nf={grp['nf']}")
             count += 1
