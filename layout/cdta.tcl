@@ -61,10 +61,10 @@ set DEVICES {
   MKn   n   1     1     1   gn   vcm   vss
   MCDp  n   19    5     1   qn   dp    qn
   MCDn  n   28.5  5     1   vss  dn    vss
-  M1    nl  3.95  1.5   2   da   z     a
-  M3    nl  35.55 1.5   18  db   vzq   a
-  M2    nl  3.95  1.5   2   db   vzq   b
-  M4    nl  35.55 1.5   18  da   z     b
+  M1    nl  5.53  2.1   2   da   z     a
+  M3    nl  49.77 2.1   18  db   vzq   a
+  M2    nl  5.53  2.1   2   db   vzq   b
+  M4    nl  49.77 2.1   18  da   z     b
   MTA   n   40    4     10  a    vbq   vss
   MTB   n   40    4     10  b    vbq   vss
   MP1   p   44    2     22  da   vbp   vdd
@@ -72,9 +72,9 @@ set DEVICES {
   MP3   p   2     2     1   vc   vbp   vdd
   MN1C  n   32    0.5   8   da   vc    g1
   MN2C  n   32    0.5   8   x    vc    g2
-  MN1   n   12    2     4   g1   da    vss
-  MN2   n   12    2     4   g2   da    vss
-  MNB   n   0.6   4     1   vc   vc    vss
+  MN1   n   6     2     4   g1   da    vss
+  MN2   n   6     2     4   g2   da    vss
+  MNB   n   0.42  4     1   vc   vc    vss
 }
 # MIMs: name W L top bottom (top plate first, as the kit's LVS reads it)
 set MIMS {
@@ -83,7 +83,7 @@ set MIMS {
 }
 # and each x port's (local nets)
 set XMIMS {
-  CC  15     15     z  g2
+  CC  13.25  13.25  z  g2
 }
 
 # ---------------------------------------------------------------- pitches and spacings (um)
