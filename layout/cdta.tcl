@@ -61,10 +61,10 @@ set DEVICES {
   MKn   n   1     1     1   gn   vcm   vss
   MCDp  n   19    5     1   qn   dp    qn
   MCDn  n   28.5  5     1   vss  dn    vss
-  M1    nl  5.53  2.1   2   da   z     a
-  M3    nl  49.77 2.1   18  db   vzq   a
-  M2    nl  5.53  2.1   2   db   vzq   b
-  M4    nl  49.77 2.1   18  da   z     b
+  M1    nl  5.2   2     2   da   z     a
+  M3    nl  47.32 2     18  db   vzq   a
+  M2    nl  5.2   2     2   db   vzq   b
+  M4    nl  47.32 2     18  da   z     b
   MTA   n   40    4     10  a    vbq   vss
   MTB   n   40    4     10  b    vbq   vss
   MP1   p   44    2     22  da   vbp   vdd

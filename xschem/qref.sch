@@ -18,12 +18,12 @@ C {devices/lab_pin.sym} 980 200 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l11 lab=vzq}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l12 lab=vdd}
 T {8 vbp units (W=2 L=2 each): 40 uA into the replica stack, following code and T as the tails (the vbq unit with a PMOS diode and copy drew 80 uA for it); 40 uA slews the 34 pF on vzq in 1 us and settles it (R out ~9 kOhm) before 5 us; VSD = vdd - vzq, 0.58 V or more} 940 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=MR L=2.1 W=44.24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=MR L=2 W=41.6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l13 lab=vzq}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l14 lab=vzq}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l15 lab=a}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l16 lab=a}
-T {replica of the quad small device at its rest density (W 44.24 at 40 uA = 5.53 at 5 uA), L=2.1, 8 fingers; body=source} 1340 250 0 0 0.2 0.2 {}
+T {replica of the quad small device at its rest density (W 41.6 at 40 uA = 5.2 at 5 uA), L=2, 8 fingers; body=source} 1340 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MB L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l17 lab=a}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l18 lab=vzq}

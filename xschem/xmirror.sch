@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 1020 170 0 1 {name=lMN1d lab=g1}
 C {devices/lab_pin.sym} 980 200 0 0 {name=lMN1g lab=da}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=lMN1s lab=vss}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=lMN1b lab=vss}
-T {mirror diode (gate at da, drain under MN1C): W=6 L=2, vdsat 0.2-0.45 V; da = its VGS, 0.92-1.04 V at rest: high enough that the quad devices with gate z (M1, M4, drains at da) keep their VDS as their sources follow z up (fast, 85 C, 1.62 V: the + side of the linear range 84 mV with W=12, da 0.85 V; 105 mV with W=6)} 940 250 0 0 0.2 0.2 {}
+T {mirror diode (gate at da, drain under MN1C): W=6 L=2, vdsat 0.2-0.45 V; da = its VGS, 0.92-1.04 V at rest: high enough that the quad devices with gate z (M1, M4, drains at da) keep their VDS as their sources follow z up (fast, 85 C, 1.62 V: the + side of the linear range 84 mV with W=12, da 0.85 V; 100 mV with W=6 at the same quad)} 940 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MN2 L=2 W=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=lMN2d lab=g2}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=lMN2g lab=da}
@@ -65,4 +65,4 @@ T {cascode-gate diode, W=0.42 L=4: vc = 1.09-1.35 V over the corners, so MN1 kee
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CC model=cap_mim_m3_1 W=13.25 L=13.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3400 170 0 1 {name=lCCt lab=z}
 C {devices/lab_pin.sym} 3400 230 0 1 {name=lCCb lab=g2}
-T {phase lead: MIM 13.25 x 13.25 um (0.36 pF; 15 x 15 before the diode went to W=6 and the quad to L=2.1: the mirror pole moved up, and 0.45 pF drooped the ss -40 C passband 1.4 dB) from z into g2, the output cascode's source: the current it carries leaves MN2C's share, so the port sinks j w CC Vz less from x, a lead that cancels the port's excess lag (-1.1 deg at 5.75 MHz, tt). Through g2 (about 1.7 kOhm, pole near 160 MHz) and not onto x itself, so the next cdu's input does not carry 0.45 pF a port (on x the stab bench gave 21 % overshoot at ss -40 C). With it the ladder sits on the prototype ratio C2/C1 = 2.414 (docs/attempts/xport.txt, Y6-Y11)} 3340 250 0 0 0.2 0.2 {}
+T {phase lead: MIM 13.25 x 13.25 um (0.36 pF; 15 x 15 before the diode went to W=6 and the quad to L=2: the mirror pole moved up, and 0.45 pF drooped the ss -40 C passband 1.4 dB) from z into g2, the output cascode's source: the current it carries leaves MN2C's share, so the port sinks j w CC Vz less from x, a lead that cancels the port's excess lag (-1.1 deg at 5.75 MHz, tt). Through g2 (about 1.7 kOhm, pole near 160 MHz) and not onto x itself, so the next cdu's input does not carry 0.45 pF a port (on x the stab bench gave 21 % overshoot at ss -40 C). With it the ladder sits on the prototype ratio C2/C1 = 2.414 (docs/attempts/xport.txt, Y6-Y11)} 3340 250 0 0 0.2 0.2 {}
