@@ -216,10 +216,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CFp model=cap_mim_m3_1 W=22.4
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l125 lab=dp}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l126 lab=gp}
 T {CFp 1000 fF: feed-forward around the level shift: its pole becomes a doublet; its current from dp is not returned to z as MCDp's is, so it is kept small: 2 pF lagged Iz/Ip 3.1 deg at 5 MHz (tt) against 2.7 at 1 pF and took the filter's Butterworth shape at tt to 0.96 dB (0.83 at 1 pF)} -60 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CFn model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CFn model=cap_mim_m3_1 W=40 L=62.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1770 0 1 {name=l127 lab=dn}
 C {devices/lab_pin.sym} 400 1830 0 1 {name=l128 lab=gn}
-T {CFn 5000 fF: feed-forward around the level shift: its pole becomes a doublet; larger than CFp: it carries the n loop's compensation (MCDn small), which keeps the n step at 5-6 % with the W/L-10 shunt} 340 1860 0 0 0.15 0.15 {}
+T {CFn 5000 fF (40 x 62.5 um: the cell keeps the x ports' PMOS row as its widest): feed-forward around the level shift: its pole becomes a doublet; larger than CFp: it carries the n loop's compensation (MCDn small), which keeps the n step at 5-6 % with the W/L-10 shunt} 340 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 300 0 0 {name=MBD2 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l137 lab=vcnm}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l138 lab=vcn}
