@@ -84,7 +84,7 @@ set MIMS {
 }
 # and each x port's (local nets)
 set XMIMS {
-  CC  13.25  13.25  z  g2
+  CC  12     12     z  g2
 }
 
 # ---------------------------------------------------------------- pitches and spacings (um)

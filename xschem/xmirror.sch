@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 2980 200 0 0 {name=lMNBg lab=vc}
 C {devices/lab_pin.sym} 3020 230 0 1 {name=lMNBs lab=vss}
 C {devices/lab_pin.sym} 3020 200 0 1 {name=lMNBb lab=vss}
 T {cascode-gate diode, W=0.42 L=4: vc = 1.09-1.35 V over the corners, so MN1 keeps VDS - vdsat >= 69 mV at the peak current (ff -40 C, vz low) with da raised; at ss and ff, 85 C, 1.62 V MP3 runs 0.07-0.14 V short of its vdsat (a self-limiting bias: vc stops rising), the cascodes keep 0.13 V or more} 2940 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CC model=cap_mim_m3_1 W=13.25 L=13.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CC model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3400 170 0 1 {name=lCCt lab=z}
 C {devices/lab_pin.sym} 3400 230 0 1 {name=lCCb lab=g2}
-T {phase lead: MIM 13.25 x 13.25 um (0.36 pF; 15 x 15 before the diode went to W=6 and the quad to L=2: the mirror pole moved up, and 0.45 pF drooped the ss -40 C passband 1.4 dB) from z into g2, the output cascode's source: the current it carries leaves MN2C's share, so the port sinks j w CC Vz less from x, a lead that cancels the port's excess lag (-1.1 deg at 5.75 MHz, tt). Through g2 (about 1.7 kOhm, pole near 160 MHz) and not onto x itself, so the next cdu's input does not carry 0.45 pF a port (on x the stab bench gave 21 % overshoot at ss -40 C). With it the ladder sits on the prototype ratio C2/C1 = 2.414 (docs/attempts/xport.txt, Y6-Y11)} 3340 250 0 0 0.2 0.2 {}
+T {phase lead: MIM 12 x 12 um (0.29 pF; 15 x 15 before the diode went to W=6 and the quad to L=2, 13.25 before the pockets' well junctions on a and b, which add a lead of their own, were in the extraction: 0.36 pF then took the ss -40 C shape to 1.76 dB on the extracted cell) from z into g2, the output cascode's source: the current it carries leaves MN2C's share, so the port sinks j w CC Vz less from x, a lead that cancels the port's excess lag (-1.1 deg at 5.75 MHz, tt). Through g2 (about 1.7 kOhm, pole near 160 MHz) and not onto x itself, so the next cdu's input does not carry 0.45 pF a port (on x the stab bench gave 21 % overshoot at ss -40 C). With it the ladder sits on the prototype ratio C2/C1 = 2.414 (docs/attempts/xport.txt, Y6-Y11)} 3340 250 0 0 0.2 0.2 {}
