@@ -389,3 +389,69 @@ devices, every net and capacitor kept. Both configurations simulate that netlist
     nominal or more, and at 1.62 V a quad tail or an x mirror probably runs out of headroom.
     The trim row, which judges only the distance from 5 MHz, is met (0.665 %). Not mended: on
     signoff/pending (trim_fold_ss_hot).
+
+## Dynamic range: the x ports, the cdu and the drawn cell again (design review R9-R14)
+
+Runs named by their UTC time on 2026-12-23/24; "schematic" and "extracted" say which cdta was simulated.
+
+56. The cross-summed quad at n = 10.5 gave HD3 1.0 % at 30 uA (xport_hd block bench, ss -40 C, schematic,
+    about 23:10), against 0.42 % before. Cause: the small devices' drains moved from vdd to da and x (VDS
+    0.5-0.6 V instead of 1.3 V): less DIBL, a weaker small device, a larger effective ratio, so the quad
+    over-corrected. Fix: n = 9 (2 : 18 fingers), HD3 0.19 %; later n = 9.1 at L = 2 (item 60).
+57. The first cascode bias of the x mirror (MNB W=1 L=4) left the diode MN1 in triode (VDS 0.12 V against
+    vdsat 0.25 V at ss, 85 C, schematic .op). Cause: vc = VGS(MNB) only 0.94 V. Fix: the diodes and
+    cascodes resized, MNB narrower (vc 1.01-1.35 V).
+58. With the new x ports the cutoff rose 10 % and the passband peaked 0.70 dB (ac tt, schematic, about
+    23:25). Cause: the old biased-off output pairs were not off: current leaked vdd -> M2 -> M4 -> da ->
+    MN1, and each off quad loaded z with 0.5-0.7 pF and 6-8 uS below 5 MHz; that loss had damped the loops
+    and hidden the ports' excess phase. The new off pair is off (its cascode gate at 0 V). Fix: the MIMs
+    re-centred and a phase-lead MIM in each x port (item 59).
+59. A phase-lead MIM from z to x made the cdu's input loop ring (stab, ss_cold, schematic: 21 % overshoot,
+    2.65 dB). Cause: on x the capacitor lands on the next cdu's input, whose follower loop it slows. Fix: the
+    MIM into g2, the source of the mirror's output cascode, inside xmirror: the same lead, and x sees only
+    MN2C's drain (4.5 %, 0.12 dB). Into da it gave lag instead (a 3.1 dB peak).
+60. quad_linear_range_lowhot fell to 84.8-91.1 mV (limit 100, met before) with the cross-summed quad (quad
+    bench, ss and ff at 85 C, 1.62 V, schematic, 23:45-00:14). Cause: the tails follow temperature, so the
+    quad sits nearer strong inversion hot and n = 9 under-corrects there; and M4 drains into da, which sat
+    at the mirror diode's VGS and falls as z rises while M4's source follows z (its margin over vdsat
+    0.25 -> 0.11 V at +100 mV). Fix: the mirror diodes W=12 -> 6 (da 0.15 V higher) and the quad at L = 2,
+    n = 9.1: 103.2 and 100.4 mV (schematic, 00:59-01:12 UTC).
+61. The cdu's shunts at lower gm/I (W/L 10 or 8) broke the filter's shape (tt 1.04 dB) and, with smaller
+    compensation, the n loop's overshoot (10-14 % at ff_cold) (schematic, about 23:30). Cause: the follower
+    loop's bandwidth falls with the shunt's gm, while the level shift's pole stayed where it was. Fix: the
+    level shift's current x 3.4 and ML wide and short, which moved that pole up; W/L 10 with CFn 5 pF and
+    CFp 1 pF (docs/attempts/cdu.txt, N10-N13). The cdu's noise fell 1.1-1.3 dB, not 3.
+62. vcp raised (MBP W=1 -> 3) to open the z window cost THD at ss_cold (0.867 -> 0.908 %, schematic). Cause:
+    the PMOS mirror now rests 0.08-0.13 V from triode and nears it at the current peaks. Fix: its cascodes
+    MPDC/MPOC W=160: 0.889 %, the same z window (z may rise 172 mV above vzq at ss_hot, was 29 mV).
+63. On the extracted cell the x ports' HD2 came back: thd at ss_cold 0.875 % against 0.52 % on the
+    schematic (signoff sim, 00:12-00:17 UTC; the same deck with the schematic cdta, 00:20). Cause: the metal3
+    trunk of z ran beside the tails' bias line vbq (37 fF): z rides on vbq and modulates every tail, so
+    every gm moves with the signal, which mixes it into its second harmonic. Removing the extraction's
+    couplings that touch vbq, vbqo, vbp or vbpo gave 0.58 %, the z-vbq coupling alone 0.65 %. Fix: the
+    bias lines on their own tracks beyond a vss shield in the channel (z-vbq 0.2 fF): 0.637 % (00:35).
+64. On the extracted cell the n follower loop overshot 11.0 % at ff_cold (stab, 00:12-00:17; limit 10 %,
+    schematic 6.9 %). Cause: the extracted x nodes (about 170 fF of wiring each, two x ports on n) and the
+    couplings around the cdu slow the n loop. Fix: the cdu's second noise pass moved the level shift's pole
+    up and put the n loop's compensation in CFn: 9.06 % (00:37-00:40).
+65. The kit's well diode (sky130_fd_pr__model__parasitic__diode_pw2dn) on the quads' nodes a and b gives a
+    wrong operating point in the filter: with one such diode on one node a, that quad's a and b moved 16 and
+    44 mV while the diode carried 1.4 pA, the cutoff rose 38 %, and every transient aborted (timestep too
+    small) (ngspice on the ac and thd decks of 00:37, 00:50-01:00). A 0.18 pF capacitor in its place moved
+    the cutoff 2 %. Cause: the model's series resistance is scaled by the area and comes to about 2e-12 Ohm
+    at these areas, which leaves the matrix ill-conditioned. signoff's pex check also refuses the diodes
+    (devices that the schematic lacks; Magic extracts none, so the schematic cannot have them either). Fix:
+    the well junctions go into the simulated extraction as capacitors, each the kit diode's capacitance
+    (tools/merge_fingers.py).
+66. The first netlist with the well capacitors failed in ngspice ("device already exists", model bench,
+    01:05). Cause: Magic names its capacitors Cw<k>, as the new ones were named. Fix: Cwell<k>, and the joined
+    devices XM<k>, apart from Magic's X<k> (a joined device X51 had shared its name with a MIM).
+67. With the well junctions in the extraction, the quad at L = 2 and CC 13.25 um, the Butterworth shape at
+    ss_cold reached 1.76 dB and the floor at ff_cold -49.4 dB (ac, 01:15, extracted; limits 1 and -50). Causes:
+    the junctions on a and b add a lead of their own, so CC over-led at -40 C (the response falls too slowly
+    from 1.3 f3db on); the larger quad gates couple z into vzq and vzqo more (design review R4). Fix: CC 12 um,
+    the vzq decoupling 34 -> 68 pF and vzqo's 5 -> 10 pF in qref: shape 0.47-0.93 dB, floor -53.8 dB at
+    ff_cold (ac decks rerun with each change, 01:15-01:19).
+68. Merging the cdu's and the quad's second passes took the drawn cell to 50,572 um2 (make layout, 01:13;
+    budget 50,000). Cause: the cdu's CFn, 50 x 50 um right of the cdu's rows, became the cell's widest part.
+    Fix: CFn drawn 40 x 62.5 um (the same 2,500 um2): 47,997 um2.
