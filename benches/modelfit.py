@@ -62,7 +62,7 @@ T_END = 3 * (RAMP + 4e-6) - 1e-6
 # fixed lines of one cell, after p n z x1 x2 xo1 xo2 vbq vbp vbqo vbpo vzq vzqo
 BIAS = "vcm vbpf vbpcf vbnf vbncf vdd 0 cdta"
 TR_VECS = ["v(zh)", "v(zq)", "i(vsx1)", "i(vsx2)", "i(vsxo)", "i(vsz1)", "i(vspt)", "i(vsnt)"]
-AC_VECS = ["v(pt)", "v(nt)", "i(vspt)", "i(vsnt)", "i(vsz1)", "i(vsz4)", "i(vsxo)", "i(vsx1)", "i(vsx2)"]
+AC_VECS = ["v(vzq)", "v(vzqo)", "v(pt)", "v(nt)", "i(vspt)", "i(vsnt)", "i(vsz1)", "i(vsz4)", "i(vsxo)", "i(vsx1)", "i(vsx2)"]
 
 
 def _ramp(t0, peak):
@@ -156,6 +156,39 @@ def _zbranch(d, key):
     return cz, czs, (1e5 if rzs is None else rzs)
 
 
+F_PORT = np.logspace(math.log10(0.5e6), math.log10(20e6), 12)   # Hz: where each port's dynamics are fitted
+
+
+def _port_y(f, gm, kx, tm, cc, rg):
+    """A port's Ix/u at f: kx gm through the mirror's pole, plus the phase-lead MIM's branch."""
+    s = 2j * math.pi * np.asarray(f)
+    return kx * gm / (1 + s * tm) + s * cc / (1 + s * cc * rg)
+
+
+def _port_dyn(d, key, gm, ref, scale=1.0, label=""):
+    """kx, tm, cc and rg of one port, least squares on its Ix/(Vz - Vref) (z driven with 1 V) over
+    F_PORT: against what its quads see, the shared reference's own motion taken off."""
+    from scipy.optimize import least_squares
+    y = np.array([_at(d, key, f) / (1 - _at(d, ref, f)) for f in F_PORT]) * scale
+
+    def res(x):
+        e = (_port_y(F_PORT, gm, x[0], x[1] * 1e-9, x[2] * 1e-12, x[3] * 1e3) - y) / abs(y)
+        return np.concatenate([e.real, e.imag])
+
+    sol = least_squares(res, [0.99, 0.3, 0.3, 2.0], bounds=([0.8, 0, 0, 0.01], [1.2, 20, 5, 100]))
+    kx, tm, cc, rg = sol.x[0], sol.x[1] * 1e-9, sol.x[2] * 1e-12, sol.x[3] * 1e3
+    err = float(np.max(np.abs(res(sol.x)))) * 100
+    if err > 1.0:
+        raise meas.MeasError(f"the port dynamics of {label} fit to {err:.2f} % only")
+    return {"kx": kx, "tm": tm, "cc": cc, "rg": rg, "err_pct": err}
+
+
+def _cc_y(f, dyn):
+    """The admittance one port's phase-lead branch puts on z at f."""
+    s = 2j * math.pi * f
+    return s * dyn["cc"] / (1 + s * dyn["cc"] * dyn["rg"])
+
+
 def fit():
     """Fit the model at the run's corner; return its parameters and the fit's own figures."""
     body, control = fit_deck()
@@ -177,8 +210,17 @@ def fit():
     cdu_n = meas.cubic_fit(d["i(vsnt)"][wn], d["i(vsz1)"][wn], ILIM, "Iz against In")
 
     z, p, n, r = _ac("z"), _ac("p"), _ac("n"), _ac("ro")
-    yz1, yz4 = _at(z, "i_vsz1", 10e3), _at(z, "i_vsz4", 10e3)
-    zfit1, zfit4 = _zbranch(z, "i_vsz1"), _zbranch(z, "i_vsz4")
+    # each port's dynamics from Ix/Vz (the hold's source is 1 V ac): the quads' in-band share
+    # of u, the mirror's pole and the phase-lead MIM with its series resistance
+    dyn = {"n": _port_dyn(z, "i_vsx1", ports["n"]["k1"], "v_vzq", label="x1"),
+           "p": _port_dyn(z, "i_vsx2", ports["p"]["k1"], "v_vzq", label="x2"),
+           "o": _port_dyn(z, "i_vsxo", ports["o"]["k1"], "v_vzqo", 0.5, label="the output pair")}
+    # z's own admittance: what is left once the on ports' phase-lead branches are taken off
+    # (x1 and x2 in CDTA1-3; x1, x2 and the output pair in CDTA4)
+    for key, on in (("i_vsz1", ("n", "p")), ("i_vsz4", ("n", "n", "o", "o"))):
+        z[key + "_own"] = z[key] - sum(_cc_y(z["f"], dyn[k]) for k in on)
+    yz1, yz4 = _at(z, "i_vsz1_own", 10e3), _at(z, "i_vsz4_own", 10e3)
+    zfit1, zfit4 = _zbranch(z, "i_vsz1_own"), _zbranch(z, "i_vsz4_own")
     rp = (_at(p, "v_pt", 10e3) / _at(p, "i_vspt", 10e3)).real
     rn = (_at(n, "v_nt", 10e3) / _at(n, "i_vsnt", 10e3)).real
     # the differencing unit's lag, each input: one pole with the phase of Iz/I at F_CZ
@@ -201,7 +243,8 @@ def fit():
     return {"vzq": vzq, "rz": 1 / yz1.real, "rz4": 1 / yz4.real,
             "cz": zfit1[0], "czs": zfit1[1], "rzs": zfit1[2], "cz4": zfit4[0], "czs4": zfit4[1], "rzs4": zfit4[2],
             "rp": rp, "rn": rn, "tp": tp, "tn": tn, "ro1": ro1, "ro2": ro2, "roo": roo,
-            "p": ports["p"], "n": ports["n"], "o": ports["o"], "cdu_p": cdu_p, "cdu_n": cdu_n, "phase_x": ph_x}
+            "p": ports["p"], "n": ports["n"], "o": ports["o"], "cdu_p": cdu_p, "cdu_n": cdu_n, "phase_x": ph_x,
+            "dyn": dyn}
 
 
 def print_fit(par):
@@ -229,8 +272,16 @@ def print_fit(par):
         f = par[key]
         print(f"# {label}: gm {f['k1'] * 1e6:.2f} uS, g2 {f['k2'] * 1e3:.4f} mA/V2, g3 {f['k3'] * 1e3:.4f} mA/V3, "
               f"residual {f['fit_rms_pct']:.3f} % of span; its own phase at {F_CZ / 1e6:g} MHz "
-              f"{par['phase_x'][key]:.2f} deg (not in the model)")
+              f"{par['phase_x'][key]:.2f} deg")
+        dy = par["dyn"][key]
+        print(f"# {label}, dynamics over {F_PORT[0] / 1e6:g}-{F_PORT[-1] / 1e6:g} MHz: kx {dy['kx']:.4f}, "
+              f"tm {dy['tm'] * 1e9:.3f} ns, cc {dy['cc'] * 1e12:.4f} pF, rg {dy['rg'] / 1e3:.3f} kOhm, "
+              f"worst error {dy['err_pct']:.3f} %")
         print(f"model_gm_{key}_us = {f['k1'] * 1e6:.3f}")
+        print(f"model_kx_{key} = {dy['kx']:.4f}")
+        print(f"model_tm_{key}_ns = {dy['tm'] * 1e9:.4f}")
+        print(f"model_cc_{key}_pf = {dy['cc'] * 1e12:.4f}")
+        print(f"model_rg_{key}_kohm = {dy['rg'] / 1e3:.4f}")
         print(f"model_g3_{key}_ma_v3 = {f['k3'] * 1e3:.4f}")
     print(f"model_ro1_kohm = {par['ro1'] / 1e3:.2f}")
     print(f"model_ro2_kohm = {par['ro2'] / 1e3:.2f}")
@@ -261,8 +312,11 @@ def ladder(par):
         inputs[port_map["p"]] = "p"
         inputs[port_map["n"]] = "n"
 
+    def port_kind(node):
+        return inputs.get(node, "o")
+
     def port_fit(node):
-        return par[inputs.get(node, "o")]
+        return par[port_kind(node)]
 
     models, out = [], []
     for line in text.splitlines():
@@ -281,8 +335,10 @@ def ladder(par):
                     "kn1": par["cdu_n"]["k1"], "kn2": par["cdu_n"]["k2"], "kn3": par["cdu_n"]["k3"],
                     "ilim": ILIM, "rz": par["rz" + zk], "cz": par["cz" + zk], "czs": par["czs" + zk],
                     "rzs": par["rzs" + zk], "vzq": par["vzq"], "ulim": ULIM, "ono": on}
-            for k, f, ro in (("1", f1, par["ro1"]), ("2", f2, par["ro2"]), ("o", fo, par["roo"])):
-                card.update({f"gm{k}": f["k1"], f"g2{k}": f["k2"], f"g3{k}": f["k3"], f"ro{k}": ro})
+            d1, d2 = par["dyn"][port_kind(m["x1"])], par["dyn"][port_kind(m["x2"])]
+            for k, f, ro, dy in (("1", f1, par["ro1"], d1), ("2", f2, par["ro2"], d2), ("o", fo, par["roo"], par["dyn"]["o"])):
+                card.update({f"gm{k}": f["k1"], f"g2{k}": f["k2"], f"g3{k}": f["k3"], f"ro{k}": ro,
+                             f"kx{k}": dy["kx"], f"tm{k}": dy["tm"], f"cc{k}": dy["cc"], f"rg{k}": dy["rg"]})
             models.append(f".model {name} cdta " + " ".join(f"{k}={v:.6g}" for k, v in card.items()))
             nodes = " ".join(m[k] for k in ("p", "n", "z", "x1", "x2", "xo1", "xo2", "vcm"))
             out.append(f"n{tok[0][1:]} {nodes} {name}")

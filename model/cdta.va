@@ -11,11 +11,16 @@
 //               - cz dV(z)/dt                    z's own capacitance (quad gates, cdu drains, wiring)
 //               - Izs, czs in series with rzs    z's lossy part: an off output pair's quad gates,
 //                                                whose sources float behind a high resistance
-//   Ixk         = gmk u + g2k u^2 + g3k u^3      out of x port k, u = V(z) - vzq
+//   Ixk         = gmk v + g2k v^2 + g3k v^3      out of x port k, where
+//                v = kxk u / (1 + s tmk),        u = V(z) - vzq: the share of u the quads see
+//                                                in band (the shared vzq follows z by a few
+//                                                per cent above 1 MHz) and the mirror's pole
+//               + Icck                           the phase-lead MIM: cck from z in series with
+//                                                rgk (the output cascode's source), whose
+//                                                current leaves the cascode's share: out of x
 //               - V(xk, ref) / rok               the port's output resistance
 //
-// k = 1, 2 and o (the output pair xo1, xo2, on when ono = 1). The x ports are static:
-// the model carries no pole of the quads or their mirrors. Every value is a
+// k = 1, 2 and o (the output pair xo1, xo2, on when ono = 1). Every value is a
 // parameter, fitted at each corner from block simulations of the transistor cell
 // (benches/modelfit.py). Each cubic holds over its fitted range (|u| <= ulim for the
 // ports, |I| <= ilim for the inputs); beyond it the curve carries on along its slope at
@@ -59,11 +64,26 @@ module cdta(p, n, z, x1, x2, xo1, xo2, ref);
     parameter real g2o = 0;
     parameter real g3o = 0;
     parameter real roo = 1e5 from (0:inf);
+    // x ports' dynamics: kx (in-band share of u), tm (s, mirror pole), cc (F), rg (ohm)
+    parameter real kx1 = 1 from (0:inf);
+    parameter real tm1 = 0 from [0:inf);
+    parameter real cc1 = 0 from [0:inf);
+    parameter real rg1 = 1e3 from (0:inf);
+    parameter real kx2 = 1 from (0:inf);
+    parameter real tm2 = 0 from [0:inf);
+    parameter real cc2 = 0 from [0:inf);
+    parameter real rg2 = 1e3 from (0:inf);
+    parameter real kxo = 1 from (0:inf);
+    parameter real tmo = 0 from [0:inf);
+    parameter real cco = 0 from [0:inf);
+    parameter real rgo = 1e3 from (0:inf);
     parameter integer ono = 0 from [0:1];       // 1: the output pair is biased (CDTA4)
     parameter real ulim = 0.15 from (0:inf);     // V, half-width of the fitted range of u
 
     // internal: the lagged input currents as voltages, RSC volts per ampere
     electrical wp, wn, zs;
+    // internal: each port's v (volts), and the node behind each phase-lead MIM
+    electrical v1, v2, vo, c1, c2, co1, co2;
     localparam real RSC = 1e3;
 
     real u, ip, in, ipz, inz, i1, i2, io;
@@ -100,15 +120,34 @@ module cdta(p, n, z, x1, x2, xo1, xo2, ref);
         I(zs) <+ ddt(czs * V(zs));
 
         u = V(z) - vzq;
-        i1 = cubic(u, gm1, g21, g31, ulim);
-        i2 = cubic(u, gm2, g22, g32, ulim);
-        I(x1, ref) <+ -i1 + V(x1, ref) / ro1;
-        I(x2, ref) <+ -i2 + V(x2, ref) / ro2;
+        // v + tm dv/dt = kx u, each port
+        I(v1) <+ V(v1) - kx1 * u;
+        I(v1) <+ ddt(tm1 * V(v1));
+        I(v2) <+ V(v2) - kx2 * u;
+        I(v2) <+ ddt(tm2 * V(v2));
+        i1 = cubic(V(v1), gm1, g21, g31, ulim);
+        i2 = cubic(V(v2), gm2, g22, g32, ulim);
+        // the phase-lead MIMs: z -> cc -> c (rg to ref); the same current leaves x
+        I(z, c1) <+ ddt(cc1 * V(z, c1));
+        I(c1, ref) <+ V(c1, ref) / rg1;
+        I(z, c2) <+ ddt(cc2 * V(z, c2));
+        I(c2, ref) <+ V(c2, ref) / rg2;
+        I(x1, ref) <+ -i1 - V(c1, ref) / rg1 + V(x1, ref) / ro1;
+        I(x2, ref) <+ -i2 - V(c2, ref) / rg2 + V(x2, ref) / ro2;
         if (ono == 1) begin
-            io = cubic(u, gmo, g2o, g3o, ulim);
-            I(xo1, ref) <+ -io + V(xo1, ref) / roo;
-            I(xo2, ref) <+ -io + V(xo2, ref) / roo;
+            I(vo) <+ V(vo) - kxo * u;
+            I(vo) <+ ddt(tmo * V(vo));
+            io = cubic(V(vo), gmo, g2o, g3o, ulim);
+            I(z, co1) <+ ddt(cco * V(z, co1));
+            I(co1, ref) <+ V(co1, ref) / rgo;
+            I(z, co2) <+ ddt(cco * V(z, co2));
+            I(co2, ref) <+ V(co2, ref) / rgo;
+            I(xo1, ref) <+ -io - V(co1, ref) / rgo + V(xo1, ref) / roo;
+            I(xo2, ref) <+ -io - V(co2, ref) / rgo + V(xo2, ref) / roo;
         end else begin
+            I(vo) <+ V(vo);
+            I(co1) <+ V(co1);
+            I(co2) <+ V(co2);
             I(xo1, ref) <+ 0;
             I(xo2, ref) <+ 0;
         end
