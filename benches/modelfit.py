@@ -183,12 +183,6 @@ def _port_dyn(d, key, gm, ref, scale=1.0, label=""):
     return {"kx": kx, "tm": tm, "cc": cc, "rg": rg, "err_pct": err}
 
 
-def _cc_y(f, dyn):
-    """The admittance one port's phase-lead branch puts on z at f."""
-    s = 2j * math.pi * f
-    return s * dyn["cc"] / (1 + s * dyn["cc"] * dyn["rg"])
-
-
 def fit():
     """Fit the model at the run's corner; return its parameters and the fit's own figures."""
     body, control = fit_deck()
@@ -215,12 +209,9 @@ def fit():
     dyn = {"n": _port_dyn(z, "i_vsx1", ports["n"]["k1"], "v_vzq", label="x1"),
            "p": _port_dyn(z, "i_vsx2", ports["p"]["k1"], "v_vzq", label="x2"),
            "o": _port_dyn(z, "i_vsxo", ports["o"]["k1"], "v_vzqo", 0.5, label="the output pair")}
-    # z's own admittance: what is left once the on ports' phase-lead branches are taken off
-    # (x1 and x2 in CDTA1-3; x1, x2 and the output pair in CDTA4)
-    for key, on in (("i_vsz1", ("n", "p")), ("i_vsz4", ("n", "n", "o", "o"))):
-        z[key + "_own"] = z[key] - sum(_cc_y(z["f"], dyn[k]) for k in on)
-    yz1, yz4 = _at(z, "i_vsz1_own", 10e3), _at(z, "i_vsz4_own", 10e3)
-    zfit1, zfit4 = _zbranch(z, "i_vsz1_own"), _zbranch(z, "i_vsz4_own")
+    # z's admittance, whole: it carries the current the ports' MIMs draw
+    yz1, yz4 = _at(z, "i_vsz1", 10e3), _at(z, "i_vsz4", 10e3)
+    zfit1, zfit4 = _zbranch(z, "i_vsz1"), _zbranch(z, "i_vsz4")
     rp = (_at(p, "v_pt", 10e3) / _at(p, "i_vspt", 10e3)).real
     rn = (_at(n, "v_nt", 10e3) / _at(n, "i_vsnt", 10e3)).real
     # the differencing unit's lag, each input: one pole with the phase of Iz/I at F_CZ

@@ -15,9 +15,11 @@
 //                v = kxk u / (1 + s tmk),        u = V(z) - vzq: the share of u the quads see
 //                                                in band (the shared vzq follows z by a few
 //                                                per cent above 1 MHz) and the mirror's pole
-//               + Icck                           the phase-lead MIM: cck from z in series with
-//                                                rgk (the output cascode's source), whose
-//                                                current leaves the cascode's share: out of x
+//               + Icck                           the phase-lead MIM: Icck = s cck u / (1 + s cck rgk),
+//                                                cck from z in series with rgk (the output
+//                                                cascode's source); its current leaves the
+//                                                cascode's share, so it comes out of x. z's own
+//                                                admittance (cz, the branch) carries what it draws
 //               - V(xk, ref) / rok               the port's output resistance
 //
 // k = 1, 2 and o (the output pair xo1, xo2, on when ono = 1). Every value is a
@@ -83,7 +85,7 @@ module cdta(p, n, z, x1, x2, xo1, xo2, ref);
     // internal: the lagged input currents as voltages, RSC volts per ampere
     electrical wp, wn, zs;
     // internal: each port's v (volts), and the node behind each phase-lead MIM
-    electrical v1, v2, vo, c1, c2, co1, co2;
+    electrical v1, v2, vo, c1, c2, co1;
     localparam real RSC = 1e3;
 
     real u, ip, in, ipz, inz, i1, i2, io;
@@ -127,27 +129,25 @@ module cdta(p, n, z, x1, x2, xo1, xo2, ref);
         I(v2) <+ ddt(tm2 * V(v2));
         i1 = cubic(V(v1), gm1, g21, g31, ulim);
         i2 = cubic(V(v2), gm2, g22, g32, ulim);
-        // the phase-lead MIMs: z -> cc -> c (rg to ref); the same current leaves x
-        I(z, c1) <+ ddt(cc1 * V(z, c1));
-        I(c1, ref) <+ V(c1, ref) / rg1;
-        I(z, c2) <+ ddt(cc2 * V(z, c2));
-        I(c2, ref) <+ V(c2, ref) / rg2;
-        I(x1, ref) <+ -i1 - V(c1, ref) / rg1 + V(x1, ref) / ro1;
-        I(x2, ref) <+ -i2 - V(c2, ref) / rg2 + V(x2, ref) / ro2;
+        // the phase-lead MIMs: Icc + cc rg dIcc/dt = cc du/dt, as RSC Icc volts at c; z's own
+        // admittance (fitted whole) already carries the current the MIM draws from z
+        I(c1) <+ V(c1) - RSC * cc1 * ddt(u);
+        I(c1) <+ ddt(cc1 * rg1 * V(c1));
+        I(c2) <+ V(c2) - RSC * cc2 * ddt(u);
+        I(c2) <+ ddt(cc2 * rg2 * V(c2));
+        I(x1, ref) <+ -i1 - V(c1) / RSC + V(x1, ref) / ro1;
+        I(x2, ref) <+ -i2 - V(c2) / RSC + V(x2, ref) / ro2;
         if (ono == 1) begin
             I(vo) <+ V(vo) - kxo * u;
             I(vo) <+ ddt(tmo * V(vo));
             io = cubic(V(vo), gmo, g2o, g3o, ulim);
-            I(z, co1) <+ ddt(cco * V(z, co1));
-            I(co1, ref) <+ V(co1, ref) / rgo;
-            I(z, co2) <+ ddt(cco * V(z, co2));
-            I(co2, ref) <+ V(co2, ref) / rgo;
-            I(xo1, ref) <+ -io - V(co1, ref) / rgo + V(xo1, ref) / roo;
-            I(xo2, ref) <+ -io - V(co2, ref) / rgo + V(xo2, ref) / roo;
+            I(co1) <+ V(co1) - RSC * cco * ddt(u);
+            I(co1) <+ ddt(cco * rgo * V(co1));
+            I(xo1, ref) <+ -io - V(co1) / RSC + V(xo1, ref) / roo;
+            I(xo2, ref) <+ -io - V(co1) / RSC + V(xo2, ref) / roo;
         end else begin
             I(vo) <+ V(vo);
             I(co1) <+ V(co1);
-            I(co2) <+ V(co2);
             I(xo1, ref) <+ 0;
             I(xo2, ref) <+ 0;
         end
