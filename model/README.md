@@ -9,47 +9,45 @@ and compares the -3 dB frequency with the transistor filter's in the same bench.
 
 ## Key parameters
 
-Fitted by the model bench in the signoff run of 2026-12-23, 20:04-20:14 UTC, nominal code 16.
-These are the model's parameters, fitted on the extracted cdta.
+Fitted by the model bench at nominal code 16 on the extracted cdta (qref and pbias from the
+schematic), runs m2_tt and m2_ss_cold (2026-12-24, 01:27-01:28 UTC) and m2_ss_hot and m2_ff_cold
+(01:28-01:29 UTC), `signoff sim signoff/pawl_ladder.toml model --corner C --samples 0`.
 
 | parameter | what | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| rp, rn (ohm) | p and n input resistances | 21.5, 21.2 | 19.1, 20.0 | 25.8, 26.0 | 18.2, 18.0 |
-| kp1, kn1 | cdu gain Iz/Ip, Iz/In | 0.9945, 0.9957 | 0.9867, 0.9880 | 0.9900, 0.9912 | 0.9960, 0.9967 |
-| tp, tn (ns) | cdu lag, p and n paths | 1.62, 1.93 | 1.72, 1.83 | 2.08, 2.30 | 1.27, 1.57 |
-| rz (Mohm) | z's output resistance | 3.95 | 3.29 | 3.08 | 3.07 |
-| cz (pF) | z's own capacitance, CDTA1-3 | 1.42 | 1.34 | 1.54 | 1.38 |
-| czs (pF), rzs (kohm) | z's lossy branch, CDTA1-3 | 0.72, 75 | 0.55, 2650 | 0.70, 41 | 0.65, 521 |
-| cz (pF) | z's own capacitance, CDTA4 (no branch) | 0.97 | 0.97 | 1.01 | 0.99 |
+| rp, rn (ohm) | p and n input resistances | 38.0, 38.2 | 36.7, 41.9 | 49.4, 51.4 | 31.8, 32.1 |
+| kp1, kn1 | cdu gain Iz/Ip, Iz/In | 0.9897, 0.9914 | 0.9688, 0.9643 | 0.9767, 0.9762 | 0.9930, 0.9940 |
+| tp, tn (ns) | cdu lag, p and n paths | 1.75, 2.32 | 1.64, 1.97 | 2.10, 2.78 | 1.43, 1.76 |
+| rz (Mohm) | z's output resistance | 3.95 | 3.47 | 4.22 | 2.88 |
+| cz (pF) | z's own capacitance, CDTA1-3 | 2.45 | 1.97 | 2.65 | 2.26 |
+| czs (pF), rzs (kohm) | z's lossy branch, CDTA1-3 | none | 0.68, 27 | none | none |
+| cz (pF) | z's own capacitance, CDTA4 | 2.19 | 2.35 | 2.37 | 2.03 |
 | vzq (V) | z's rest | 0.972 | 0.907 | 1.025 | 0.895 |
-| gm (uS) | x1, x2 (into an n, a p) | 258.1 | 231.2 | 242.5 | 268.2 |
-| g3 (mA/V3) | x1, x2 | -0.243 | +0.261 | -0.330 | +0.086 |
-| gmo (uS), g3o (mA/V3) | each of the output pair | 255.5, -0.248 | 229.3, +0.247 | 239.6, -0.331 | 266.0, +0.072 |
-| ro (kohm) | x port output resistance | 195 | 244 | 162 | 238 |
+| gm (uS) | x1, x2 (into an n, a p) | 256.1 | 229.9 | 241.8 | 260.4 |
+| g3 (mA/V3) | x1, x2 | -0.355 | +0.093 | -0.422 | -0.069 |
+| gmo (uS), g3o (mA/V3) | each of the output pair | 254.1, -0.354 | 228.4, +0.088 | 239.3, -0.421 | 258.7, -0.073 |
+| ro (kohm) | x port output resistance | 244 | 308 | 182 | 303 |
+| kx | in-band share of u (x1, x2, output pair) | 1.0012 | 1.0014 | 1.0009 | 1.0017 |
+| tm (ns) | mirror pole, x1 / x2 / output pair | 0.75 / 0.77 / 0.53 | 0.70 / 0.84 / 0.96 | 0.79 / 0.83 / 0.95 | 0.75 / 0.76 / 0.73 |
+| cc (pF) | phase-lead branch, x1 / x2 / output pair | 0.56 / 0.56 / 0.40 | 0.59 / 0.62 / 0.55 | 0.59 / 0.59 / 0.51 | 0.53 / 0.52 / 0.42 |
+| rg (kohm) | its series resistance, x1 / x2 / output pair | 4.09 / 4.18 / 7.78 | 4.33 / 4.19 / 5.60 | 4.08 / 4.25 / 5.43 | 4.34 / 4.46 / 7.02 |
+|  | worst error of the port fits, 0.5-20 MHz | 0.10 % | 0.11 % | 0.20 % | 0.06 % |
+|  | the ports' own phase at 5 MHz: x1, x2, output pair (deg) | +2.5, +2.4, +1.2 | +3.3, +3.2, +1.9 | +2.9, +2.8, +1.4 | +2.2, +2.1, +0.9 |
+|  | net lead cc - gm tm (pF), x1 | 0.37 | 0.43 | 0.39 | 0.34 |
+
+cc and tm are fitted together and lean on each other: the net lead at 5 MHz, cc - gm tm, is
+0.37-0.43 pF at every corner, near the drawn MIM (13.25 x 13.25 um, about 0.36 pF); cc alone
+is larger than the MIM because the one pole tm stands in for the mirror's and the cascode's.
 
 ## Status
 
 | view | state | run |
 |---|---|---|
-| model | `model/cdta.va`, compiled by `make model`; fitted at every corner | model bench, signoff run of 2026-12-23, 20:04-20:14 UTC |
-| agreement (row model_f3db, limit 5 %) | met: 2.25 % tt, 1.29 % ss_cold, 2.25 % ss_hot, 2.25 % ff_cold; the model is low at every corner (4.688 against 4.795 MHz at tt) | the same run |
-| im3 (stretch row, limit -46 dBc) | met from the model: -65.9 dBc tt, -61.1 ss_cold, -59.7 ss_hot, -77.9 ff_cold | im3 bench, the same run |
-| planted fault | `xmirror_long_l` (the x mirror's NMOS pair at L = 4 um): the transistors' cutoff rises by 2.3-4.1 % (4.993 MHz at tt) and the static x ports do not follow. Since the model already runs 1.3-2.3 % low, model_f3db comes to 4.35-6.13 %, with 3 of 4 corners outside | faults check, the same run |
-| records | THD against amplitude and a long two-tone run from the model (docs/records.md) | `make records`, 2026-12-23, 20:51-20:55 UTC |
+| model | `model/cdta.va`, compiled by `make model`; fitted at every corner | runs m2_*, 2026-12-24, 01:27-01:29 UTC |
+| agreement (row model_f3db, limit 5 %) | met: 0.158 % tt (model 4.964 against 4.956 MHz), 0.638 % ss_cold (3.689 / 3.712), 0.637 % ss_hot (4.165 / 4.192), 1.076 % ff_cold (5.614 / 5.554); the model's peak 0.15 dB at tt (transistors 0.13) | the same runs |
+| before the x ports' dynamics | 6.687 % at tt, the model high (5.288 MHz) with a 0.82 dB peak | run base_tt, 01:14 UTC |
+| planted fault | see below | |
 | schematic, layout, extracted | the model is fitted on the extracted cdta, the view the filter's rows simulate; it has no layout of its own | - |
-
-## Equations
-
-    I(p -> ref) = V(p, ref) / rp,   I(n -> ref) = V(n, ref) / rn
-    Iz  = Ip' - In' - (V(z) - vzq) / rz - cz dV(z)/dt - Izs       (out of z)
-          Ip' = (kp1 Ip + kp2 Ip^2 + kp3 Ip^3) / (1 + s tp),  In' the same with kn, tn
-          Izs: czs in series with rzs, z to ground
-    Ixk = gmk u + g2k u^2 + g3k u^3 - V(xk, ref) / rok,   u = V(z) - vzq   (out of x port k)
-
-The port currents return through ref, which is tied to vcm. Each cubic holds over its
-fitted range, |u| <= 0.1 V for the ports and |I| <= 40 uA for the inputs. Beyond that range
-the curve goes on along its slope at the edge. The output pair xo1, xo2 is on when ono = 1
-(CDTA4).
 
 ## How the fit is made
 
@@ -62,18 +60,34 @@ port and input is sensed by a 0 V source.
 
 - **The static curves.** One transient ramps u over +-0.15 V, then Ip over +-60 uA, then In,
   each in 12 us. A DC sweep needs gmin stepping at every point and took 4.5 minutes. Least
-  squares gives each x port's current against u and the cdu's Iz against Ip and In. The
+  squares gives each x port's static current against u and the cdu's Iz against Ip and In. The
   design review of the plan asks for the cubic to be fitted on the whole CDTA, since the
   flipped-voltage-follower cells distort too. Both of the cell's parts are fitted here, with
   their real loads.
 - **Small-signal runs.** Four runs drive one stimulus each: z, p, n, and a series test
-  source in each port's path. They give rz and z's capacitance with its branch (10 kHz and
-  5 MHz), rp and rn, each input's lag (from the phase of Iz/I at 5 MHz) and each port's ro.
+  source in each port's path. They give rp and rn, each input's lag (from the phase of Iz/I at
+  5 MHz) and each port's ro.
+- **The x ports' dynamics.** With z driven, each port's Ix/(Vz - Vzq) (Vzqo for the output
+  pair: what its quads see) at twelve frequencies from 0.5 to 20 MHz is fitted by least squares
+  with kx, tm, cc and rg, gm held at the static fit. The shared reference's own motion is divided
+  out: in the bench it follows z by 1.7-2 % above 1 MHz, driven by two cells, and in the ladder by
+  a different share and phase, driven by four (see below).
+- **z's admittance.** z's admittance with the ports' loads in place
+  gives rz (10 kHz), cz and the series branch czs + rzs (10 kHz and 5 MHz), taken whole.
 
 ## What the model does not carry
 
-- **The x ports' own poles**, about 0.4-0.5 degrees at 5 MHz at tt. The planted fault
-  xmirror_long_l lowers the mirror's pole, and model_f3db shows it.
+- **The shared vzq's motion.** Every quad couples its z into vzq through its gate-source
+  capacitance. In the ladder vzq follows the z nodes by about 3 % at 1-2 MHz and 0.7 % at
+  5 MHz (tt); the model holds vzq still, and fits its ports on Vz - Vzq. This is most of what is
+  left: the model runs 0.8-2.1 % low.
+- **z's conductance above a few MHz.** The MIMs' branches make z's conductance rise with the
+  square of the frequency (1.6 uS at 5 MHz at tt against 0.25 uS at 10 kHz); z's branch fit
+  (capacitance at 10 kHz and 5 MHz) sees no fall of the capacitance and leaves it out at every
+  corner but ss_cold. The model draws no branch current from z of its own: z's admittance,
+  fitted whole, carries what the MIMs draw, and the ports' branches are transconductances.
+- **CDTA4's x1 and x2** take the dynamics fitted on CDTA1-3's ports (they are not measured
+  apart).
 - **Dynamic distortion.** The transistors' HD2 at 1 MHz comes from the cdu's follower-drain
   capacitance (design review R1). The model's HD2 is 12-20 dB lower and its THD about half
   (docs/failures.md, item 54). Its im3 is optimistic by as much.
