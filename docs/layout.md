@@ -116,8 +116,10 @@ mirrored, in the second), so its body is b. LVS refuses the layout (34 lvt devic
 Fault `xmirror_long_l` (`tests/faults/xmirror_long_l.patch`, a row of
 `signoff/pawl_ladder.toml`) is remade on the cascoded mirror: MN1 and MN2 at L = 4 in
 `xschem/xmirror.sch` and in the layout's table alike. With it LVS still matches (`signoff
-extract`, 2026-12-23 23:58 UTC; 134.5 um x 371.0 um). Whether the model's row still misses with
-it on the new cells is not checked here: the model has not been refitted on them.
+extract`, 2026-12-23 23:58 UTC; 134.5 um x 371.0 um). It is no longer planted: the model's x
+ports now carry the mirror's pole, fitted from the cells, so the model follows the longer mirror
+(model_f3db 0.39-4.92 % over four corners, model bench of 2026-12-24, 01:29-01:35 UTC; see
+model/README.md), and `xc2_tail_bias` takes its place.
 
 ## Junctions and wells in the extraction (design review R14)
 

@@ -46,8 +46,51 @@ is larger than the MIM because the one pole tm stands in for the mirror's and th
 | model | `model/cdta.va`, compiled by `make model`; fitted at every corner | runs m2_*, 2026-12-24, 01:27-01:29 UTC |
 | agreement (row model_f3db, limit 5 %) | met: 0.158 % tt (model 4.964 against 4.956 MHz), 0.638 % ss_cold (3.689 / 3.712), 0.637 % ss_hot (4.165 / 4.192), 1.076 % ff_cold (5.614 / 5.554); the model's peak 0.15 dB at tt (transistors 0.13) | the same runs |
 | before the x ports' dynamics | 6.687 % at tt, the model high (5.288 MHz) with a 0.82 dB peak | run base_tt, 01:14 UTC |
-| planted fault | see below | |
+| planted fault | `xc2_tail_bias`: model_f3db 9.26 % at tt, 8.92 % at ss_cold (below) | runs b1_tt, b1_ss_cold, 01:34-01:35 UTC |
+| im3 (stretch row, limit -46 dBc) | IM3 at tt: IM3TT | run i2_tt, IM3TIME |
+| records | THD against amplitude and a long two-tone run from the model (docs/records.md), made with the static x ports; not made again | `make records`, 2026-12-23, 20:51-20:55 UTC |
 | schematic, layout, extracted | the model is fitted on the extracted cdta, the view the filter's rows simulate; it has no layout of its own | - |
+
+## Equations
+
+    I(p -> ref) = V(p, ref) / rp,   I(n -> ref) = V(n, ref) / rn
+    Iz  = Ip' - In' - (V(z) - vzq) / rz - cz dV(z)/dt - Izs       (out of z)
+          Ip' = (kp1 Ip + kp2 Ip^2 + kp3 Ip^3) / (1 + s tp),  In' the same with kn, tn
+          Izs: czs in series with rzs, z to ground
+    Ixk = gmk v + g2k v^2 + g3k v^3 + Icck - V(xk, ref) / rok          (out of x port k)
+          u = V(z) - vzq,  v = kxk u / (1 + s tmk)
+          Icck = s cck u / (1 + s cck rgk)
+
+v is what the quads see: kx their in-band share of u (the shared vzq's own motion taken off),
+tm the pole of the mirror (and its cascode). Icck is the phase-lead MIM from z into the source
+of the mirror's output cascode: the current it carries leaves the cascode's share, so it comes
+out of x. The circuit draws that current from z; in the model z's admittance, fitted whole
+(cz, czs, rzs), carries it, and the port's branch is a transconductance, so it is not drawn
+twice. The port currents return through ref, which is tied to vcm. Each cubic holds over its
+fitted range, |u| <= 0.1 V for the ports and |I| <= 40 uA for the inputs. Beyond that range
+the curve goes on along its slope at the edge. The output pair xo1, xo2 is on when ono = 1
+(CDTA4).
+
+## Planted faults and the model
+
+The model is fitted on the cells, so a slip inside the cdta is followed by the fit. Each figure
+below is model_f3db from the model bench with the patch applied to a copy of the tree (`make
+netlists layout extract model`), extracted cdta, 2026-12-24:
+
+| fault | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| `xmirror_long_l`: the x mirror's MN1, MN2 at L = 4 (schematic and layout; no longer planted) | 0.388 % (transistors 5.106, model 5.126 MHz; run g_tt, 01:30) | 0.634 % (3.835, 3.811; g_ss_cold, 01:30) | 4.918 % (3.325, 3.488; g_ss_hot, 01:32) | 0.052 % (5.831, 5.828; g_ff_cold, 01:33) |
+| CFn drawn 40 x 6.25 um (cdu; tried, not planted) | 0.424 % (4.781, 4.802; c_tt, 01:30) | | | |
+| qref's MC1, MC2 gates on vzqo (the shared vzq undecoupled; tried, not planted) | 1.516 % (5.028, 4.952; q2_tt, 01:31) | | | |
+| `xc2_tail_bias`: CDTA2's quad-tail pin on vbnf in the level (planted) | 9.264 % (4.543, 4.964; b1_tt, 01:34) | 8.917 % (4.050, 3.689; b1_ss_cold, 01:35) | not run | 0.016 % (5.613, 5.614; b1_ff_cold, 01:35) |
+
+The longer mirror was caught while the ports were static: its slower pole moved the
+transistors' cutoff, and the model did not carry it. The model's ports now carry the mirror's
+pole and the phase-lead MIM, fitted from the cells at each corner, so the fit follows it (at
+ss_hot the transistors' cutoff falls by 21 % with it, and the model follows to 4.9 %).
+The planted fault is a slip the model cannot see by design: the fit builds its own deck
+with the cell hooked as it is meant to be, so a wrong bias line in the filter's level moves the
+transistors and not the model.
 
 ## How the fit is made
 
@@ -77,10 +120,11 @@ port and input is sensed by a 0 V source.
 
 ## What the model does not carry
 
+- **The filter's level as wired.** The fit hooks the cells in its own deck; a bias line wired
+  wrong in spice/pawl_ladder.spice moves the transistors only (the planted fault).
 - **The shared vzq's motion.** Every quad couples its z into vzq through its gate-source
   capacitance. In the ladder vzq follows the z nodes by about 3 % at 1-2 MHz and 0.7 % at
-  5 MHz (tt); the model holds vzq still, and fits its ports on Vz - Vzq. This is most of what is
-  left: the model runs 0.8-2.1 % low.
+  5 MHz (tt); the model holds vzq still, and fits its ports on Vz - Vzq.
 - **z's conductance above a few MHz.** The MIMs' branches make z's conductance rise with the
   square of the frequency (1.6 uS at 5 MHz at tt against 0.25 uS at 10 kHz); z's branch fit
   (capacitance at 10 kHz and 5 MHz) sees no fall of the capacitance and leaves it out at every
