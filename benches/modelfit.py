@@ -27,8 +27,14 @@ and small-signal runs give
   rp, rn       V/I at p and at n at 10 kHz, the currents sensed
   ro           each port's output resistance: a series test source in its path, less the
                input resistance it feeds
+  kx, tm, cc, rg
+               each port's dynamics: least squares on Ix/(Vz - Vzq) with z driven (Vzqo for the
+               output pair), 0.5-20 MHz: the in-band share of u, the mirror's pole and the
+               phase-lead MIM's branch (cc in series with rg), gm held at the static fit
 
-The x ports are static: the model carries no pole of the quads or their mirrors.
+z's admittance is fitted whole: it carries the current the ports' MIMs draw, and the model's
+branches are transconductances. The shared vzq's own motion is taken off the ports' fit: in
+the ladder it has another share and phase (four cells drive it), and the model leaves it out.
 
 The model's ladder is the filter's own level (spice/pawl_ladder.spice) with each cdta
 instance replaced by a model instance: the same MIMs and wire loads, the output pair on

@@ -46,8 +46,8 @@ is larger than the MIM because the one pole tm stands in for the mirror's and th
 | model | `model/cdta.va`, compiled by `make model`; fitted at every corner | runs m2_*, 2026-12-24, 01:27-01:29 UTC |
 | agreement (row model_f3db, limit 5 %) | met: 0.158 % tt (model 4.964 against 4.956 MHz), 0.638 % ss_cold (3.689 / 3.712), 0.637 % ss_hot (4.165 / 4.192), 1.076 % ff_cold (5.614 / 5.554); the model's peak 0.15 dB at tt (transistors 0.13) | the same runs |
 | before the x ports' dynamics | 6.687 % at tt, the model high (5.288 MHz) with a 0.82 dB peak | run base_tt, 01:14 UTC |
-| planted fault | `xc2_tail_bias`: model_f3db 9.26 % at tt, 8.92 % at ss_cold (below) | runs b1_tt, b1_ss_cold, 01:34-01:35 UTC |
-| im3 (stretch row, limit -46 dBc) | IM3 at tt: IM3TT | run i2_tt, IM3TIME |
+| planted fault | `xc2_tail_bias`: model_f3db 9.26 % tt, 8.92 % ss_cold, 14.01 % ss_hot, 0.02 % ff_cold (below) | runs b1_*, 01:34-01:36 UTC |
+| im3 (stretch row, limit -46 dBc) | met from the model: -62.94 dBc tt, -71.05 ss_cold, -57.28 ss_hot, -76.33 ff_cold | runs i2_*, 2026-12-24, 01:36-01:39 UTC |
 | records | THD against amplitude and a long two-tone run from the model (docs/records.md), made with the static x ports; not made again | `make records`, 2026-12-23, 20:51-20:55 UTC |
 | schematic, layout, extracted | the model is fitted on the extracted cdta, the view the filter's rows simulate; it has no layout of its own | - |
 
@@ -82,7 +82,7 @@ netlists layout extract model`), extracted cdta, 2026-12-24:
 | `xmirror_long_l`: the x mirror's MN1, MN2 at L = 4 (schematic and layout; no longer planted) | 0.388 % (transistors 5.106, model 5.126 MHz; run g_tt, 01:30) | 0.634 % (3.835, 3.811; g_ss_cold, 01:30) | 4.918 % (3.325, 3.488; g_ss_hot, 01:32) | 0.052 % (5.831, 5.828; g_ff_cold, 01:33) |
 | CFn drawn 40 x 6.25 um (cdu; tried, not planted) | 0.424 % (4.781, 4.802; c_tt, 01:30) | | | |
 | qref's MC1, MC2 gates on vzqo (the shared vzq undecoupled; tried, not planted) | 1.516 % (5.028, 4.952; q2_tt, 01:31) | | | |
-| `xc2_tail_bias`: CDTA2's quad-tail pin on vbnf in the level (planted) | 9.264 % (4.543, 4.964; b1_tt, 01:34) | 8.917 % (4.050, 3.689; b1_ss_cold, 01:35) | not run | 0.016 % (5.613, 5.614; b1_ff_cold, 01:35) |
+| `xc2_tail_bias`: CDTA2's quad-tail pin on vbnf in the level (planted) | 9.264 % (4.543, 4.964; b1_tt, 01:34) | 8.917 % (4.050, 3.689; b1_ss_cold, 01:35) | 14.013 % (3.653, 4.165; b1_ss_hot, 01:36) | 0.016 % (5.613, 5.614; b1_ff_cold, 01:35) |
 
 The longer mirror was caught while the ports were static: its slower pole moved the
 transistors' cutoff, and the model did not carry it. The model's ports now carry the mirror's
