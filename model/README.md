@@ -36,8 +36,15 @@ schematic), runs m2_tt and m2_ss_cold (2026-12-24, 01:27-01:28 UTC) and m2_ss_ho
 |  | net lead cc - gm tm (pF), x1 | 0.37 | 0.43 | 0.39 | 0.34 |
 
 cc and tm are fitted together and lean on each other: the net lead at 5 MHz, cc - gm tm, is
-0.37-0.43 pF at every corner, near the drawn MIM (13.25 x 13.25 um, about 0.36 pF); cc alone
+0.34-0.43 pF at every corner, near the drawn MIM (13.25 x 13.25 um, about 0.36 pF); cc alone
 is larger than the MIM because the one pole tm stands in for the mirror's and the cascode's.
+
+The other fitted parts, checked against the new cdu at tt (the fit's small-signal runs, run
+base_tt, 01:14 UTC): the one-pole lags still hold. Iz/Ip lags 3.14 deg at 5 MHz (tp 1.75 ns),
+6.35 at 10 MHz and 13.2 at 20 MHz against the pole's 6.26 and 12.3; its magnitude stays within
+0.2 % of its 100 kHz value up to 20 MHz. Iz/In lags 4.17, 8.23 and 15.9 deg (the pole: 4.17,
+8.29, 16.2). z's capacitance holds within 0.4 % from 10 kHz to 5 MHz, so the branch czs + rzs
+is left out at tt: the quads of the off output pair no longer leak (66 fF a quad).
 
 ## Status
 
