@@ -75,7 +75,7 @@ set DEVICES {
   MN2C  n   32    0.5   8   x    vc    g2
   MN1   n   6     2     4   g1   da    vss
   MN2   n   6     2     4   g2   da    vss
-  MNB   n   0.42  4     1   vc   vc    vss
+  MNB   n   0.6   5.7   1   vc   vc    vss
 }
 # MIMs: name W L top bottom (top plate first, as the kit's LVS reads it)
 set MIMS {
@@ -228,6 +228,7 @@ proc row {name kind groups ringnets {pocket 0}} {
     if {$gi > 0} {set x [expr {$x + ($pocket ? $PGAP + 2.0 : $GGAP)}]}
     set x0 $x
     set prev ""    ;# net of the last contact on the right
+    set prevfw ""  ;# and the width of its finger
     set xc ""      ;# centre of the last finger
     set run {}
     set nf_ [llength $grp]
@@ -245,7 +246,9 @@ proc row {name kind groups ringnets {pocket 0}} {
       set pitch [dict get $F pitch]
       set half [dict get $F half]
       set cx [dict get $F cx]
-      # orientation: left contact equal to the last right contact, else a diffusion break
+      # orientation: left contact equal to the last right contact, else a diffusion break;
+      # fingers of two widths never share a contact (their contacts sit at two heights)
+      if {$prev ne "" && $fw != $prevfw} {set prev ""}
       set lsh [expr {$prev ne "" && ($prev eq $sn || $prev eq $dn)}]
       if {$prev ne "" && $prev eq $sn} {
         set lc $sn; set rc $dn; set xc [g5 [expr {$xc + $pitch}]]
@@ -285,6 +288,7 @@ proc row {name kind groups ringnets {pocket 0}} {
       }
       if {$pady + 0.115 > $topy} {set topy [expr {$pady + 0.115}]}
       set prev $rc
+      set prevfw $fw
     }
     set x [expr {$xc + $half}]
     lappend gx [list $x0 $x]
@@ -491,7 +495,7 @@ set XROWS {
             {concat [idle M2] [seq M2 [half M2 0]] [seq M4 [half M4 0]] {{dummy *}}} } {a b}
   xQ2 nl { {mirrored xQ1 1} {mirrored xQ1 0} } {b a}
   xN2 n  { {concat {{dummy vss}} [abba MTB $NTAIL MTA $NTAIL] {{dummy vss}}}
-           {abba MN1C $D(MN1C,nf) MN2C $D(MN2C,nf)} {abba MN1 $D(MN1,nf) MN2 $D(MN2,nf)} {seq MNB 1} } {vss}
+           {abba MN1C $D(MN1C,nf) MN2C $D(MN2C,nf)} {seq MNB 1} {abba MN1 $D(MN1,nf) MN2 $D(MN2,nf)} } {vss}
 }
 set CROWS {
   cP1  p  { {concat MRT [abba MTp $D(MTp,nf) MTn $D(MTn,nf)] MBT} {seq MBTC 1} } {vdd}

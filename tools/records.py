@@ -106,7 +106,9 @@ def corner_records(corner):
                            "--samples", "0", "-j", "1", "--out", folder], cwd=ROOT,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     run = os.path.join(folder, "spec", "model", corner)
-    m = re.search(r"f3db_err_pct=(\S+)", proc.stdout)
+    # the bench's own figures (signoff's summary line cuts the list short)
+    log = os.path.join(run, "command.log")
+    m = re.search(r"^f3db_err_pct = (\S+)", open(log).read(), re.M) if os.path.exists(log) else None
     out["fit"] = proc.stdout.strip().splitlines()[0] if proc.stdout.strip() else ""
     model_deck, tr_deck = os.path.join(run, "model_thd.sp"), os.path.join(run, "model_tr_ac.sp")
     if not m or not os.path.exists(model_deck):

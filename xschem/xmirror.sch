@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} 2580 200 0 0 {name=lMP3g lab=vbp}
 C {devices/lab_pin.sym} 2620 170 0 1 {name=lMP3s lab=vdd}
 C {devices/lab_pin.sym} 2620 200 0 1 {name=lMP3b lab=vdd}
 T {one vbp unit: 5 uA at code 16 into MNB, following code and temperature as Ip does} 2540 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=MNB L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=MNB L=5.7 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 170 0 1 {name=lMNBd lab=vc}
 C {devices/lab_pin.sym} 2980 200 0 0 {name=lMNBg lab=vc}
 C {devices/lab_pin.sym} 3020 230 0 1 {name=lMNBs lab=vss}
 C {devices/lab_pin.sym} 3020 200 0 1 {name=lMNBb lab=vss}
-T {cascode-gate diode, W=0.42 L=4: vc = 1.09-1.35 V over the corners, so MN1 keeps VDS - vdsat >= 69 mV at the peak current (ff -40 C, vz low) with da raised; at ss and ff, 85 C, 1.62 V MP3 runs 0.07-0.14 V short of its vdsat (a self-limiting bias: vc stops rising), the cascodes keep 0.13 V or more} 2940 250 0 0 0.2 0.2 {}
+T {cascode-gate diode, W=0.6 L=5.7 (the W/L of 0.42/4; a 0.42 um finger put its contacts 0.125 um under its own gate run in the layout, under the metal1 spacing): vc = 1.09-1.35 V over the corners, so MN1 keeps VDS - vdsat >= 69 mV at the peak current (ff -40 C, vz low) with da raised; at ss and ff, 85 C, 1.62 V MP3 runs 0.07-0.14 V short of its vdsat (a self-limiting bias: vc stops rising), the cascodes keep 0.13 V or more} 2940 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 200 0 0 {name=CC model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3400 170 0 1 {name=lCCt lab=z}
 C {devices/lab_pin.sym} 3400 230 0 1 {name=lCCb lab=g2}

@@ -76,3 +76,35 @@ Slow transistors with low capacitance at -40 C miss two project rows: the passba
 phase is largest against the highest cutoff their corner reaches. The locked corners never pair
 slow transistors with low capacitance, so no CI row sees it; the case is on signoff/pending as
 crossing_ss_low_c_cold and in docs/failures.md (item 51).
+
+## After the x ports' fourth pass (extracted cdta, well junctions included)
+
+Run: `make crossings`, 2026-12-24, 01:41-01:55 UTC, on the cells of the signoff run of 01:41-01:58
+UTC (cross-summed quads with the cascoded mirror and phase-lead MIM, the cdu's second noise pass,
+the redrawn cell). Figures from the extracted cdta, except the quad bench's schematic x port.
+
+Fast, hot, low supply (ff, 85 C, 1.62 V, vcm 0.81 V):
+
+| bench | figures |
+|---|---|
+| ac | f3db 6.12 MHz, DC gain -0.213 dB, 20 MHz attenuation 40.4 dB, passband peak **0.512 dB**, shape **1.451 dB**, floor -52.2 dB, iin rest +2.8 mV |
+| thd | 0.572 % (HD2 0.485 %, HD3 0.303 %) |
+| stab | overshoot 7.28 %, peaking 0.303 dB |
+| func | gain at 1 MHz -0.180 dB, largest spur -34.8 dBc |
+| quad | gm 259 uS, linear range 100.4 mV, monotonic, gm(-40 C)/gm(85 C) 0.988 |
+
+Passives against transistors (`tools/cross_passives.sh`):
+
+| transistors, R and C, temperature, supply | f3db (MHz) | DC gain (dB) | 20 MHz attenuation (dB) | peak (dB) | shape (dB) | floor (dB) |
+|---|---|---|---|---|---|---|
+| ff, high, -40 C, 1.98 V | 4.63 | -0.115 | 47.9 | 0.013 | 0.174 | -59.5 |
+| ff, high, 85 C, 1.98 V | 4.89 | -0.123 | 47.8 | 0.273 | **1.043** | -60.1 |
+| ss, low, -40 C, 1.62 V | 4.96 | 0.013 | 43.5 | 0.011 | 0.682 | -53.4 |
+| ss, low, 85 C, 1.62 V | 5.61 | -0.115 | 42.4 | 0.433 | **1.284** | -53.6 |
+
+The old miss, slow transistors with low capacitance at -40 C, now holds (peak 0.011 dB, shape
+0.682 dB). Three cases miss project rows, all hot: fast at 1.62 V (passband peak 0.512 dB against
+0.5, shape 1.451 dB against 1), fast with high R and C at 1.98 V (shape 1.043 dB), slow with low R
+and C at 1.62 V (shape 1.284 dB). The loops' excess phase grows hot, and the MIMs' lean is set on
+the locked corners, where hot comes only with slow transistors and high capacitance. Not mended:
+signoff/pending holds them as crossing_ff_hot_low_supply and crossing_passives_hot.

@@ -156,35 +156,39 @@ ad = 12.63 um2, as = 12.06 um2 (42 fingers).
 
 The wells: each pocket's p-well in the deep n-well is a junction from its node (a or b) to
 vdd, and the deep n-well a junction from vdd to the substrate (vss). The C extraction lists
-no device for either. `make extract` writes them as the kit's diodes, from the drawn wells,
-into `build/pex/cdta_wells.spice` (the same netlist plus the diodes, as the kit's combined
-models that signoff simulates with hold them: subcircuits with area in um2 and perim in um):
-`sky130_fd_pr__model__parasitic__diode_pw2dn` on every a and b node, area 540.6 um2 and
-perimeter 144.2 um each on the fourth-pass cells (two half pockets): 0.18 pF at 1.4 V reverse
-(ngspice .op at tt with the kit's combined models, 2026-12-24 00:11 UTC), from each source
-node to vdd; and one `sky130_fd_pr__model__parasitic__diode_ps2dn` from vss to vdd,
-5485 um2 and 635 um (the four quads' deep n-wells), 0.59 pF at 1.8 V. On the third-pass
-cells: 1047.5 um2 and 239.6 um a node (0.33 pF), 10,327 um2 and 1017 um (1.0 pF). **signoff's pex check refuses them** in the netlist
-that the rows simulate (`signoff run signoff/cdta.toml --only pex` on that netlist,
-2026-12-23 23:06 UTC): "build/pex/cdta.spice is not an extraction of this cell:
-model__parasitic__diode_ps2dn: 1 in the layout, 0 in the schematic (parallel ones as one);
-model__parasitic__diode_pw2dn: 8 in the layout, 0 in the schematic (parallel ones as one);
-in the layout, port vdd also has 1 model__parasitic__diode_ps2dn pin 2, 8
-model__parasitic__diode_pw2dn pin 2". The same diodes as the kit's subcircuits (23:17 UTC),
-or wrapped in a subcircuit of the netlist, are refused the same way. So `build/pex/cdta.spice`, which signoff simulates, goes without them,
-and the wells' junctions are **not in the signed-off rows**. Drawing them into the schematic
-instead would fail LVS (not tried): Magic extracts no such diode from the layout.
+no device for either. The kit models them as `sky130_fd_pr__model__parasitic__diode_pw2dn`
+and `..._ps2dn` (area in um2, perimeter in um). On the final cells each a and b node has
+540.6 um2 and 144.2 um of p-well (two half pockets), the four quads' deep n-wells 5485 um2
+and 635 um.
 
-The filter on the corrected extraction of the third-pass cells, against the single-row cell
-with Magic's junctions
-(`signoff sim signoff/pawl_ladder.toml ac thd --corner ss_cold --samples 0`, extracted cdta,
-both at 2026-12-23 23:15 UTC; the two differ in the junctions and in the wiring of the split
-pocket rows): f3db 3.9305 -> 3.9479 MHz, atten_20m 50.27 -> 50.03 dB, stopband floor -59.94
--> -59.54 dB, passband peak 0.372 -> 0.365 dB, thd_1m 0.964 -> 0.979 %, thd_hot 0.686 ->
-0.695 %, dc_gain -0.13 dB both. The wells' diodes are in neither run: a run of those decks on
-`build/pex/cdta_wells.spice` outside signoff stopped at ngspice's BSIM check of a pbias
-device before simulating (run by hand, not by signoff), so their effect on the filter is
-not measured here.
+- **The diodes are refused.** signoff's pex check refuses them in the netlist that the rows
+  simulate (`signoff run signoff/cdta.toml --only pex`, 2026-12-23 23:06 UTC): "build/pex/cdta.spice
+  is not an extraction of this cell: model__parasitic__diode_ps2dn: 1 in the layout, 0 in the
+  schematic (parallel ones as one); model__parasitic__diode_pw2dn: 8 in the layout, 0 in the
+  schematic ...", as the kit's subcircuits too. In the schematic they fail LVS, since Magic
+  extracts no such diode (`signoff extract`, 2026-12-23 about 23:20 UTC: "model__parasitic__diode_pw2dn:
+  0 in the layout, 8 in the schematic").
+- **The diodes also simulate wrongly here.** Instanced in the filter (ngspice on the ac and
+  thd decks of the 00:37 UTC run, 2026-12-24), one diode on one node a moved that quad's a and
+  b by 16 and 44 mV while it carried 1.4 pA, the cutoff rose 38 %, and every transient
+  aborted (timestep too small). The model's series resistance scales with the area to about
+  2e-12 Ohm. A 0.18 pF capacitor in its place moved the cutoff by 2 % (docs/failures.md, item 65).
+- **So they are capacitors.** `tools/merge_fingers.py` writes each junction into
+  `build/pex/cdta.spice` as a capacitor, as Magic writes every other parasitic: the capacitance
+  of the kit's diode with the drawn area and perimeter, from a small ngspice run of that
+  diode alone at tt, 27 C, with 1.4 V across it (vdd 1.8 V less the pockets' rest near 0.4 V;
+  1.8 V for the deep n-well): 0.177 pF on each a and b, 0.592 pF from vss to vdd
+  (`make extract`, 2026-12-24 01:17 UTC). signoff accepts that netlist, so **the rows are
+  signed off with the wells' junctions**. What the capacitors leave out: the junction's
+  voltage dependence (the nodes swing about 0.1 V) and its spread over the process corners
+  (+-21 % on the unit capacitance).
+
+What the junctions did to the filter (ac at every corner on the extraction with and without
+them, 2026-12-24 00:55 UTC, extracted cdta of the third-pass x ports): the cutoff fell about
+2.2 %, the 20 MHz attenuation 0.3-0.7 dB, the floor rose 0.8-1.7 dB, and the Butterworth
+shape moved from 0.57 to 1.19 dB at ss_cold (0.96 to 0.53 at tt): each junction on a and b
+gives the quad a lead of its own. The x ports' phase-lead MIM and qref's decoupling were set
+again on the extraction with them (docs/failures.md, item 67).
 
 ## How the script draws
 
@@ -264,9 +268,8 @@ netlist that both configurations simulate (`extracted`) is Magic's extraction wi
 device's parallel fingers joined into one multi-finger device (`make extract`,
 tools/merge_fingers.py; docs/failures.md, item 36): one transistor a finger made the filter's
 transients 10 to 25 times slower. Each joined device carries its own fingers' junctions
-(above). signoff's pex check finds that netlist matches the schematic; it holds no well
-diodes, which the check refuses (`build/pex/cdta_wells.spice` has them, for runs outside
-signoff). The quad bench keeps the schematic x port (it includes the leaf netlists).
+(above), and the wells' junctions as capacitors (above). signoff's pex check finds that
+netlist matches the schematic. The quad bench keeps the schematic x port (it includes the leaf netlists).
 
 ## Threshold gradient across the four instances (design review R8)
 
