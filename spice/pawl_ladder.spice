@@ -26,7 +26,7 @@ xc3   p3    n3   z3  n2   p4   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcm vbpf 
 xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vzq vzqo  vcm vbpf vbpcf vbnf vbncf vdd vss cdta
 * integrating capacitors: MIM, top plate on z, bottom plate to vss.
 * Textbook values at gm = 250 uS: C1 = C4 = 0.7654 gm/wc, C2 = C3 = 1.8478 gm/wc.
-* Here, MIM alone: C1 = C4 = 4.45 pF, C2 = C3 = 12.71 pF. Each z node adds its own capacitance: the
+* Here, MIM alone: C1 = C4 = 4.50 pF, C2 = C3 = 12.84 pF. Each z node adds its own capacitance: the
 *   quad gates, the x ports' phase-lead MIMs (4 x 0.45 pF, xmirror CC) and the cdu's output drains,
 *   about 1.7 pF on z1 and z4, 2.3 pF on z2 and z3 (tools/zcap.py, tt, schematic). CC cancels most of
 *   the x ports' excess phase; what the cdu's loops leave differs over the corners on the extracted
@@ -35,18 +35,18 @@ xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vzq vzqo  vcm vbpf 
 *   the Butterworth shape within 0.60-0.88 dB at all four corners (docs/attempts/shape.txt, fifth pass).
 * - fc 5.00 MHz at tt on the extracted cell; 3.71 (ss_cold) to 5.64 MHz (ff_cold).
 * Units of 40 um wide at 2 fF/um2, repeated: no m= on a subcircuit.
-xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=27.84
-xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=27.84
-xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=39.72
-xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=39.72
-xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=39.72
-xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=39.72
-xc3a z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=39.72
-xc3b z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=39.72
-xc3c z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=39.72
-xc3d z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=39.72
-xc4a z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=27.81
-xc4b z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=27.81
+xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=28.12
+xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=28.12
+xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.12
+xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.12
+xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.12
+xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.12
+xc3a z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.12
+xc3b z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.12
+xc3c z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.12
+xc3d z3 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40.12
+xc4a z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=28.09
+xc4b z4 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=28.09
 * estimated wire loads of the nets that run between CDTAs (about 150 um of metal 2 each, 0.1 fF/um)
 cw_n1 n1 vss 15f
 cw_p2 p2 vss 15f

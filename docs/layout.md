@@ -74,23 +74,32 @@ follows:
 
 ## Figures
 
-Signoff run of `signoff/cdta.toml` (`-j 2`) on 2026-12-24, 00:10 UTC, fourth-pass cells, after
-`make extract` of 00:09 UTC (extracted, parasitics "c"): **SIGNOFF PASS** (lock, drc, lvs,
-pex, spec, faults).
-- **Area:** 132.8 um x 371.0 um = 49,259 um2, or 0.0493 mm2 against the 0.05 mm2 budget
-  (figure `cdta.area_um2` of that run; `make layout` prints the same), 741 um2 (1.5 %) under
-  it. History of the area, each from `make layout` at the time: single pocket row, third-pass
-  cells, 69,717 um2 (2026-12-23 22:59 UTC); pocket rows split, rows 0.8 um apart, trunks at
-  0.8 um, 50,282 um2 (23:08 UTC); rows 0.6 um apart (ring to ring), 49,694 um2 (signoff run of
-  23:10 UTC, PASS); trunks at a 0.7 um pitch with the via3 pads no wider than a trunk,
-  48,771 um2 (signoff runs of 23:30 and 23:34 UTC, PASS); fourth-pass cells, 49,259 um2.
+Signoff run of `signoff/cdta.toml` (`-j 4`) on 2026-12-24, 02:16-02:17 UTC, final cells (the
+x ports' fourth pass with the quad at L = 2, the cdu's second noise pass), after `make extract`
+of 02:16 UTC (extracted, parasitics "c"): **SIGNOFF PASS** (lock, drc, lvs, pex, spec, faults).
+- **Area:** 132.8 um x 361.5 um = 47,997 um2, or 0.0480 mm2 against the 0.05 mm2 budget
+  (figure `cdta.area_um2` of that run; `make layout` prints the same). History of the area, each
+  from `make layout` at the time: single pocket row, third-pass cells, 69,717 um2 (2026-12-23
+  22:59 UTC); pocket rows split, rows 0.8 um apart, trunks at 0.8 um, 50,282 um2 (23:08 UTC);
+  rows 0.6 um apart (ring to ring), 49,694 um2 (23:10 UTC); trunks at a 0.7 um pitch, 48,771 um2
+  (23:30 UTC); the x ports' fourth pass, 49,259 um2 (2026-12-24 00:10 UTC); with the cdu's second
+  pass 49,844 um2 (00:50 UTC); with the quad at L = 2, 50,572 um2, over the budget (01:13 UTC);
+  the cdu's CFn drawn 40 x 62.5 um instead of 50 x 50, 47,997 um2 (01:17 UTC).
+- **Bias lines apart from z:** the channel's tracks come in three groups from the column
+  leftwards: the signal and local nets, then vss alone as a shield, then the x ports' coded bias
+  lines (vbq, vbqo, vbp, vbpo). z ran beside vbq before (37 fF), and z riding on vbq moved every
+  tail with the signal: HD2 (docs/failures.md, item 63). Now z to vbq is 0.2 fF.
+- **Fingers of two widths** never share a diffusion contact (their contacts sit at two heights),
+  so a quad whose small and wide fingers differ by a few nm still draws clean.
 - **DRC:** 0 errors in the kit's KLayout deck and in Magic's full rules (same run).
 - **LVS:** a match by netgen against `build/netlists/cdta.spice` (same run). That netlist is
   made by `make netlists` from the three leaf netlists and `spice/cdta.spice`, and is free
   of wire loads.
-- **Extracted wiring capacitance:** 5.34 pF in all (`cdta.wiring_fF` = 5339.0 of the same
-  run). On each signal net, every capacitor of Magic's extraction that touches the net
-  (`build/extracted/cdta.spice`, 00:09 UTC): z 388 fF, vzq 143 fF, x1 172 fF, x2 160 fF,
+- **Extracted wiring capacitance:** 8.46 pF in all on the final cells (`cdta.wiring_fF` =
+  8460.8 of the 02:16 UTC run; it counts the wells' junction capacitors, 2.01 pF). On each
+  signal net, every capacitor of Magic's extraction that touches it (`build/extracted/cdta.spice`,
+  02:16 UTC): z 386 fF, vzq 156 fF, x1 175 fF, x2 163 fF, p 48 fF, n 58 fF (vzqo 125, xo1 148,
+  xo2 133, vbq 170 fF). On the cells of 00:10 UTC: 5.34 pF; z 388 fF, vzq 143 fF, x1 172 fF, x2 160 fF,
   p 52 fF, n 63 fF (vzqo 114 fF, xo1 146 fF, xo2 132 fF). On the third-pass cells in two
   pocket rows (23:29 UTC): 6.43 pF; z 367, vzq 198, x1 153, x2 160, p 52, n 63 fF. On the
   single-row third-pass cell (`signoff extract`, 2026-12-23 23:12 UTC): 6.41 pF; z 362,

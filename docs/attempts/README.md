@@ -45,3 +45,22 @@ iref), R6-2 (more gate area at the same current) and R6-3 (16 parallel copies an
 assist, kept). After the signoff run of 17:21-17:30 UTC f3db_mismatch_outer is met;
 atten_20m_mismatch has 1 of 30 samples at 37.7 dB and stays pending, because the lower centre that
 meets it takes thd_1m at ss_cold over its limit (docs/failures.md, items 49 and 50).
+
+## Fifth pass: dynamic range, the x ports and the drawn cell again (2026-12-23 23:00 - 2026-12-24 02:30 UTC)
+
+The attempts on dynamic_range on this design, each recorded in its block's file:
+1. The x ports (`xport.txt`, fourth pass, Y1-Y15): cross-summed quads at n = 9 with the tails at
+   half the current, a cascoded NMOS mirror and a phase-lead MIM into its output cascode. DR
+   52.54 dB ss_cold, 51.61 tt (dr bench, schematic, 23:55 UTC); the extracted cell first gave 48.2
+   ss_cold, until the bias lines left z's side in the layout (docs/failures.md, item 63).
+2. The cdu's noise (`cdu.txt`, N7-N13): its output stage opened for a higher z window, then the
+   shunts and copies at W/L 10 with the level shift's pole moved up: the cdu's noise power -1.1 to
+   -1.3 dB; DR 54.88 dB ss_cold, 51.05 tt (schematic, 00:37-00:38 UTC).
+3. The quad again (`xport.txt`, Y16-Y21): L = 2, n = 9.1, mirror diodes W = 6, for the hot linear
+   range and the DC gain over mismatch: DR 52.68 dB ss_cold, 52.27 tt (schematic, 01:10 UTC).
+All three merged, on the extracted cell with the wells' junctions (`shape.txt` A5-A8 for the
+capacitors; docs/failures.md items 63-68): 54.7 dB ss_cold (met), 53.5 ff_cold, 50.7 tt, 48.5
+ss_hot (signoff run named in README.md). dc_gain_mismatch and atten_20m_mismatch are met on that
+run, without attempts of their own in this pass: the cascoded mirror and the larger quad bear on
+both. `model.txt` holds the model's attempts (its x ports now carry the mirror's pole and the
+phase-lead MIM).
