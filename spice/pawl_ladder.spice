@@ -32,8 +32,8 @@ xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vzq vzqo  vcm vbpf 
 *   the x ports' excess phase; what the cdu's loops leave differs over the corners on the extracted
 *   cell (too much Q at tt and ss_hot, too little at ss_cold), so the MIMs lean 3 % from the
 *   prototype ratio (C1, C4 -5.4 %, C2, C3 -2.6 % from the ratio of 2.414 on the totals), which puts
-*   the Butterworth shape within 0.60-0.88 dB at all four corners (docs/attempts/shape.txt, fifth pass).
-* - fc 5.00 MHz at tt on the extracted cell; 3.71 (ss_cold) to 5.64 MHz (ff_cold).
+*   the Butterworth shape within 0.45-0.91 dB at all four corners (docs/attempts/shape.txt, fifth pass).
+* - fc 5.17 MHz at tt on the extracted cell; 3.89 (ss_cold) to 5.79 MHz (ff_cold) (the signoff run of 2026-12-24, 02:41-02:51 UTC).
 * Units of 40 um wide at 2 fF/um2, repeated: no m= on a subcircuit.
 xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=28.12
 xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=28.12

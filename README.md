@@ -10,7 +10,10 @@ linearized cross-coupled NMOS quads, after Xu et al., "Low-Voltage High-Linearit
 Current Differencing Transconductance Amplifier and Its Application on Current-Mode Active
 Filter", Radioengineering 2014, sections 3.2 and 5.2. The supply runs from 1.62 to 1.98 V and
 the temperature from -40 to 85 C. The gm bias follows a 5-bit code from pins and rises with
-temperature.
+temperature. Each x port uses all four drains of its quad, cross-summed (the small device of one
+pair with the wide device of the other), into a cascoded NMOS unity-gain negative mirror, so that
+neither of its two paths carries the pairs' even-order terms; a 0.29 pF MIM from z into the
+mirror's output cascode gives each port the phase lead that the loops need.
 
 ```
             +--------------------------------------------------------------+
@@ -33,70 +36,80 @@ temperature.
 The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the pins, operating conditions,
 curves, placement rule and everything not met. Its table is this one.
 
-Figures from the signoff run of 2026-12-23, 20:04-20:14 UTC. The column 'from' gives each row's view: extracted (the filter on the extracted cdta, Magic, C only, with pbias and qref from the schematic), schematic (the quad rows, whose bench holds one x port from the schematic) or model (the Verilog-A CDTA model in the ladder, fitted at the corner; model_f3db sets it against the extracted filter). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
+Figures from the signoff run of 2026-12-24, 02:41-02:51 UTC. The column 'from' gives each row's view: extracted (the filter on the extracted cdta, Magic, C only, with pbias and qref from the schematic), schematic (the quad rows, whose bench holds one x port from the schematic) or model (the Verilog-A CDTA model in the ladder, fitted at the corner; model_f3db sets it against the extracted filter). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
 
 | row | from | limit | unit | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|---|
-| f3db | extracted | >= 3.5, <= 6.5 | MHz | 4.795 | 3.93 | 3.983 | 5.776 | yes |
-| dc_gain | extracted | >= -0.5, <= 0.5 | dB | -0.1385 | -0.13 | -0.1643 | -0.1153 | yes |
-| dc_gain_mismatch | extracted | >= -0.5, <= 0.5 | dB | -0.5837 to 0.368 | - | - | - | no |
-| atten_20m | extracted | >= 38 | dB | 45.4 | 50.27 | 50.54 | 40.27 | yes |
-| thd_1m | extracted | <= 1.0 | % | 0.4634 | 0.964 | 0.6857 | 0.5417 | yes |
-| dynamic_range | extracted | >= 54 | dB | 51.45 | 46.73 | 47.09 | 51.63 | no |
-| power | extracted | <= 8 | mW | 7.816 | - | - | - | yes |
-| function_tt | extracted | >= -1, <= 1 | dB | -0.0959 | - | - | - | yes |
-| function | extracted | >= -1, <= 1 | dB | -0.0959 | -0.0465 | -0.0505 | -0.1097 | yes |
-| fvf_stability | extracted | <= 10 | % | 5.908 | 4.795 | 4.899 | 7.914 | yes |
-| startup | extracted | <= 20 | us | 3.147 | 3.657 | 3.357 | 3.615 | yes |
-| model_f3db | model vs extracted | <= 5 | % | 2.249 | 1.289 | 2.246 | 2.25 | yes |
-| im3 | model | <= -46 (stretch) | dBc | -65.92 | -61.13 | -59.73 | -77.87 | yes |
-| trim | extracted | <= 5 (stretch) | % | 0.313 | 0.051 | 0.665 | 1.269 | yes |
-| passband_peak | extracted | <= 0.5 | dB | 0.1596 | 0.3721 | 0.3242 | 0.4516 | yes |
-| iin_rest | extracted | >= -30, <= 30 | mV | 2.426 | -4.64 | 1.168 | -0.5716 | yes |
-| func_spur | extracted | <= -30 | dBc | -39.45 | -44.47 | -44.62 | -34.57 | yes |
-| fvf_peaking | extracted | <= 0.5 | dB | 0.2492 | 0.1294 | 0.1394 | 0.4414 | yes |
+| f3db | extracted | >= 3.5, <= 6.5 | MHz | 5.166 | 3.885 | 4.371 | 5.794 | yes |
+| dc_gain | extracted | >= -0.5, <= 0.5 | dB | -0.1389 | 0.0126 | -0.1149 | -0.115 | yes |
+| dc_gain_mismatch | extracted | >= -0.5, <= 0.5 | dB | -0.6279 to 0.2843 | - | - | - | no |
+| atten_20m | extracted | >= 38 | dB | 45.04 | 49.87 | 48.92 | 41.3 | yes |
+| thd_1m | extracted | <= 1.0 | % | 0.5382 | 0.351 | 0.6416 | 0.4924 | yes |
+| dynamic_range | extracted | >= 54 | dB | 50.73 | 54.77 | 48.53 | 53.54 | no |
+| power | extracted | <= 8 | mW | 7.32 | - | - | - | yes |
+| function_tt | extracted | >= -1, <= 1 | dB | -0.1085 | - | - | - | yes |
+| function | extracted | >= -1, <= 1 | dB | -0.1085 | -0.0127 | -0.0836 | -0.105 | yes |
+| fvf_stability | extracted | <= 10 | % | 6.793 | 8.215 | 6.889 | 8.957 | yes |
+| startup | extracted | <= 20 | us | 2.651 | 3.193 | 2.863 | 3.016 | yes |
+| model_f3db | model vs extracted | <= 5 | % | 0.242 | 0.307 | 0.58 | 0.96 | yes |
+| im3 | model | <= -46 (stretch) | dBc | -63.22 | -71.07 | -57.59 | -76.52 | yes |
+| trim | extracted | <= 5 (stretch) | % | 1.558 | 0.325 | 1.35 | 2.116 | yes |
+| passband_peak | extracted | <= 0.5 | dB | 0.1645 | 0.0132 | 0.2624 | 0.0502 | yes |
+| iin_rest | extracted | >= -30, <= 30 | mV | 2.882 | -3.873 | 2.102 | -0.692 | yes |
+| func_spur | extracted | <= -30 | dBc | -39.22 | -44.41 | -43.03 | -35.75 | yes |
+| fvf_peaking | extracted | <= 0.5 | dB | 0.1868 | 0.4312 | 0.3068 | 0.3052 | yes |
 | quad_monotonic | schematic | >= 1 |  | 1 | 1 | 1 | 1 | yes |
-| quad_linear_range | schematic | >= 100 | mV | 218.2 | 116.8 | 236.9 | 226.7 | yes |
-| quad_linear_range_lowhot | schematic | >= 100 | mV | 249.1 | 236.9 | 236.9 | 138.8 | yes |
-| quad_gm_temp | schematic | <= 1.15 |  | 0.9818 | 0.9522 | 0.9522 | 1.007 | yes |
-| f3db_mismatch | extracted | >= 3.5, <= 6.5 | MHz | 4.616 to 5.043 | - | - | - | yes |
-| dc_gain_hot | extracted | >= -0.5, <= 0.5 | dB | -0.1503 | -0.1643 | -0.1643 | -0.1303 | yes |
-| passband_peak_hot | extracted | <= 0.5 | dB | 0.3686 | 0.3242 | 0.3242 | 0.4621 | yes |
-| thd_hot | extracted | <= 1.0 | % | 0.4915 | 0.6857 | 0.6857 | 0.3975 | yes |
-| butterworth_shape | extracted | <= 1.0 | dB | 0.6716 | 0.6777 | 0.4821 | 0.8898 | yes |
-| stopband_floor | extracted | <= -50 | dB | -56.95 | -59.94 | -61.39 | -51.51 | yes |
-| f3db_mismatch_outer | extracted | >= 3.5, <= 6.5 | MHz | - | 3.586 to 4.412 | - | 5.323 to 6.375 | yes |
-| atten_20m_mismatch | extracted | >= 38 | dB | - | - | - | 37.69 to 42.17 | no |
+| quad_linear_range | schematic | >= 100 | mV | 263.7 | 213.2 | 103.2 | 216.7 | yes |
+| quad_linear_range_lowhot | schematic | >= 100 | mV | 103.5 | 103.2 | 103.2 | 100.4 | yes |
+| quad_gm_temp | schematic | <= 1.15 |  | 0.9706 | 0.9509 | 0.9509 | 0.9915 | yes |
+| f3db_mismatch | extracted | >= 3.5, <= 6.5 | MHz | 4.987 to 5.489 | - | - | - | yes |
+| dc_gain_hot | extracted | >= -0.5, <= 0.5 | dB | -0.1496 | -0.1149 | -0.1149 | -0.1231 | yes |
+| passband_peak_hot | extracted | <= 0.5 | dB | 0.307 | 0.2624 | 0.2624 | 0.4112 | yes |
+| thd_hot | extracted | <= 1.0 | % | 0.5276 | 0.6416 | 0.6416 | 0.385 | yes |
+| butterworth_shape | extracted | <= 1.0 | dB | 0.733 | 0.9006 | 0.9135 | 0.4524 | yes |
+| stopband_floor | extracted | <= -50 | dB | -56.56 | -58.32 | -58.4 | -53.29 | yes |
+| f3db_mismatch_outer | extracted | >= 3.5, <= 6.5 | MHz | - | 3.548 to 4.399 | - | 5.372 to 6.46 | yes |
+| atten_20m_mismatch | extracted | >= 38 | dB | - | - | - | 38.47 to 43.67 | yes |
 
 `tools/results_table.py` wrote this table from the run's `spec/values.csv`. A row marked "no" is on `signoff/pending` with its reason.
 
 ![Load current over source current at the four corners](docs/ac_response.png)
 
-The curves come from the same run's ac bench (extracted cdta, drawn by `tools/plot_ac.py` through `make plots`). The output pair of CDTA4 takes its own reference vzqo through a 2.5 kOhm, 5 pF arm in qref, so the z ripple on the shared vzq no longer sets a floor: the largest response from 30 to 100 MHz is -51.5 dB at ff_cold and lower elsewhere.
+The curves come from the same run's ac bench (extracted cdta, drawn by `tools/plot_ac.py` through `make plots`). The extracted cdta carries each device's junctions from its drawn fingers and the quads' well junctions as capacitors (docs/layout.md). The drawn cdta is 47,997 um2 (0.048 mm2, `signoff run signoff/cdta.toml` of 2026-12-24, 02:16-02:17 UTC: SIGNOFF PASS).
 
 Open (`signoff/pending`, with figures; from the same run, extracted, unless named):
 
-- **Dynamic range:** 46.7 dB at worst, against a limit of 54.
-- **DC gain over mismatch:** 2 of 30 samples fall outside +-0.5 dB.
-- **20 MHz attenuation over mismatch at ff_cold:** 1 of 30 samples is at 37.7 dB, against 38.
-- **A crossing outside the locked corners:** slow transistors with low capacitance at -40 C
-  miss the passband peak (0.509 dB) and the Butterworth shape (1.052 dB) (docs/crossings.md).
-- **The trim at ss_hot:** the cutoff folds back above code 24 (docs/failures.md, item 55).
+- **Dynamic range:** 54.8 dB at ss_cold (met), 53.5 ff_cold, 50.7 tt and 48.5 ss_hot, against
+  54 (docs/dr-budget.md). Hot, the quad's HD3 sets the 1%-THD amplitude (39 uA); the x mirror's
+  NMOS pair is the largest noise role.
+- **DC gain over mismatch:** -0.63 to +0.28 dB, 1 of 30 samples outside +-0.5 dB (sample 4); an
+  earlier run of the same design before a layout change had all 30 inside (-0.49 dB at worst).
+- **Crossings outside the locked corners** (`make crossings`, 2026-12-24, 01:41-01:55 UTC,
+  docs/crossings.md): fast transistors at 85 C, 1.62 V miss the passband peak (0.512 dB) and the
+  Butterworth shape (1.451 dB); at 85 C with the passives against the transistors the shape
+  misses (1.043 and 1.284 dB). The old miss at slow, low capacitance, -40 C now holds.
 
-The Verilog-A model (model/README.md) agrees with the transistor filter's cutoff within 1.3 to
-2.3 % at every corner (model against extracted, the same run). It gives the im3 stretch row (-59.7 dBc at worst), and
-the records too long for CI (docs/records.md). Its distortion is about half the transistors',
-which those records state. Since the x ports carry the mirror's pole and the phase-lead MIM
-(model bench runs of 2026-12-24, 01:27-01:29 UTC, extracted cdta) it agrees within 0.16-1.08 %;
-a longer x mirror is then followed by the fit, and the second planted fault is a slip in the
-filter's level (CDTA2's quad tails on vbnf), which moves the agreement to 9.3 % at tt.
+Met since the last release: atten_20m_mismatch (38.47 dB at worst over 30 samples at ff_cold),
+the drawn cell's area, and the cutoff's fold at ss_hot (fc now rises with every code from 4 to 31
+at every corner, THD at the trimmed code 0.41-0.68 %).
+
+The Verilog-A model (model/README.md) agrees with the transistor filter's cutoff within 0.24 to
+0.96 % at every corner (model against extracted, the same run). Its x ports carry the mirror's
+pole and the phase-lead MIM, fitted at each corner. It gives the im3 stretch row, and the records
+too long for CI (docs/records.md, `make records` of 2026-12-24, 02:21-02:31 UTC). The second
+planted circuit fault is a slip in the filter's level, CDTA2's quad tails on vbnf, which the model
+(fitted on the cell as it is meant to be hooked) does not follow: model_f3db 9.3 % at tt.
 
 Not met, though no row gates them:
 
-- **Area:** the drawn cdta is 0.070 mm2, over the 0.05 mm2 budget (docs/layout.md).
-- **Power:** 7.82 mW at tt is 0.02 mW over the 7.8 mW budget, under the 8 mW limit.
 - **The bias core's mismatch:** 4.1-7.9 % sigma against a 3 % budget (block bench, schematic;
   docs/attempts/pbias.txt).
+- **Noise against its budget:** 88-104 nA against 75 nA (docs/dr-budget.md).
+- **Thin margins** on the same run: quad_linear_range_lowhot 100.4 mV at fast, 85 C (limit 100),
+  f3db over mismatch 3.548 MHz at ss_cold (3.5), atten_20m over mismatch 38.47 dB (38),
+  fvf_stability and the Butterworth shape within about 10 % of their limits.
+
+Power is 7.32 mW at tt (under the 7.8 mW budget and the 8 mW limit).
 
 ## Set-up
 

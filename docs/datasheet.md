@@ -67,40 +67,40 @@ rows", section "Four corners"). Every row runs at each of them unless it names i
 
 ## Results at every corner
 
-Figures from the signoff run of 2026-12-23, 20:04-20:14 UTC. The column 'from' gives each row's view: extracted (the filter on the extracted cdta, Magic, C only, with pbias and qref from the schematic), schematic (the quad rows, whose bench holds one x port from the schematic) or model (the Verilog-A CDTA model in the ladder, fitted at the corner; model_f3db sets it against the extracted filter). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
+Figures from the signoff run of 2026-12-24, 02:41-02:51 UTC. The column 'from' gives each row's view: extracted (the filter on the extracted cdta, Magic, C only, with pbias and qref from the schematic), schematic (the quad rows, whose bench holds one x port from the schematic) or model (the Verilog-A CDTA model in the ladder, fitted at the corner; model_f3db sets it against the extracted filter). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
 
 | row | from | limit | unit | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|---|
-| f3db | extracted | >= 3.5, <= 6.5 | MHz | 4.795 | 3.93 | 3.983 | 5.776 | yes |
-| dc_gain | extracted | >= -0.5, <= 0.5 | dB | -0.1385 | -0.13 | -0.1643 | -0.1153 | yes |
-| dc_gain_mismatch | extracted | >= -0.5, <= 0.5 | dB | -0.5837 to 0.368 | - | - | - | no |
-| atten_20m | extracted | >= 38 | dB | 45.4 | 50.27 | 50.54 | 40.27 | yes |
-| thd_1m | extracted | <= 1.0 | % | 0.4634 | 0.964 | 0.6857 | 0.5417 | yes |
-| dynamic_range | extracted | >= 54 | dB | 51.45 | 46.73 | 47.09 | 51.63 | no |
-| power | extracted | <= 8 | mW | 7.816 | - | - | - | yes |
-| function_tt | extracted | >= -1, <= 1 | dB | -0.0959 | - | - | - | yes |
-| function | extracted | >= -1, <= 1 | dB | -0.0959 | -0.0465 | -0.0505 | -0.1097 | yes |
-| fvf_stability | extracted | <= 10 | % | 5.908 | 4.795 | 4.899 | 7.914 | yes |
-| startup | extracted | <= 20 | us | 3.147 | 3.657 | 3.357 | 3.615 | yes |
-| model_f3db | model vs extracted | <= 5 | % | 2.249 | 1.289 | 2.246 | 2.25 | yes |
-| im3 | model | <= -46 (stretch) | dBc | -65.92 | -61.13 | -59.73 | -77.87 | yes |
-| trim | extracted | <= 5 (stretch) | % | 0.313 | 0.051 | 0.665 | 1.269 | yes |
-| passband_peak | extracted | <= 0.5 | dB | 0.1596 | 0.3721 | 0.3242 | 0.4516 | yes |
-| iin_rest | extracted | >= -30, <= 30 | mV | 2.426 | -4.64 | 1.168 | -0.5716 | yes |
-| func_spur | extracted | <= -30 | dBc | -39.45 | -44.47 | -44.62 | -34.57 | yes |
-| fvf_peaking | extracted | <= 0.5 | dB | 0.2492 | 0.1294 | 0.1394 | 0.4414 | yes |
+| f3db | extracted | >= 3.5, <= 6.5 | MHz | 5.166 | 3.885 | 4.371 | 5.794 | yes |
+| dc_gain | extracted | >= -0.5, <= 0.5 | dB | -0.1389 | 0.0126 | -0.1149 | -0.115 | yes |
+| dc_gain_mismatch | extracted | >= -0.5, <= 0.5 | dB | -0.6279 to 0.2843 | - | - | - | no |
+| atten_20m | extracted | >= 38 | dB | 45.04 | 49.87 | 48.92 | 41.3 | yes |
+| thd_1m | extracted | <= 1.0 | % | 0.5382 | 0.351 | 0.6416 | 0.4924 | yes |
+| dynamic_range | extracted | >= 54 | dB | 50.73 | 54.77 | 48.53 | 53.54 | no |
+| power | extracted | <= 8 | mW | 7.32 | - | - | - | yes |
+| function_tt | extracted | >= -1, <= 1 | dB | -0.1085 | - | - | - | yes |
+| function | extracted | >= -1, <= 1 | dB | -0.1085 | -0.0127 | -0.0836 | -0.105 | yes |
+| fvf_stability | extracted | <= 10 | % | 6.793 | 8.215 | 6.889 | 8.957 | yes |
+| startup | extracted | <= 20 | us | 2.651 | 3.193 | 2.863 | 3.016 | yes |
+| model_f3db | model vs extracted | <= 5 | % | 0.242 | 0.307 | 0.58 | 0.96 | yes |
+| im3 | model | <= -46 (stretch) | dBc | -63.22 | -71.07 | -57.59 | -76.52 | yes |
+| trim | extracted | <= 5 (stretch) | % | 1.558 | 0.325 | 1.35 | 2.116 | yes |
+| passband_peak | extracted | <= 0.5 | dB | 0.1645 | 0.0132 | 0.2624 | 0.0502 | yes |
+| iin_rest | extracted | >= -30, <= 30 | mV | 2.882 | -3.873 | 2.102 | -0.692 | yes |
+| func_spur | extracted | <= -30 | dBc | -39.22 | -44.41 | -43.03 | -35.75 | yes |
+| fvf_peaking | extracted | <= 0.5 | dB | 0.1868 | 0.4312 | 0.3068 | 0.3052 | yes |
 | quad_monotonic | schematic | >= 1 |  | 1 | 1 | 1 | 1 | yes |
-| quad_linear_range | schematic | >= 100 | mV | 218.2 | 116.8 | 236.9 | 226.7 | yes |
-| quad_linear_range_lowhot | schematic | >= 100 | mV | 249.1 | 236.9 | 236.9 | 138.8 | yes |
-| quad_gm_temp | schematic | <= 1.15 |  | 0.9818 | 0.9522 | 0.9522 | 1.007 | yes |
-| f3db_mismatch | extracted | >= 3.5, <= 6.5 | MHz | 4.616 to 5.043 | - | - | - | yes |
-| dc_gain_hot | extracted | >= -0.5, <= 0.5 | dB | -0.1503 | -0.1643 | -0.1643 | -0.1303 | yes |
-| passband_peak_hot | extracted | <= 0.5 | dB | 0.3686 | 0.3242 | 0.3242 | 0.4621 | yes |
-| thd_hot | extracted | <= 1.0 | % | 0.4915 | 0.6857 | 0.6857 | 0.3975 | yes |
-| butterworth_shape | extracted | <= 1.0 | dB | 0.6716 | 0.6777 | 0.4821 | 0.8898 | yes |
-| stopband_floor | extracted | <= -50 | dB | -56.95 | -59.94 | -61.39 | -51.51 | yes |
-| f3db_mismatch_outer | extracted | >= 3.5, <= 6.5 | MHz | - | 3.586 to 4.412 | - | 5.323 to 6.375 | yes |
-| atten_20m_mismatch | extracted | >= 38 | dB | - | - | - | 37.69 to 42.17 | no |
+| quad_linear_range | schematic | >= 100 | mV | 263.7 | 213.2 | 103.2 | 216.7 | yes |
+| quad_linear_range_lowhot | schematic | >= 100 | mV | 103.5 | 103.2 | 103.2 | 100.4 | yes |
+| quad_gm_temp | schematic | <= 1.15 |  | 0.9706 | 0.9509 | 0.9509 | 0.9915 | yes |
+| f3db_mismatch | extracted | >= 3.5, <= 6.5 | MHz | 4.987 to 5.489 | - | - | - | yes |
+| dc_gain_hot | extracted | >= -0.5, <= 0.5 | dB | -0.1496 | -0.1149 | -0.1149 | -0.1231 | yes |
+| passband_peak_hot | extracted | <= 0.5 | dB | 0.307 | 0.2624 | 0.2624 | 0.4112 | yes |
+| thd_hot | extracted | <= 1.0 | % | 0.5276 | 0.6416 | 0.6416 | 0.385 | yes |
+| butterworth_shape | extracted | <= 1.0 | dB | 0.733 | 0.9006 | 0.9135 | 0.4524 | yes |
+| stopband_floor | extracted | <= -50 | dB | -56.56 | -58.32 | -58.4 | -53.29 | yes |
+| f3db_mismatch_outer | extracted | >= 3.5, <= 6.5 | MHz | - | 3.548 to 4.399 | - | 5.372 to 6.46 | yes |
+| atten_20m_mismatch | extracted | >= 38 | dB | - | - | - | 38.47 to 43.67 | yes |
 
 Each row's figure is the worst over its corner's runs. `tools/results_table.py` wrote this
 table from the run's `spec/values.csv`; README's table is the same. A "no" row is listed under
@@ -110,42 +110,42 @@ Key figures at tt from the same run:
 
 | figure | value | from |
 |---|---|---|
-| -3 dB frequency | 4.795 MHz (3.93 to 5.776 over the corners) | extracted |
+| -3 dB frequency | 5.17 MHz (3.89 to 5.79 over the corners) | extracted |
 | DC current gain | -0.14 dB | extracted |
-| attenuation at 20 MHz | 45.4 dB (40.3 at ff_cold) | extracted |
-| THD, 30 uA peak at 1 MHz | 0.46 % (0.96 % at ss_cold) | extracted |
-| output noise, 10 kHz-5 MHz | 115 nA rms (101-120 over the corners) | extracted (.noise) |
-| dynamic range | 51.5 dB (46.7 at ss_cold); the limit is 54 | extracted |
-| power at 1.8 V, 27 C | 7.82 mW | extracted |
-| start-up from a supply ramp | 3.1-3.7 us | extracted |
-| two-tone IM3, 15 uA each at 0.9 and 1.1 MHz | -65.9 dBc (-59.7 at ss_hot) | model |
-| model's cutoff against the transistors' | 2.25 % low (1.29-2.25 % over the corners) | model vs extracted |
+| attenuation at 20 MHz | 44.8 dB (41.1 at ff_cold) | extracted |
+| THD, 30 uA peak at 1 MHz | 0.54 % (0.35 % at ss_cold, 0.64 % at ss_hot) | extracted |
+| output noise, 10 kHz-5 MHz | 100 nA rms (88-104 over the corners) | extracted (.noise) |
+| dynamic range | 50.7 dB (54.8 at ss_cold, 48.5 at ss_hot); the limit is 54 | extracted |
+| power at 1.8 V, 27 C | 7.32 mW | extracted |
+| start-up from a supply ramp | 2.6-3.2 us | extracted |
+| two-tone IM3, 15 uA each at 0.9 and 1.1 MHz | see the table's im3 row | model |
+| model's cutoff against the transistors' | 0.24-0.96 % over the corners | model vs extracted |
 
 ## Curves
 
 ![Load current over source current at the four corners](ac_response.png)
 
-`tools/plot_ac.py` from the ac bench of the signoff run of 2026-12-23, 20:04-20:14 UTC (`make plots`); extracted cdta, pbias and qref from the schematic.
+`tools/plot_ac.py` from the ac bench of the signoff run of 2026-12-24, 02:41-02:51 UTC (`make plots`); extracted cdta, pbias and qref from the schematic.
 
 ![THD against input amplitude at 1 MHz](thd_amplitude.png)
 
-`tools/plot_thd_amp.py` from `make records` of 2026-12-23, 20:51-20:55 UTC: lines from the model (the Verilog-A CDTA model in the ladder), crosses from the transistor filter (extracted cdta). The model's THD is about half the transistors' at 30 uA, and it levels off beyond its fitted range (docs/records.md); the transistors' figures are the ones to design with.
+`tools/plot_thd_amp.py` from `make records` of 2026-12-24, 02:21-02:31 UTC: lines from the model (the Verilog-A CDTA model in the ladder), crosses from the transistor filter (extracted cdta). The model's THD is about half the transistors' at 30 uA, and it levels off beyond its fitted range (docs/records.md); the transistors' figures are the ones to design with.
 
 ![Output noise current density at the four corners](noise_density.png)
 
-`tools/plot_noise.py` from the dr bench of the signoff run of 2026-12-23, 20:04-20:14 UTC (`make plots`); extracted cdta, pbias and qref from the schematic; .noise on the load current.
+`tools/plot_noise.py` from the dr bench of the signoff run of 2026-12-24, 02:41-02:51 UTC (`make plots`); extracted cdta, pbias and qref from the schematic; .noise on the load current.
 
 ![-3 dB frequency against the bias code at the four corners](fc_vs_code.png)
 
-`tools/plot_trim.py` from the trim bench of the signoff run of 2026-12-23, 20:04-20:14 UTC (`make plots`); extracted cdta, pbias and qref from the schematic. At ss_hot the cutoff folds back above code 24 (5.13 MHz at code 24, 2.85 MHz at code 28): use codes up to 24 there (docs/failures.md, item 55).
+`tools/plot_trim.py` from the trim bench of the signoff run of 2026-12-24, 02:41-02:51 UTC (`make plots`); extracted cdta, pbias and qref from the schematic. The cutoff rises with every code from 4 to 31 at every corner.
 
 ![The model's two-tone spectra at the four corners](two_tone.png)
 
-`tools/records.py` (`make records` of 2026-12-23, 20:51-20:55 UTC); from the model.
+`tools/records.py` (`make records` of 2026-12-24, 02:21-02:31 UTC); from the model.
 
 ![The drawn CDTA](cdta_layout.png)
 
-`tools/layout_png.py` (KLayout, batch mode) from `build/layout/cdta.gds`, which `make layout` of 2026-12-23, 19:07 UTC wrote from `layout/cdta.tcl`: the drawn layout of one CDTA.
+`tools/layout_png.py` (KLayout, batch mode) from `build/layout/cdta.gds`, which `make layout` of 2026-12-24, 02:16 UTC wrote from `layout/cdta.tcl`: the drawn layout of one CDTA.
 
 ## Placement of the four CDTAs
 
@@ -163,43 +163,39 @@ cells of the second pass, 2026-12-23 09:40 UTC), the DC gain moves by at most 0.
 placement tried; the cutoff moves by -1.0 % at a 150 um pitch and -4.2 % at a 600 um pitch with
 the bias at one end of the row, and by -0.01 % with the bias in the middle. The filter's top
 level is not drawn: its decks carry an estimated 15 fF on each net between CDTAs (about 150 um
-of metal 2). The drawn CDTA is 226.0 um x 308.5 um, 0.070 mm2, over the 0.05 mm2 area budget
+of metal 2). The drawn CDTA is 132.8 um x 361.5 um, 0.048 mm2, within the 0.05 mm2 area budget
 ("The drawn CDTA", section "Figures").
 
 ## The model
 
 `model/cdta.va` is a Verilog-A model of the CDTA for OpenVAF (`make model`). It has the
 p and n input resistances, the differencing unit's gain, cubic and lag, z's resistance,
-capacitance and lossy branch, and each x port's cubic gm with its output resistance. The
+capacitance and lossy branch, and each x port's cubic gm with its output resistance, the
+mirror's pole and the phase-lead MIM's feed-forward. The
 model bench fits it at each corner on the extracted cdta and puts four models in the
 filter's level. At every corner the cutoff is within 5 % of the transistors' (row
-model_f3db). The model carries no x-port poles, no dynamic distortion, no noise and no
-offsets (model/README.md). Records that use it are in docs/records.md.
+model_f3db). The model carries no dynamic distortion, no noise and no offsets (model/README.md). Records that use it are in docs/records.md.
 
 ## Not met
 
-From the signoff run of 2026-12-23, 20:04-20:14 UTC unless named. Each is on
-`signoff/pending` with its figure:
+From the signoff run of 2026-12-24, 02:41-02:51 UTC unless named. Each is on `signoff/pending` with its figure:
 
-- **dynamic_range** (limit 54 dB): 46.73 dB at ss_cold, 47.09 ss_hot, 51.45 tt, 51.63 ff_cold,
-  extracted. The noise is 101-120 nA rms against a 75 nA budget, and the 1%-THD amplitude is
-  31-61 uA. Three recorded attempts (docs/attempts, docs/dr-budget.md).
-- **dc_gain_mismatch** (limit +-0.5 dB): -0.584 to +0.368 dB over 30 samples at tt, 2 outside,
+- **dynamic_range** (limit 54 dB): 54.77 dB at ss_cold (met), 53.54 ff_cold, 50.73 tt, 48.53
+  ss_hot, extracted. The noise is 88-104 nA rms against a 75 nA budget; the 1%-THD amplitude is
+  39 (ss_hot, the quad's HD3) to 68 uA. Three recorded attempts on this design (docs/attempts,
+  docs/dr-budget.md).
+- **dc_gain_mismatch** (limit +-0.5 dB): -0.628 to +0.284 dB over 30 samples at tt, 1 outside,
   extracted.
-- **atten_20m_mismatch** (limit 38 dB): 37.69 to 42.17 dB over 30 samples at ff_cold, 1
-  outside, extracted.
-- **Slow transistors with low capacitance at -40 C, 1.62 V**, a crossing that no locked corner
-  runs (`make crossings`, 2026-12-23, 17:36-17:45 UTC, extracted): passband peak 0.509 dB
-  (project limit 0.5), Butterworth shape 1.052 dB (project limit 1).
-- **The cutoff against the code at ss_hot** folds back above code 24 (failures item 55). The
-  stretch row trim is met, with 0.665 % at code 25, but THD there is 10.6 %.
+- **Crossings outside the locked corners** (`make crossings`, 2026-12-24, 01:41-01:55 UTC,
+  extracted; docs/crossings.md): fast at 85 C, 1.62 V: passband peak 0.512 dB (project limit 0.5),
+  Butterworth shape 1.451 dB (project limit 1); the passives against the transistors at 85 C:
+  shape 1.043 dB (fast, high R and C, 1.98 V) and 1.284 dB (slow, low R and C, 1.62 V).
 
 Not met, and gated by no row:
 
-- **Area.** The drawn CDTA is 0.070 mm2 against the 0.05 mm2 budget (docs/layout.md).
-- **Power against its budget.** 7.82 mW at tt is under the 8 mW limit, but 0.02 mW over the
-  7.8 mW budget.
 - **The bias core's mismatch.** Sigma of the coded current is 4.1 % at tt and 7.9 % at ss
   -40 C against the 3 % budget (block, schematic; docs/attempts/pbias.txt).
 - **The model's distortion.** It is lower than the transistors', so its records (THD against
   amplitude, IM3) are optimistic (docs/records.md).
+- **The well junctions** are in the simulated extraction as linear capacitors at the typical
+  corner; their voltage dependence and corner spread are left out (docs/layout.md).

@@ -48,3 +48,38 @@ X7), because the z window cannot rise without taking the cdu's output cascode in
 ss_hot. So the next step is the cdu's output stage (headroom for a higher vzq), then the tails at
 low gm/I; and at the slow corners the x ports' HD2, which the quiet reference no longer offsets.
 dynamic_range stays pending with 46.7 dB at worst.
+
+## After the fourth pass of the x ports (extracted cdta with the wells' junctions)
+
+Run: the signoff run of 2026-12-24, 02:41-02:51 UTC (`signoff run signoff/pawl_ladder.toml`), dr
+bench, extracted cdta with pbias and qref from the schematic. The x ports are cross-summed quads
+(n = 9.1, L = 2, tails 50 uA) into a cascoded NMOS mirror with a phase-lead MIM; the cdu's shunts
+run at W/L 10; power 7.32 mW at tt.
+
+| corner | noise (nA) | 1%-THD amplitude (uA peak, out) | HD2 / HD3 there (%) | DR (dB) | largest roles (nA, share of the noise power) |
+|---|---|---|---|---|---|
+| tt | 100.1 | 48.7 | 0.71 / 0.64 | 50.73 | x-mirror NMOS mirror 55.8 (31 %), quad tails 39.3 (15 %), x-mirror PMOS sources 35.6 (13 %) |
+| ss_cold | 88.1 | 68.3 | 0.77 / 0.45 | 54.77 | x-mirror NMOS mirror 47.9 (30 %), quad tails 32.9 (14 %), x-mirror PMOS sources 29.5 (11 %) |
+| ss_hot | 104.0 | 39.3 | 0.45 / 0.91 | 48.53 | x-mirror NMOS mirror 53.8 (27 %), quad tails 42.1 (16 %), x-mirror PMOS sources 37.5 (13 %) |
+| ff_cold | 89.6 | 60.3 | 0.89 / 0.17 | 53.54 | x-mirror NMOS mirror 50.0 (31 %), quad tails 34.3 (15 %), x-mirror PMOS sources 31.0 (12 %) |
+
+What moved: at ss_cold the 1%-THD amplitude went from 31 to 68 uA (the x ports' HD2, design
+review R9, is gone: each path of a cross-summed port carries no even-order term) and the noise
+from 101 to 88 nA (half the tail current for the same gm). ss_cold meets 54 dB.
+
+## What the budget says is left
+
+- **Hot (ss_hot, 48.5 dB; tt, 50.7 dB): the quad's HD3.** The tails follow temperature (36 uA at
+  -40 C, about 60 uA at 85 C), so hot the quad sits nearer strong inversion and n = 9.1, set for
+  the cold corners' linearity, under-corrects: HD3 0.91 % at 39 uA. 54 dB at ss_hot needs about
+  +5.5 dB: the amplitude near 60 uA and the noise 2 dB lower. An n that tracks temperature (a
+  quad whose wide/small current split follows the tails' slope) or tails whose slope leaves the
+  quad's inversion level constant would be the next step; the quad's linear range at 85 C, 1.62 V
+  (100.4 mV against 100) leaves no room to trade.
+- **The noise: the x mirror's NMOS pair** (27-31 % of the noise power) runs at gm/I near 8 /V;
+  its headroom is set by x, which rests at the next cdu's input level (vcm, 0.81 V at 1.62 V):
+  a lower gm/I needs a higher rest level at the cdu's inputs or a mirror without the low-voltage
+  cascode's drop. Then the tails (14-16 %) and the PMOS sources (11-13 %). The cdu is now
+  27-29 % in all (shunts, copies, the PMOS inversion mirror and the follower sources in near
+  equal parts, each bound by headroom at 1.62 V, -40 C; docs/attempts/cdu.txt, N13).
+dynamic_range stays pending with 48.5 dB at worst (ss_hot).

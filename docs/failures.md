@@ -388,7 +388,9 @@ devices, every net and capacitor kept. Both configurations simulate that netlist
     THD. Cause not found yet. The coded x-port current at 85 C and a high code is 1.6 times the
     nominal or more, and at 1.62 V a quad tail or an x mirror probably runs out of headroom.
     The trim row, which judges only the distance from 5 MHz, is met (0.665 %). Not mended: on
-    signoff/pending (trim_fold_ss_hot).
+    signoff/pending (trim_fold_ss_hot). Mended by the cascoded x mirror of the fourth pass: fc
+    rises with every code from 4 to 31 at every corner (trim bench, signoff run of 2026-12-24,
+    02:41-02:51 UTC), and the item has left signoff/pending.
 
 ## Dynamic range: the x ports, the cdu and the drawn cell again (design review R9-R14)
 
@@ -455,3 +457,10 @@ Runs named by their UTC time on 2026-12-23/24; "schematic" and "extracted" say w
 68. Merging the cdu's and the quad's second passes took the drawn cell to 50,572 um2 (make layout, 01:13;
     budget 50,000). Cause: the cdu's CFn, 50 x 50 um right of the cdu's rows, became the cell's widest part.
     Fix: CFn drawn 40 x 62.5 um (the same 2,500 um2): 47,997 um2.
+69. dc_gain_mismatch, met on the signoff run of 01:41-01:58 UTC (-0.49 dB at worst), missed again
+    on the runs of 02:17-02:27 and 02:41-02:51 UTC (-0.63 dB, sample 4), and f3db_mismatch_outer at
+    ff_cold reached 6.518 MHz on the 02:17 run, after only a layout change (pocket fingers of two
+    widths no longer share a contact) and MNB at L = 5.7. Cause: the draws follow the netlist's
+    devices, so another netlist is another set of 30 samples; with a DC-gain sigma near 0.2 dB and
+    a cutoff spread near +-10 %, the rows sit at their edges. Fix: the MIMs 1 % larger (f3db over
+    mismatch 3.548-6.460 MHz); dc_gain_mismatch is back on signoff/pending.
