@@ -91,14 +91,14 @@ Open (`signoff/pending`, with figures; from the same run, extracted, unless name
 
 Met since the last release: atten_20m_mismatch (38.47 dB at worst over 30 samples at ff_cold),
 the drawn cell's area, and the cutoff's fold at ss_hot (fc now rises with every code from 4 to 31
-at every corner, THD at the trimmed code 0.41-0.68 %).
+at every corner, THD at the trimmed code 0.42-0.68 %, trim bench of the signoff run of 2026-12-24, 02:41-02:51 UTC).
 
 The Verilog-A model (model/README.md) agrees with the transistor filter's cutoff within 0.24 to
 0.96 % at every corner (model against extracted, the same run). Its x ports carry the mirror's
 pole and the phase-lead MIM, fitted at each corner. It gives the im3 stretch row, and the records
 too long for CI (docs/records.md, `make records` of 2026-12-24, 02:21-02:31 UTC). The second
 planted circuit fault is a slip in the filter's level, CDTA2's quad tails on vbnf, which the model
-(fitted on the cell as it is meant to be hooked) does not follow: model_f3db 9.3 % at tt.
+(fitted on the cell as it is meant to be hooked) does not follow: model_f3db 9.3 % at tt (model bench on a patched copy, model/README.md).
 
 Not met, though no row gates them:
 

@@ -47,7 +47,7 @@ Subcircuit `pawl_ladder iin iout vcm iref code4 code3 code2 code1 code0 vdd vss`
 | iout | current out | current into a load at vcm; DC current gain 0 dB (row dc_gain, +-0.5 dB) | the next stage's input, 1 kOhm \|\| 0.5 pF to vcm; driven by CDTA4's output pair xo1 + xo2 |
 | vcm | voltage in | vdd/2: 0.81 V at 1.62 V, 0.9 V at 1.8 V, 0.99 V at 1.98 V | a mid-rail source off the IP; inside, the gates of each cdu's level-shift sources and the sources of its follower-gate replica, whose bias current it carries; the source and load impedances at iin and iout return to it |
 | iref | current, drawn out | 20 uA; the pin sits at vdd - VSG, at least 0.4 V | an external 20 uA sink to vss; loads it with pbias's PMOS diode to vdd (16 fingers at 1.25 uA), the reference of the fixed lines (5 uA a unit) |
-| code4..code0 | logic in, static | vss or vdd; code 16 (10000) is nominal; code 0 turns every x port off | static levels from off the IP; loads: the gates of pbias's bit switches; the coded lines are code/16 x 5 uA a unit x t(T), t from a MOS-only PTAT core |
+| code4..code0 | logic in, static | vss or vdd; code 16 (10000) is nominal; the cutoff rises with every code from 4 to 31 at every corner (trim bench, signoff run of 2026-12-24, 02:41-02:51 UTC, extracted). Code 0 is not a power-down yet: pbias's start-up assist holds the quad tails near 21-23 uA there, and the filter still passes signal (design review R12) | static levels from off the IP; loads: the gates of pbias's bit switches; the coded lines are code/16 x 5 uA a unit x t(T), t from a MOS-only PTAT core |
 | vdd | supply | 1.62 to 1.98 V | the supply; at most 8 mW at 1.8 V, 27 C (row power) |
 | vss | ground | 0 V | the MIMs' bottom plates and the substrate |
 
@@ -112,12 +112,12 @@ Key figures at tt from the same run:
 |---|---|---|
 | -3 dB frequency | 5.17 MHz (3.89 to 5.79 over the corners) | extracted |
 | DC current gain | -0.14 dB | extracted |
-| attenuation at 20 MHz | 44.8 dB (41.1 at ff_cold) | extracted |
+| attenuation at 20 MHz | 45.0 dB (41.3 at ff_cold) | extracted |
 | THD, 30 uA peak at 1 MHz | 0.54 % (0.35 % at ss_cold, 0.64 % at ss_hot) | extracted |
 | output noise, 10 kHz-5 MHz | 100 nA rms (88-104 over the corners) | extracted (.noise) |
 | dynamic range | 50.7 dB (54.8 at ss_cold, 48.5 at ss_hot); the limit is 54 | extracted |
 | power at 1.8 V, 27 C | 7.32 mW | extracted |
-| start-up from a supply ramp | 2.6-3.2 us | extracted |
+| start-up from a supply ramp | 2.7-3.2 us | extracted |
 | two-tone IM3, 15 uA each at 0.9 and 1.1 MHz | see the table's im3 row | model |
 | model's cutoff against the transistors' | 0.24-0.96 % over the corners | model vs extracted |
 
@@ -145,7 +145,7 @@ Key figures at tt from the same run:
 
 ![The drawn CDTA](cdta_layout.png)
 
-`tools/layout_png.py` (KLayout, batch mode) from `build/layout/cdta.gds`, which `make layout` of 2026-12-24, 02:16 UTC wrote from `layout/cdta.tcl`: the drawn layout of one CDTA.
+`tools/layout_png.py` (KLayout, batch mode) from `build/layout/cdta.gds`, which `make layout` of 2026-12-24, 02:16 UTC wrote from `layout/cdta.tcl` (picture drawn 03:12 UTC): the drawn layout of one CDTA.
 
 ## Placement of the four CDTAs
 

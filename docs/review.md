@@ -57,7 +57,7 @@ pbias and qref from the schematic) unless another run is named.
 |---|---|---|
 | R9 the x ports' HD2 comes from their two paths | benches/blocks/xport_hd.sp (one x port's HD2 and HD3 at 30 and 60 uA, 1 MHz, beside the same port with both paths ideal); thd and dr at every corner, HD2 and HD3 apart | fixed: the quads are cross-summed (M1 and M4 into the mirror, M2 and M3 straight to x), so each path carries IB plus a term odd in Vz and a path mismatch gives a gain error but no HD2. Block bench, ss_cold, schematic (2026-12-24 00:04 UTC): HD2 0.246 % at 30 uA against 0.291 % with both paths ideal (0.60 % for the old port); the mirror path's gain error -0.37 %, phase -0.97 deg at 2 MHz. In the filter thd_1m at ss_cold 0.96 -> 0.34 %, the 1%-THD amplitude at ss_cold 31 -> 68 uA |
 | R10 the x mirror is not the specified one | xschem/xmirror.sch; dc_gain at every corner and dc_gain_hot; thd; dr | fixed: a cascoded NMOS unity-gain negative mirror (low-voltage cascode MN1C/MN2C, diode and copy at the same VDS), its cascode gate from the port's own vbp unit into a long diode (no new cdta port) |
-| R11 vbp's headroom over the code range | trim bench at every corner (fc at every code, THD at the trimmed code) | the fold is gone with the cascoded mirror: fc rises with every code from 4 to 31 at every corner (smallest step ratio 1.021, ss_cold), THD at the trimmed code 0.41-0.68 %. vbp's generator is unchanged; its headroom at 1.62 V, 85 C and the project rows for it are the next piece of work |
+| R11 vbp's headroom over the code range | trim bench at every corner (fc at every code, THD at the trimmed code) | the fold is gone with the cascoded mirror: fc rises with every code from 4 to 31 at every corner (smallest step ratio 1.021, ss_cold), THD at the trimmed code 0.42-0.68 %, trim bench of the signoff run of 2026-12-24, 02:41-02:51 UTC. vbp's generator is unchanged; its headroom at 1.62 V, 85 C and the project rows for it are the next piece of work |
 | R12 code 0 is no power-down | none yet | open: the start-up assist is unchanged; a row for supply current at code 0 is the next piece of work |
 | R13 supply rejection at 1.62 V cold | none yet | open: the cdu's follower-gate replica is unchanged (VSD 97 mV at ss_cold); a supply-rejection row is the next piece of work |
 | R14 junctions the chip lacks, and the wells it has | tools/merge_fingers.py (each device's ad/as/pd/ps from its drawn fingers; `make extract` fails on a junction its fingers cannot have); the wells' junctions in the simulated extraction; every row on that extraction | fixed: the largest junction written is 37.7 um2 (a real 160 um device) where Magic put 479 um2 on one idle finger; each a and b node carries its p-well junction (0.177 pF) and vdd the deep n-well's (0.592 pF), as capacitors from the kit's diode models, because signoff's pex check refuses the diodes and the kit's diode gives a wrong operating point in this netlist (docs/layout.md, docs/failures.md item 65); the junctions' voltage dependence and corner spread are left out |
