@@ -105,6 +105,7 @@ plots:
 	$(PYTHON) tools/plot_ac.py $(RUN)/ac "$(RUN_NAME)"
 	$(PYTHON) tools/plot_noise.py $(RUN) "$(RUN_NAME)"
 	$(PYTHON) tools/plot_trim.py $(RUN) "$(RUN_NAME)"
+	$(PYTHON) tools/plot_psr.py $(RUN)/psr "$(RUN_NAME)"
 	$(PYTHON) tools/plot_thd_amp.py $(RECORDS)
 
 clean:

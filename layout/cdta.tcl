@@ -30,7 +30,8 @@ foreach f [glob -nocomplain *.mag *.gds] {file delete $f}
 # p pfet_01v8). W, L and nf are the schematics' (xschem/cdu.sch, quad.sch, xmirror.sch);
 # a finger is W/nf wide. Quad and xmirror nets are local to one x port.
 set DEVICES {
-  MRT   p   4     1     1   vg   vbpf  vdd
+  MRT   p   40    1     8   vg   vrd   vdd
+  MRD   p   40    1     8   vrd  vrd   vdd
   MBT   p   4     1     1   vbt  vbpf  vdd
   MTp   p   56    1     14  dp   vbpf  vdd
   MTn   p   56    1     14  dn   vbpf  vdd
@@ -53,10 +54,12 @@ set DEVICES {
   MCOn  nl  40    0.5   4   z    vcn   qn
   M2p   nl  28    2.8   4   sp   gp    vss
   MOp   nl  28    2.8   4   qp   gp    vss
-  M2n   nl  20    2     4   sn   gn    vss
-  MOn   nl  20    2     4   qn   gn    vss
+  M2n   nl  28    2.8   4   sn   gn    vss
+  MOn   nl  28    2.8   4   qn   gn    vss
   MRC   n   2     0.5   1   vrs  vbncf vcm
   MRS   n   2     1     1   vrs  vbnf  vss
+  MRN   n   2     1     1   vrn  vbnf  vss
+  MRDC  n   2     0.5   1   vrd  vbncf vrn
   MBS   n   2     1     1   vcp  vbnf  vss
   MKp   n   3     1     1   gp   vcm   vss
   MKn   n   3     1     1   gn   vcm   vss
@@ -80,7 +83,7 @@ set DEVICES {
 # MIMs: name W L top bottom (top plate first, as the kit's LVS reads it)
 set MIMS {
   CFp 22.4   22.4   dp gp
-  CFn 40     62.5   dn gn
+  CFn 36     69.45  dn gn
 }
 # and each x port's (local nets)
 set XMIMS {
@@ -498,12 +501,12 @@ set XROWS {
            {abba MN1C $D(MN1C,nf) MN2C $D(MN2C,nf)} {seq MNB 1} {abba MN1 $D(MN1,nf) MN2 $D(MN2,nf)} } {vss}
 }
 set CROWS {
-  cP1  p  { {concat MRT [abba MTp $D(MTp,nf) MTn $D(MTn,nf)] MBT} {seq MBTC 1} } {vdd}
+  cP1  p  { {concat [abba MTp $D(MTp,nf) MTn $D(MTn,nf)] MBT} {seq MBTC 1} {abba MRD $D(MRD,nf) MRT $D(MRT,nf)} } {vdd}
   cP2  p  { {abba MPD $D(MPD,nf) MPO $D(MPO,nf)} {abba MPDC $D(MPDC,nf) MPOC $D(MPOC,nf)} {seq MBP 1} } {vdd}
   cNL1 nl { {abba M1p $D(M1p,nf) M1n $D(M1n,nf)} {seq MR1 1} {seq MLp $D(MLp,nf)} {seq MLn $D(MLn,nf)} {seq MBD 1} {seq MBD2 1} } {vss}
   cNL2 nl { {concat [seq MC2p $D(MC2p,nf)] [seq MCOp $D(MCOp,nf)] [seq MC2n $D(MC2n,nf)] [seq MCOn $D(MCOn,nf)]}
             {abba M2p $D(M2p,nf) MOp $D(MOp,nf)} {abba M2n $D(M2n,nf) MOn $D(MOn,nf)} } {vss}
-  cN   n  { {concat MRS MBS} {seq MRC 1} {concat MKp MKn} {seq MCDp 1} {seq MCDn 1} } {vss}
+  cN   n  { {concat MRS MBS} {seq MRC 1} {seq MRN 1} {seq MRDC 1} {concat MKp MKn} {seq MCDp 1} {seq MCDn 1} } {vss}
 }
 
 

@@ -11,11 +11,11 @@ T {Level shift in the loop: the follower drain d drives the shunt gate g through
 T {so d = g + VGS(ML) sits above vcm + VDS(sat) at 1.98 V and below vdd - VSD(sat, MT) at 1.62 V.} -400 -580 0 0 0.25 0.25 {}
 T {ML runs from MK, whose gate is vcm: more shift at 1.98 V, less at 1.62 V, tracking the supply. vcn from MBD over MBD2 (in triode) tracks the shunts' VDS(sat).} -400 -550 0 0 0.25 0.25 {}
 T {The n copy sinks Ib + In from z; the p copy is turned by a PMOS low-voltage cascode mirror (vcp) to source Ib + Ip into z.} -400 -520 0 0 0.25 0.25 {}
-T {Follower gate vg = vcm + VGS(M1) from the replica MR1 at 1/14 of M1 current density (width trimmed for its larger VDS);} -400 -490 0 0 0.25 0.25 {}
+T {Follower gate vg = vcm + VGS(M1) from the replica MR1 at 1/14 of M1 current density (width trimmed for its larger VDS), fed by MRT, a weak-inversion copy of the diode MRD on a cascoded vbnf unit;} -400 -490 0 0 0.25 0.25 {}
 T {its 5 uA goes into vcm and MRS/MRC take it back out: the net vcm current is the unit mismatch only.} -400 -460 0 0 0.25 0.25 {}
 T {Loop compensation: MCD on d (dominant pole), CF across ML (its pole becomes a close doublet; on n, CF carries most of it). The current MCD takes from d is lost} -400 -430 0 0 0.25 0.25 {}
 T {from the follower: on p its far plate goes to the n output cascode's source qn, where the same current leaves Iz again (Iz keeps Ip whole); on n it stays on vss.} -400 -400 0 0 0.25 0.25 {}
-T {Ports: p n z vcm vbpf vbpcf vbnf vbncf vdd vss. Bias drawn: vbpf 30 units (14 each in MTp and MTn, MRT, MBT), vbnf 2 units (MRS, MBS), vbpcf 1 cascode (MBTC), vbncf 1 cascode (MRC).} -400 -370 0 0 0.25 0.25 {}
+T {Ports: p n z vcm vbpf vbpcf vbnf vbncf vdd vss. Bias drawn: vbpf 29 units (14 each in MTp and MTn, MBT), vbnf 3 units (MRS, MBS, MRN), vbpcf 1 cascode (MBTC), vbncf 2 cascodes (MRC, MRDC).} -400 -370 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=p}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=n}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=z}
@@ -26,12 +26,12 @@ C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vbnf}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vbncf}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRT L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=vg}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbpf}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vrd}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {MRT W=4 L=1 nf=1: 1 vbpf unit (5 uA) into the follower replica} -60 60 0 0 0.15 0.15 {}
+T {MRT W=40 L=1 nf=8: copy of MRD (5 uA) into the follower replica; vg sits only 0.09 V under vdd at 1.62 V, -40 C, so the feed runs in weak inversion (VDS(sat) 0.06 V; a vbpf unit, 0.16 V, was in triode and put 0.19 V of vg per volt of vdd)} -60 60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MR1 L=0.35 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=vg}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=vg}
@@ -146,18 +146,18 @@ C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=vcn}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l79 lab=sn}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l80 lab=vss}
 T {MC2n W=40 L=0.5 nf=4: cascode: shunt VDS = mirror VDS} 340 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=M2n L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=M2n L=2.8 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l81 lab=sn}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l82 lab=gn}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l84 lab=vss}
-T {M2n W=20 L=2 nf=4: FVF shunt, carries Ib + Iin; W/L 10 (gm/I 8-10 /V, was 14-17 at W/L 40): its noise current, which MOn copies to z, falls 2 dB} 740 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MOn L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M2n W=28 L=2.8 nf=4: FVF shunt, carries Ib + Iin; W/L 10 (gm/I 8-10 /V, was 14-17 at W/L 40): its noise current, which MOn copies to z, falls 2 dB; the size of M2p, so gn = gp and dn = dp: MTn and MTp then sit at one VSD with one output conductance, and their supply-borne currents cancel in Iz (W=20 L=2: dn 20 mV above dp, 5.7 uS apart at 1.62 V, -40 C)} 740 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MOn L=2.8 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l85 lab=qn}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=gn}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l88 lab=vss}
-T {MOn W=20 L=2 nf=4: 1:1 copy of the shunt} 1140 960 0 0 0.15 0.15 {}
+T {MOn W=28 L=2.8 nf=4: 1:1 copy of the shunt, matched to M2n} 1140 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=MCOn L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 870 0 1 {name=l89 lab=z}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l90 lab=vcn}
@@ -216,13 +216,31 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CFp model=cap_mim_m3_1 W=22.4
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l125 lab=dp}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l126 lab=gp}
 T {CFp 1000 fF: feed-forward around the level shift: its pole becomes a doublet; its current from dp is not returned to z as MCDp's is, so it is kept small: 2 pF lagged Iz/Ip 3.1 deg at 5 MHz (tt) against 2.7 at 1 pF and took the filter's Butterworth shape at tt to 0.96 dB (0.83 at 1 pF)} -60 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CFn model=cap_mim_m3_1 W=40 L=62.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CFn model=cap_mim_m3_1 W=36 L=69.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1770 0 1 {name=l127 lab=dn}
 C {devices/lab_pin.sym} 400 1830 0 1 {name=l128 lab=gn}
-T {CFn 5000 fF (40 x 62.5 um: the cell keeps the x ports' PMOS row as its widest): feed-forward around the level shift: its pole becomes a doublet; larger than CFp: it carries the n loop's compensation (MCDn small), which keeps the n step at 5-6 % with the W/L-10 shunt} 340 1860 0 0 0.15 0.15 {}
+T {CFn 5000 fF (36 x 69.45 um, the area of 40 x 62.5: 4 um narrower, so that the cdu's rows, wider with MRD/MRT and the L=2.8 n shunt, keep the x ports' PMOS row as the cell's widest): feed-forward around the level shift: its pole becomes a doublet; larger than CFp: it carries the n loop's compensation (MCDn small), which keeps the n step at 5-6 % with the W/L-10 shunt} 340 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 300 0 0 {name=MBD2 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l137 lab=vcnm}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l138 lab=vcn}
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l140 lab=vss}
 T {MBD2 W=0.5 L=2 nf=1: in triode under MBD (gate on vcn): V(vcnm), and so the shunts' and copies' VDS, follows their VDS(sat): margin 0.07-0.12 V at every corner, with the p copy's cascode still 0.07 V out of triode at 1.62 V, -40 C} 2340 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MRD L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=l141 lab=vrd}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l142 lab=vrd}
+C {devices/lab_pin.sym} 20 2070 0 1 {name=l143 lab=vdd}
+C {devices/lab_pin.sym} 20 2100 0 1 {name=l144 lab=vdd}
+T {MRD W=40 L=1 nf=8: the replica feed's diode, 5 uA at 1/8 of a vbpf unit's density: VSG 1.15 V, VDS(sat) 0.06 V at 1.62 V, -40 C (MRT's at its 0.09 V)} -60 2160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MRN L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2070 0 1 {name=l145 lab=vrn}
+C {devices/lab_pin.sym} 380 2100 0 0 {name=l146 lab=vbnf}
+C {devices/lab_pin.sym} 420 2130 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 420 2100 0 1 {name=l148 lab=vss}
+T {MRN W=2 L=1 nf=1: 1 vbnf unit (5 uA) for MRD} 340 2160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=MRDC L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2070 0 1 {name=l149 lab=vrd}
+C {devices/lab_pin.sym} 780 2100 0 0 {name=l150 lab=vbncf}
+C {devices/lab_pin.sym} 820 2130 0 1 {name=l151 lab=vrn}
+C {devices/lab_pin.sym} 820 2100 0 1 {name=l152 lab=vss}
+T {MRDC W=2 L=0.5 nf=1: vbncf cascode over MRN: vrd follows vdd, MRN's current does not} 740 2160 0 0 0.15 0.15 {}
