@@ -47,15 +47,15 @@ set DEVICES {
   M1p   nl  78.4  0.35  14  dp   vg    p
   M1n   nl  78.4  0.35  14  dn   vg    n
   MLp   nl  40    0.35  8   vdd  dp    gp
-  MLn   nl  40    0.35  8   vdd  dn    gn
+  MLn   nl  65    0.35  13  vdd  dn    gn
   MC2p  nl  40    0.5   4   p    vcn   sp
   MCOp  nl  40    0.5   4   pg   vcn   qp
   MC2n  nl  40    0.5   4   n    vcn   sn
   MCOn  nl  40    0.5   4   z    vcn   qn
   M2p   nl  28    2.8   4   sp   gp    vss
   MOp   nl  28    2.8   4   qp   gp    vss
-  M2n   nl  28    2.8   4   sn   gn    vss
-  MOn   nl  28    2.8   4   qn   gn    vss
+  M2n   nl  20    2     4   sn   gn    vss
+  MOn   nl  20    2     4   qn   gn    vss
   MRC   n   2     0.5   1   vrs  vbncf vcm
   MRS   n   2     1     1   vrs  vbnf  vss
   MRN   n   2     1     1   vrn  vbnf  vss

@@ -128,12 +128,12 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 lab=vg}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l67 lab=n}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l68 lab=vss}
 T {M1n W=78.4 L=0.35 nf=14: follower, weak inversion: VDS(sat) ~ 0.1 V at ff, 1.98 V} 1540 660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MLn L=0.35 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MLn L=0.35 W=65 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 lab=dn}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l71 lab=gn}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l72 lab=vss}
-T {MLn W=40 L=0.35 nf=8: level shift in the loop, d = g + VGS; wide and short (weak inversion, lower VT): about 0.1 V less shift than W=2.5 L=0.5, which the W/L-10 shunt's higher VGS takes (MT keeps 0.07 V over VDS(sat) at 1.62 V, -40 C)} 1940 660 0 0 0.15 0.15 {}
+T {MLn W=65 L=0.35 nf=13: level shift in the loop, d = g + VGS; wide and short (weak inversion, lower VT); 1.6 x MLp's width: the n shunt (L=2) sits 20 mV above the p shunt (L=2.8), and MLn's lower VGS brings dn down to dp, so MTn and MTp share one VSD and one output conductance and their supply-borne currents cancel in Iz (W=40: 5.7 uS apart at 1.62 V, -40 C; 21.6 uA/V of load current per volt of vdd)} 1940 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MKn L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l73 lab=gn}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 lab=vcm}
@@ -146,18 +146,18 @@ C {devices/lab_pin.sym} 380 900 0 0 {name=l78 lab=vcn}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l79 lab=sn}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l80 lab=vss}
 T {MC2n W=40 L=0.5 nf=4: cascode: shunt VDS = mirror VDS} 340 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=M2n L=2.8 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=M2n L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l81 lab=sn}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l82 lab=gn}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l84 lab=vss}
-T {M2n W=28 L=2.8 nf=4: FVF shunt, carries Ib + Iin; W/L 10 (gm/I 8-10 /V, was 14-17 at W/L 40): its noise current, which MOn copies to z, falls 2 dB; the size of M2p, so gn = gp and dn = dp: MTn and MTp then sit at one VSD with one output conductance, and their supply-borne currents cancel in Iz (W=20 L=2: dn 20 mV above dp, 5.7 uS apart at 1.62 V, -40 C)} 740 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MOn L=2.8 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {M2n W=20 L=2 nf=4: FVF shunt, carries Ib + Iin; W/L 10 (gm/I 8-10 /V, was 14-17 at W/L 40): its noise current, which MOn copies to z, falls 2 dB} 740 960 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MOn L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l85 lab=qn}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 lab=gn}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l88 lab=vss}
-T {MOn W=28 L=2.8 nf=4: 1:1 copy of the shunt, matched to M2n} 1140 960 0 0 0.15 0.15 {}
+T {MOn W=20 L=2 nf=4: 1:1 copy of the shunt} 1140 960 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=MCOn L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 870 0 1 {name=l89 lab=z}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l90 lab=vcn}

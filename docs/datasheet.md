@@ -143,9 +143,18 @@ Key figures at tt from the same run:
 
 `tools/records.py` (`make records` of 2026-12-24, 02:21-02:31 UTC); from the model.
 
+![Load current per volt of vdd at the four corners](psr.png)
+
+`tools/plot_psr.py` from the psr bench of the sim runs of 2026-12-24, 04:18 UTC (`signoff sim ... psr`, one corner a
+run), extracted cdta, pbias and qref from the schematic: the load current per volt of ripple on vdd, code 16, the
+source (20 kOhm || 0.5 pF) and the load (1 kOhm || 0.5 pF) as in every bench, vcm and iref quiet. Rows psr_10k and
+psr_1m (at most 5 uA/V): 10 kHz 1.92 (ss_cold), 2.00 (ss_hot), 1.10 (tt), 1.30 uA/V (ff_cold), met; 1 MHz 10.18,
+18.98, 6.67, 6.26 uA/V, not met (below). Before the replica's feed and MLn were changed (extracted, same bench, runs
+of 04:06 UTC): 10 kHz 26.8 (ss_cold), 8.62 (ss_hot), 0.46 (tt), 0.79 uA/V (ff_cold); 1 MHz 31.5, 26.8, 7.89, 6.95.
+
 ![The drawn CDTA](cdta_layout.png)
 
-`tools/layout_png.py` (KLayout, batch mode) from `build/layout/cdta.gds`, which `make layout` of 2026-12-24, 02:16 UTC wrote from `layout/cdta.tcl` (picture drawn 03:12 UTC): the drawn layout of one CDTA.
+`tools/layout_png.py` (KLayout, batch mode) from `build/layout/cdta.gds`, which `make layout` of 2026-12-24, 04:17 UTC wrote from `layout/cdta.tcl` (picture drawn 04:24 UTC): the drawn layout of one CDTA.
 
 ## Placement of the four CDTAs
 
@@ -163,7 +172,7 @@ cells of the second pass, 2026-12-23 09:40 UTC), the DC gain moves by at most 0.
 placement tried; the cutoff moves by -1.0 % at a 150 um pitch and -4.2 % at a 600 um pitch with
 the bias at one end of the row, and by -0.01 % with the bias in the middle. The filter's top
 level is not drawn: its decks carry an estimated 15 fF on each net between CDTAs (about 150 um
-of metal 2). The drawn CDTA is 132.8 um x 361.5 um, 0.048 mm2, within the 0.05 mm2 area budget
+of metal 2). The drawn CDTA is 133.5 um x 365.7 um, 0.0488 mm2, within the 0.05 mm2 area budget
 ("The drawn CDTA", section "Figures").
 
 ## The model
@@ -184,6 +193,11 @@ From the signoff run of 2026-12-24, 02:41-02:51 UTC unless named. Each is on `si
   ss_hot, extracted. The noise is 88-104 nA rms against a 75 nA budget; the 1%-THD amplitude is
   39 (ss_hot, the quad's HD3) to 68 uA. Three recorded attempts on this design (docs/attempts,
   docs/dr-budget.md).
+- **psr_1m** (limit 5 uA/V): 10.18 (ss_cold), 18.98 (ss_hot), 6.67 (tt), 6.26 uA/V (ff_cold),
+  extracted (sim runs of 04:18 UTC). pbias's vbp line moves 0.05-0.17 V per volt of vdd against vdd,
+  into vzq through qref and into the x mirrors (with vbp ideal, 0.9 and 2.4 uA/V at ss_cold and
+  ss_hot, schematic); on the drawn cell the pockets' well junctions to the deep n-well on vdd and
+  the wiring to vdd add about 4-5 uA/V (docs/failures.md, item 72).
 - **dc_gain_mismatch** (limit +-0.5 dB): -0.628 to +0.284 dB over 30 samples at tt, 1 outside,
   extracted.
 - **Crossings outside the locked corners** (`make crossings`, 2026-12-24, 01:41-01:55 UTC,

@@ -464,3 +464,30 @@ Runs named by their UTC time on 2026-12-23/24; "schematic" and "extracted" say w
     devices, so another netlist is another set of 30 samples; with a DC-gain sigma near 0.2 dB and
     a cutoff spread near +-10 %, the rows sit at their edges. Fix: the MIMs 1 % larger (f3db over
     mismatch 3.548-6.460 MHz); dc_gain_mismatch is back on signoff/pending.
+70. Supply rejection at 1.62 V, -40 C: 26.7 uA of load current per volt of vdd at 10 kHz, 29.0 at
+    1 MHz (psr, ss_cold, schematic, 03:31 UTC; limit 5). Causes: the follower replica's feed MRT, a
+    vbpf unit, had 0.097 V under vg against a VDSAT of 0.163 V (triode: vg moved 0.19 V per volt of
+    vdd, and iin's source took the inputs' ripple as signal); and MTp, MTn, near triode too, sat 20 mV
+    apart (the n shunt at L=2 against the p shunt's 2.8), so their output conductances (16.5 and 22.2
+    uS) left their supply current in Iz. vg itself cannot come 0.25 V under vdd: it is vcm + VGS(M1)
+    (0.81 + 0.72 V); a body tied to the source would give only 0.11 V and needs a pocket. Fix: MRT in
+    weak inversion (W=40 L=1, VDSAT 0.064 V) from a local diode MRD on a cascoded vbnf unit, and MLn
+    W=65 (MLp 40), whose lower VGS brings dn to dp: 1.9 uA/V at 10 kHz (ss_cold, extracted).
+71. Matching MTp's and MTn's output conductance costs THD and DC gain at ss_cold (thd 0.19 -> 0.53 %,
+    dc_gain +0.01 -> -0.17 dB, schematic; tt unchanged). Cause: the base's HD2 and gain there leaned on
+    MTn's larger conductance near triode, which offset the p side's; every change that brings the two
+    together or lowers both (the n shunt at the p side's size, MLn wider, MT at L=2) loses that. The n
+    shunt at L=2.8 (first kept) also loaded gn: the shape at ss_cold went 0.90 -> 1.06 dB (extracted,
+    limit 1). Fix: MLn instead (shape 0.90 dB); the THD and gain cost is kept within the rows and
+    recorded (docs/attempts/cdu.txt N14-N20).
+72. psr_1m is not met on the extracted cell (6.3 uA/V at ff_cold to 19.0 at ss_hot; schematic 1.6 to
+    13.8). Causes: pbias's vbp line moves 0.05-0.17 V per volt of vdd against vdd (the 1 MHz path at
+    ss_cold and ss_hot, through qref's MP1 into vzq and through the x mirrors: with vbp ideal, 0.9 and
+    2.4 uA/V), and on the drawn cell the pockets' well junctions (234 fF from each quad's a and b to
+    the deep n-well on vdd) and the wiring's capacitance to vdd (2.6 and about 4 uA/V at tt). Not mended
+    in the cdu; on signoff/pending.
+73. The drawn cell with the supply-rejection devices came to 50,098 um2 (budget 50,000), and its first
+    extraction did not match (MRN and MRDC read as W=2.85 L=0.81 and W=2.325 L=0.31). Causes: the cdu's
+    rows, wider by MRD/MRT, pushed CFn (right of them) past the x ports' row; MRN (L=1) and MRDC
+    (L=0.5) shared a contact in one finger group. Fix: CFn 36 x 69.45 um (the same 2,500 um2) and each
+    of MRN, MRDC in a group of its own: 48,811 um2, LVS match, DRC clean.

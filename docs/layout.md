@@ -84,7 +84,9 @@ of 02:16 UTC (extracted, parasitics "c"): **SIGNOFF PASS** (lock, drc, lvs, pex,
   rows 0.6 um apart (ring to ring), 49,694 um2 (23:10 UTC); trunks at a 0.7 um pitch, 48,771 um2
   (23:30 UTC); the x ports' fourth pass, 49,259 um2 (2026-12-24 00:10 UTC); with the cdu's second
   pass 49,844 um2 (00:50 UTC); with the quad at L = 2, 50,572 um2, over the budget (01:13 UTC);
-  the cdu's CFn drawn 40 x 62.5 um instead of 50 x 50, 47,997 um2 (01:17 UTC).
+  the cdu's CFn drawn 40 x 62.5 um instead of 50 x 50, 47,997 um2 (01:17 UTC); the cdu's supply-rejection devices (MRD, MRT W=40, MRN, MRDC, MLn W=65), with CFn drawn
+  36 x 69.45 um, 133.5 um x 365.7 um = 48,811 um2 (2026-12-24 04:17 UTC; `signoff run
+  signoff/cdta.toml` of 04:17-04:18 UTC: SIGNOFF PASS, DRC 0, LVS match).
 - **Bias lines apart from z:** the channel's tracks come in three groups from the column
   leftwards: the signal and local nets, then vss alone as a shield, then the x ports' coded bias
   lines (vbq, vbqo, vbp, vbpo). z ran beside vbq before (37 fF), and z riding on vbq moved every
