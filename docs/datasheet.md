@@ -154,7 +154,7 @@ of 04:06 UTC): 10 kHz 26.8 (ss_cold), 8.62 (ss_hot), 0.46 (tt), 0.79 uA/V (ff_co
 
 ![The drawn CDTA](cdta_layout.png)
 
-`tools/layout_png.py` (KLayout, batch mode) from `build/layout/cdta.gds`, which `make layout` of 2026-12-24, 04:17 UTC wrote from `layout/cdta.tcl` (picture drawn 04:24 UTC): the drawn layout of one CDTA.
+`tools/layout_png.py` (KLayout, batch mode) from `build/layout/cdta.gds`, which `make layout` of 2026-12-24, 04:17 UTC wrote from `layout/cdta.tcl` (picture drawn 04:22 UTC): the drawn layout of one CDTA.
 
 ## Placement of the four CDTAs
 
