@@ -75,7 +75,7 @@ Figures from the signoff run of 2026-12-24, 02:41-02:51 UTC. The column 'from' g
 
 ![Load current over source current at the four corners](docs/ac_response.png)
 
-The curves come from the same run's ac bench (extracted cdta, drawn by `tools/plot_ac.py` through `make plots`). The extracted cdta carries each device's junctions from its drawn fingers and the quads' well junctions as capacitors (docs/layout.md). The drawn cdta is 47,997 um2 (0.048 mm2, `signoff run signoff/cdta.toml` of 2026-12-24, 02:16-02:17 UTC: SIGNOFF PASS).
+The curves come from the same run's ac bench (extracted cdta, drawn by `tools/plot_ac.py` through `make plots`). The extracted cdta carries each device's junctions from its drawn fingers and the quads' well junctions as capacitors (docs/layout.md). The drawn cdta is 48,811 um2 (0.049 mm2, `signoff run signoff/cdta.toml` of 2026-12-24, 04:17-04:18 UTC: SIGNOFF PASS).
 
 Open (`signoff/pending`, with figures; from the same run, extracted, unless named):
 

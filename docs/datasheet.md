@@ -193,6 +193,10 @@ From the signoff run of 2026-12-24, 02:41-02:51 UTC unless named. Each is on `si
   ss_hot, extracted. The noise is 88-104 nA rms against a 75 nA budget; the 1%-THD amplitude is
   39 (ss_hot, the quad's HD3) to 68 uA. Three recorded attempts on this design (docs/attempts,
   docs/dr-budget.md).
+  The supply-rejection change (MLn W=65, dn brought to dp) takes ss_cold to 50.60 dB and ss_hot
+  to 47.60 dB (sim runs of 04:25-04:40 UTC, extracted; noise 87.3 and 103.9 nA, 1%-THD amplitude
+  41.8 and 35.2 uA): the HD2 at the slow corners that MTn's larger conductance used to offset
+  (docs/failures.md, item 71). MLn at W=40 keeps the figures above and misses psr_10k at ss_cold.
 - **psr_1m** (limit 5 uA/V): 10.18 (ss_cold), 18.98 (ss_hot), 6.67 (tt), 6.26 uA/V (ff_cold),
   extracted (sim runs of 04:18 UTC). pbias's vbp line moves 0.05-0.17 V per volt of vdd against vdd,
   into vzq through qref and into the x mirrors (with vbp ideal, 0.9 and 2.4 uA/V at ss_cold and

@@ -478,8 +478,10 @@ Runs named by their UTC time on 2026-12-23/24; "schematic" and "extracted" say w
     MTn's larger conductance near triode, which offset the p side's; every change that brings the two
     together or lowers both (the n shunt at the p side's size, MLn wider, MT at L=2) loses that. The n
     shunt at L=2.8 (first kept) also loaded gn: the shape at ss_cold went 0.90 -> 1.06 dB (extracted,
-    limit 1). Fix: MLn instead (shape 0.90 dB); the THD and gain cost is kept within the rows and
-    recorded (docs/attempts/cdu.txt N14-N20).
+    limit 1). Fix: MLn instead (shape 0.90 dB). Not mended: thd at ss_cold 0.35 -> 0.70 %, at ss_hot
+    0.64 -> 0.78 % (extracted, within the 1 % rows), and so dynamic_range 54.8 -> 50.6 dB at ss_cold,
+    48.5 -> 47.6 dB at ss_hot (docs/attempts/cdu.txt N14-N21); MLn at W=40 keeps them and misses
+    psr_10k (21.6 uA/V at ss_cold, 5.5 at ss_hot).
 72. psr_1m is not met on the extracted cell (6.3 uA/V at ff_cold to 19.0 at ss_hot; schematic 1.6 to
     13.8). Causes: pbias's vbp line moves 0.05-0.17 V per volt of vdd against vdd (the 1 MHz path at
     ss_cold and ss_hot, through qref's MP1 into vzq and through the x mirrors: with vbp ideal, 0.9 and
