@@ -47,3 +47,7 @@ if 16 in fc:
     print(f"span_low = {min(fc.values()) / fc[16]:.4f}")
     print(f"span_high = {max(fc.values()) / fc[16]:.4f}")
 print(f"thd_pct = {meas.thd_pct(t['scale'], t['iload'], 1e6, 4e-6, 8):.4f}")
+# the cutoff must rise with every code step from 4 to 31: the smallest fc(k+1)/fc(k) there
+# (a code with no -3 dB point counts as 0, which fails the row)
+ratios = [fc[k + 1] / fc[k] if k in fc and k + 1 in fc else 0.0 for k in range(4, 31)]
+print(f"ratio_min = {min(ratios):.5f}")

@@ -9,7 +9,7 @@ hold the answer asked for; none returns a guess.
 from .core import (MeasError, read_wrdata, interp_db, gain_db, f3db, atten_db, peak_db,
                    butterworth_db, shape_dev_db, floor_db,
                    uniform, spectrum, tone, thd_pct, spur_dbc, im3_dbc, cubic_fit, rc_branch,
-                   overshoot_pct, settle_time,
+                   overshoot_pct, settle_time, tone_settle_time,
                    slope_at, linear_range, monotonic, integrated_noise,
                    read_noise_totals, read_subckts, noise_by_role,
                    dr_db, bisect_threshold)
@@ -17,7 +17,7 @@ from .core import (MeasError, read_wrdata, interp_db, gain_db, f3db, atten_db, p
 __all__ = ["MeasError", "read_wrdata", "interp_db", "gain_db", "f3db", "atten_db", "peak_db",
            "butterworth_db", "shape_dev_db", "floor_db",
            "uniform", "spectrum", "tone", "thd_pct", "spur_dbc", "im3_dbc", "cubic_fit", "rc_branch",
-           "overshoot_pct", "settle_time",
+           "overshoot_pct", "settle_time", "tone_settle_time",
            "slope_at", "linear_range", "monotonic", "integrated_noise",
            "read_noise_totals", "read_subckts", "noise_by_role", "dr_db",
            "bisect_threshold"]

@@ -364,6 +364,29 @@ def settle_time(t, x, final, tol, t_from):
     return float(t[k + 1] - t_from)
 
 
+
+def tone_settle_time(t, x, f, t_from, t_to, ref_amp, tol_db):
+    """Time after t_from until the amplitude of the component at f, taken over each whole
+    period of f from t_from up to t_to, stays within tol_db of ref_amp.
+
+    Returns the end of the last period outside the band, less t_from (0 when every period is
+    inside); fails when the last period before t_to is still outside (it never settles)."""
+    if ref_amp <= 0 or tol_db <= 0:
+        raise MeasError("need a positive reference amplitude and tolerance")
+    periods = int(math.floor((t_to - t_from) * f + 1e-9))
+    if periods < 2:
+        raise MeasError("fewer than two periods between t_from and t_to")
+    out = []
+    for k in range(periods):
+        a = tone(t, x, f, t_from + k / f, 1)
+        if a <= 0 or abs(20 * math.log10(a / ref_amp)) > tol_db:
+            out.append(k)
+    if not out:
+        return 0.0
+    if out[-1] == periods - 1:
+        raise MeasError("the tone is still outside the band in the last period")
+    return float((out[-1] + 1) / f)
+
 # ---------------------------------------------------------------- transfer curves
 
 def _check_curve(v, i):

@@ -327,6 +327,35 @@ def test_settle_time_never_settles_fails():
         meas.settle_time(t, x, 2e-3, 0.02, 0.0)
 
 
+
+def _tone_with_envelope(env):
+    t = np.linspace(0, 20e-6, 40001)
+    return t, env(t) * np.sin(2 * math.pi * 1e6 * t)
+
+
+def test_tone_settle_time_rising_and_overshooting():
+    # envelope 1 - exp(-(t - 2 us) / 1 us): the period from 1 to 2 us after the start averages
+    # 0.77 (out of 1 dB), the next 0.92 (in): settled 2 us after the start
+    t, x = _tone_with_envelope(lambda t: 1 - np.exp(-np.clip(t - 2e-6, 0, None) / 1e-6))
+    assert meas.tone_settle_time(t, x, 1e6, 2e-6, 18e-6, 1.0, 1.0) == pytest.approx(2e-6, rel=1e-6)
+    # from above: 1 + 2 exp(-(t - 2 us) / 1 us) stays over +1 dB one period longer
+    t, y = _tone_with_envelope(lambda t: 1 + 2 * np.exp(-np.clip(t - 2e-6, 0, None) / 1e-6))
+    assert meas.tone_settle_time(t, y, 1e6, 2e-6, 18e-6, 1.0, 1.0) == pytest.approx(3e-6, rel=1e-6)
+    # a reference twice as large: the steady tone sits 6 dB low and never enters the band
+    with pytest.raises(MeasError):
+        meas.tone_settle_time(t, x, 1e6, 2e-6, 18e-6, 2.0, 1.0)
+
+
+def test_tone_settle_time_bad_input_fails():
+    t, x = _tone_with_envelope(lambda t: np.ones_like(t))
+    assert meas.tone_settle_time(t, x, 1e6, 2e-6, 18e-6, 1.0, 1.0) == 0.0
+    with pytest.raises(MeasError):
+        meas.tone_settle_time(t, x, 1e6, 2e-6, 18e-6, 0.0, 1.0)
+    with pytest.raises(MeasError):
+        meas.tone_settle_time(t, x, 1e6, 2e-6, 2.5e-6, 1.0, 1.0)
+    with pytest.raises(MeasError):
+        meas.tone_settle_time(t, x, 1e6, 2e-6, 30e-6, 1.0, 1.0)
+
 # ------------------------------------------------------------ transfer curves
 
 def test_slope_and_linear_range_of_known_cubic():

@@ -1,0 +1,32 @@
+* pdown: code 0 turns the filter off. The supply, vcm and iref ramp up over 1 us with every code
+* pin at vss; the supply current is the mean over 16-20 us (a transient, not an operating
+* point: a latch-free power-down must reach its state from the ramp). Also the current that
+* the filter draws from vcm and the iref pin's voltage while off.
+.include ../spice/pawl_ladder.spice
+.include dut.spice
+vdd vdd 0 pwl(0 0 1u {vdd})
+vvcm vcm 0 pwl(0 0 1u {vcm})
+iiref iref 0 pwl(0 0 1u 20u)
+vc4 code4 0 0
+vc3 code3 0 0
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
+isig vcm iin dc 0
+.save i(vdd) i(vvcm) v(iref)
+.control
+set num_threads=1
+tran 10n 20u 0 10n
+let idd = -i(vdd)
+let ivcm = -i(vvcm)
+meas tran idd_avg avg idd from=16u to=20u
+meas tran ivcm_avg avg ivcm from=16u to=20u
+meas tran viref avg v(iref) from=16u to=20u
+let idd_off_ua = idd_avg*1e6
+let ivcm_off_ua = ivcm_avg*1e6
+let iref_pin_off_mv = viref*1e3
+echo "idd_off_ua = $&idd_off_ua"
+echo "ivcm_off_ua = $&ivcm_off_ua"
+echo "iref_pin_off_mv = $&iref_pin_off_mv"
+.endc
+.end
