@@ -464,3 +464,39 @@ Runs named by their UTC time on 2026-12-23/24; "schematic" and "extracted" say w
     devices, so another netlist is another set of 30 samples; with a DC-gain sigma near 0.2 dB and
     a cutoff spread near +-10 %, the rows sit at their edges. Fix: the MIMs 1 % larger (f3db over
     mismatch 3.548-6.460 MHz); dc_gain_mismatch is back on signoff/pending.
+
+## pbias, fifth pass: the vbp generator, power-down, the start-up assist (design review R11, R12)
+
+Runs of 2026-12-24 on the schematic cdta (operating points of the whole filter, and signoff sim runs).
+
+70. The common-gate vbp generator put vbp at 16 mV at ss_hot (operating point, about 03:36 UTC).
+    - Cause: the common gate MCG's body on vdd raised its VSG (body effect) and held MPP's drain at
+      1.28 V, leaving MPP 0.34 V: MPP in triode, the loop drove vbp to the rail.
+    - Fix: MCG's body on its source (an n-well of its own): the drain sits at 0.92-1.31 V.
+71. The x mirror's diode/tail ratio fell from 1.39 to 1.26 over the codes at tt (about 03:38 UTC).
+    - Cause: MPP's drain was held at a fixed level while the x mirrors' da rises with the code
+      (VGS of MN1): MP1's VSD fell from 1.0 to 0.55 V against MPP's fixed 0.8 V (L = 2).
+    - Fix: MCG at W=4 L=2, whose VSG grows with its coded current as da does.
+72. The ratio fell by 10 % more at ff_cold, code 31 (about 03:40 UTC).
+    - Cause: the vbq diode's cascode (W=4) squeezed the diode's VDS to 0.16 V at code 31, while the
+      tails sit at 0.42 V: the tails ran 10 % above the unit current.
+    - Fix: the cascode at W=16 (MQ2C scaled with it).
+73. Power-up took 4.9 us at ss_cold (startup bench, prototype, about 03:42 UTC).
+    - Cause: vbp starts at vdd and only MQ0 (0.6 of a unit) pulled it down: 0.2 V/us on 20 pF.
+    - Fix: a slew aid (MKI, MKU, MKD) pulls vbp down while MPP's drain is low: 2.5-4.0 us.
+74. The filter settled at 6.2 mA with vbp at 8 mV (about 03:44 UTC).
+    - Cause: the slew aid's node was named ns, the core's source node: the aid shorted the core.
+    - Fix: the node renamed (nk). Every new net name is now checked against the cell's nets.
+75. With the diode current at 1.37 times the tail, the cutoff folded at ss_hot above code 17 (trim,
+    ss_hot, 03:47 UTC): 4.44 MHz at most, THD at the trimmed code 1.19 %.
+    - Cause: at 1.62 V, 85 C the x mirror's MP1 leaves saturation (its VSD is vdd - VGS(MN1)); in
+      triode it shunts da and the port's two paths part. The old generator starved there and so
+      kept MP1 saturated by accident.
+    - Fix: a headroom limiter (MPR, MXD, MLF) that lowers the ratio where MP1 nears the edge of
+      saturation: the cutoff rises with every code (ratio_min 1.0107), THD 0.50 % at the trimmed code.
+76. A limiter that fed vbp limited nothing (about 03:50 UTC).
+    - Cause: at equilibrium MPP carries MQ2's and MQ0's currents whatever else feeds vbp.
+    - Fix: the limiter feeds MQ2 beside its cascode (drain on nq2), so MPP is asked for less.
+77. A limiter on 4 vbp units was too weak (trim, ss_hot, 03:58 UTC): THD 0.92 % at the trimmed code.
+    - Cause: the replica's current (4 units) bounds what the limiter can take from MQ2.
+    - Fix: 8 units (MPR W=16) and MXD W=2.5: THD 0.50-0.53 % at the trimmed code at ss_hot.
