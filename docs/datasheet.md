@@ -47,7 +47,7 @@ Subcircuit `pawl_ladder iin iout vcm iref code4 code3 code2 code1 code0 vdd vss`
 | iout | current out | current into a load at vcm; DC current gain 0 dB (row dc_gain, +-0.5 dB) | the next stage's input, 1 kOhm \|\| 0.5 pF to vcm; driven by CDTA4's output pair xo1 + xo2 |
 | vcm | voltage in | vdd/2: 0.81 V at 1.62 V, 0.9 V at 1.8 V, 0.99 V at 1.98 V | a mid-rail source off the IP; inside, the gates of each cdu's level-shift sources and the sources of its follower-gate replica, whose bias current it carries; the source and load impedances at iin and iout return to it |
 | iref | current, drawn out | 20 uA; the pin sits at vdd - VSG less a series switch's drop, at least 0.4 V (0.4365 V at ss_cold, 4 mV under the diode; schematic operating point, 2026-12-24); at code 0 the switch opens and an NMOS holds the pin at vss (-3 to -6 mV with the 20 uA sink), so the sink's current comes from vss, not vdd | an external 20 uA sink to vss; loads it with pbias's PMOS diode to vdd (16 fingers at 1.25 uA), the reference of the fixed lines (5 uA a unit) |
-| code4..code0 | logic in, static | vss or vdd; code 16 (10000) is nominal; every code from 1 to 31 sets the current, and the cutoff rises with every code from 4 to 31 at every corner (smallest step fc(k+1)/fc(k) 1.011-1.024; trim bench on the schematic cdta, 2026-12-24, 04:23-04:26 UTC). Code 0 is power-down: supply current 0.0004-0.016 uA at the four corners and 0.004-0.41 uA with each taken to 85 C (fast, 1.98 V, 85 C the most), the current from vcm below 0.005 uA (pdown bench, schematic, 04:16-04:17 UTC); from code 0 to code 16 the 1 MHz gain is back within 1 dB in 1-3 us (wake bench, schematic, 04:17-04:19 UTC) | static levels from off the IP; loads: the gates of pbias's bit switches and its code-0 detector (a 5-input NOR); the coded lines are code/16 x 5 uA a unit x t(T), t from a MOS-only PTAT core |
+| code4..code0 | logic in, static | vss or vdd; code 16 (10000) is nominal; every code from 1 to 31 sets the current, and the cutoff rises with every code from 4 to 31 at every corner (smallest step fc(k+1)/fc(k) 1.012-1.024; THD at the trimmed code 0.35-0.66 %; trim bench on the schematic cdta, 2026-12-24, 05:06-05:11 UTC). Code 0 is power-down: supply current 0.0004-0.016 uA at the four corners and 0.016-0.41 uA with each taken to 85 C (fast, 1.98 V, 85 C the most), the current from vcm below 0.005 uA (pdown bench, schematic, 05:15-05:16 UTC); from code 0 to code 16 the 1 MHz gain is back within 1 dB in 1-3 us (wake bench, schematic, 05:16-05:19 UTC) | static levels from off the IP; loads: the gates of pbias's bit switches and its code-0 detector (a 5-input static NOR); the coded lines are code/16 x 5 uA a unit x t(T), t from a MOS-only PTAT core |
 | vdd | supply | 1.62 to 1.98 V | the supply; at most 8 mW at 1.8 V, 27 C (row power) |
 | vss | ground | 0 V | the MIMs' bottom plates and the substrate |
 
@@ -199,3 +199,15 @@ Not met, and gated by no row:
   amplitude, IM3) are optimistic (docs/records.md).
 - **The well junctions** are in the simulated extraction as linear capacitors at the typical
   corner; their voltage dependence and corner spread are left out (docs/layout.md).
+- **The x mirrors' diode current against the tail over the whole code range.** pbias makes a vbp
+  unit 1.078 vbq units, so each x mirror's diode (MN1) carries 1.37 times its quad's share into da
+  at low codes; the design target is at least 1.3 up to code 31. It holds at ff_cold over codes
+  1-31 (1.317-1.369), at ss_cold over codes 2-28 (1.22 at code 1, 1.23 at code 31), at tt up to
+  code 19 (1.01 at code 31) and at ss_hot up to code 10 (1.03 at code 16, 0.66 at code 31)
+  (operating points of the whole filter, schematic cdta, 2026-12-24, 05:05 UTC; deck
+  benches/blocks/pbias_xratio.sp). The cause is the x mirror's own headroom: MP1's VSD is vdd -
+  VGS(MN1), and with more diode current MP1 leaves saturation at 1.62 V, 85 C from about code 17,
+  where its drain shunts da and the cutoff folds (11 % from 5 MHz at best). pbias's limiter
+  (MPR, MXD, MLF) lowers the ratio where MP1 nears the edge; it acts with about 0.2-0.3 V of
+  VSD margin still left, which costs the ratio at tt above code 19, and it must act that early for
+  the quad's linear range at 85 C, 1.62 V (103 mV, limit 100).

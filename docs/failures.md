@@ -500,3 +500,9 @@ Runs of 2026-12-24 on the schematic cdta (operating points of the whole filter, 
 77. A limiter on 4 vbp units was too weak (trim, ss_hot, 03:58 UTC): THD 0.92 % at the trimmed code.
     - Cause: the replica's current (4 units) bounds what the limiter can take from MQ2.
     - Fix: 8 units (MPR W=16) and MXD W=2.5: THD 0.50-0.53 % at the trimmed code at ss_hot.
+78. With MXD at W=2.5 the quad's linear range at 85 C, 1.62 V fell to 97.9-98.3 mV (rows
+    quad_linear_range_lowhot, limit 100; quad bench, signoff sim of 04:46-04:52 UTC).
+    - Cause: at 1.62 V, 85 C and code 16 the limiter had not acted yet, so the x mirror's MP1 ran at
+      1.37 x the tail with little VSD left, and qref's vzq rose 14 mV with the vbp current; a swing
+      of z then took MP1 to the edge sooner.
+    - Fix: MXD W=2, so the limiter acts one step earlier: 103.2-103.9 mV (as before this pass).
