@@ -202,12 +202,12 @@ Not met, and gated by no row:
 - **The x mirrors' diode current against the tail over the whole code range.** pbias makes a vbp
   unit 1.078 vbq units, so each x mirror's diode (MN1) carries 1.37 times its quad's share into da
   at low codes; the design target is at least 1.3 up to code 31. It holds at ff_cold over codes
-  1-31 (1.317-1.369), at ss_cold over codes 2-28 (1.22 at code 1, 1.23 at code 31), at tt up to
-  code 19 (1.01 at code 31) and at ss_hot up to code 10 (1.03 at code 16, 0.66 at code 31)
-  (operating points of the whole filter, schematic cdta, 2026-12-24, 05:05 UTC; deck
+  1-31 (1.318-1.369), at ss_cold over codes 2-30 (1.22 at code 1, 1.29 at code 31), at tt up to
+  code 21 (1.07 at code 31) and at ss_hot up to code 11 (1.09 at code 16, 0.69 at code 31)
+  (operating points of the whole filter, schematic cdta, 2026-12-24, 05:37 UTC; deck
   benches/blocks/pbias_xratio.sp). The cause is the x mirror's own headroom: MP1's VSD is vdd -
   VGS(MN1), and with more diode current MP1 leaves saturation at 1.62 V, 85 C from about code 17,
   where its drain shunts da and the cutoff folds (11 % from 5 MHz at best). pbias's limiter
   (MPR, MXD, MLF) lowers the ratio where MP1 nears the edge; it acts with about 0.2-0.3 V of
-  VSD margin still left, which costs the ratio at tt above code 19, and it must act that early for
-  the quad's linear range at 85 C, 1.62 V (103 mV, limit 100).
+  VSD margin still left, which costs the ratio at tt above code 21, and it must act that early for
+  the quad's linear range at 85 C, 1.62 V (101.7-103.2 mV, limit 100).
