@@ -535,7 +535,7 @@ Runs of 2026-12-24 on the schematic cdta (operating points of the whole filter, 
       1.37 x the tail with little VSD left, and qref's vzq rose 14 mV with the vbp current; a swing
       of z then took MP1 to the edge sooner.
     - Fix: MXD W=2, so the limiter acts one step earlier: 103.2-103.9 mV (as before this pass).
-79. With MXD at W=2 the quad's linear range at fast, 85 C, 1.62 V came to 99.7 mV (quad, ff_cold at
+83. With MXD at W=2 the quad's linear range at fast, 85 C, 1.62 V came to 99.7 mV (quad, ff_cold at
     85 C 1.62 V, signoff sim of 05:22-05:25 UTC; 100.2 with W=2.5, 100.4 before this pass).
     - Cause: there the limiter already acts at code 16 and took the diode current to 1.055 x the tail
       (1.073 before this pass); the range's end at fast, hot is set by the diode current, not by MP1.
