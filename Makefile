@@ -23,25 +23,26 @@ build/netlists/cdta.spice: build/netlists/cdu.spice build/netlists/quad.spice bu
 
 netlists: build/netlists/cdta.spice
 
-# the drawn CDTA: build/layout/cdta.gds and .mag from the Magic script (sizes in its table)
+# the drawn cells: build/layout/CELL.gds from layout/CELL.tcl (sizes in its table; what the
+# scripts share is in layout/common.tcl), their Magic cells in build/layout/CELL/
 MAGIC := magic -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole
-layout: build/layout/cdta.gds
-build/layout/cdta.gds: layout/cdta.tcl
+DRAWN := cdta
+layout: $(DRAWN:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
-	$(MAGIC) layout/cdta.tcl > build/layout/cdta.log 2>&1 || { tail -20 build/layout/cdta.log; exit 1; }
-	@grep '^cdta:' build/layout/cdta.log
+	$(MAGIC) layout/$*.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@grep '^$*:' build/layout/$*.log
 	@test -s $@ || { echo "no $@"; exit 1; }
 
-# the extracted CDTA that the rows simulate: Magic's extraction (signoff extract, with its LVS
+# the extracted cells that the rows simulate: Magic's extraction (signoff extract, with its LVS
 # match), each device's parallel fingers joined into one multi-finger device with the junctions
-# of its drawn fingers (build/layout/cdta.fingers, written by the layout script; fails, naming
-# the device, where the two disagree); build/pex/cdta_wells.spice adds the wells' junctions as
-# the kit's diodes, which signoff's pex check refuses in the netlist the rows simulate
-extract: build/pex/cdta.spice
-build/pex/cdta.spice: build/layout/cdta.gds build/netlists/cdta.spice tools/merge_fingers.py
+# of its drawn fingers (build/layout/CELL.fingers, written by the layout script; fails, naming
+# the device, where the two disagree), and the wells' junctions as capacitors
+extract: $(DRAWN:%=build/pex/%.spice)
+build/pex/%.spice: build/layout/%.gds build/netlists/%.spice tools/merge_fingers.py
 	@mkdir -p build/pex
-	signoff extract -D pex= signoff/cdta.toml cdta
-	$(PYTHON) tools/merge_fingers.py build/extracted/cdta.spice build/layout/cdta.fingers $@ || { rm -f $@; exit 1; }
+	signoff extract -D pex= signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice build/layout/$*.fingers $@ || { rm -f $@; exit 1; }
 
 # the Verilog-A CDTA model compiled by OpenVAF (the .osdi stays in build/)
 model: build/model/cdta.osdi
