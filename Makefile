@@ -26,7 +26,7 @@ netlists: build/netlists/cdta.spice
 # the drawn cells: build/layout/CELL.gds from layout/CELL.tcl (sizes in its table; what the
 # scripts share is in layout/common.tcl), their Magic cells in build/layout/CELL/
 MAGIC := magic -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole
-DRAWN := cdta
+DRAWN := cdta qref
 layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
