@@ -23,10 +23,17 @@ build/netlists/cdta.spice: build/netlists/cdu.spice build/netlists/quad.spice bu
 
 netlists: build/netlists/cdta.spice
 
+# pbias as drawn: its schematic without the estimated wire loads (Cw*, 50 fF on each bias line),
+# which the drawn cell's extraction replaces; LVS and the extracted pbias are judged against it
+build/netlists/pbias_drawn.spice: build/netlists/pbias.spice
+	grep -v '^Cw' $< > $@
+
+netlists: build/netlists/pbias_drawn.spice
+
 # the drawn cells: build/layout/CELL.gds from layout/CELL.tcl (sizes in its table; what the
 # scripts share is in layout/common.tcl), their Magic cells in build/layout/CELL/
 MAGIC := magic -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole
-DRAWN := cdta qref
+DRAWN := cdta qref pbias
 layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
@@ -39,7 +46,8 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 # of its drawn fingers (build/layout/CELL.fingers, written by the layout script; fails, naming
 # the device, where the two disagree), and the wells' junctions as capacitors
 extract: $(DRAWN:%=build/pex/%.spice)
-build/pex/%.spice: build/layout/%.gds build/netlists/%.spice tools/merge_fingers.py
+build/pex/pbias.spice: build/netlists/pbias_drawn.spice
+$(DRAWN:%=build/pex/%.spice): build/pex/%.spice: build/layout/%.gds build/netlists/%.spice tools/merge_fingers.py
 	@mkdir -p build/pex
 	signoff extract -D pex= signoff/$*.toml $*
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice build/layout/$*.fingers $@ || { rm -f $@; exit 1; }

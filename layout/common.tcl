@@ -326,7 +326,7 @@ proc row {name kind groups ringnets {pocket 0}} {
     via 1 [expr {$a - 0.17}] [dict get $by $n]
     if {$kind eq "p"} {rect nwell [expr {$a0 - 0.2}] [expr {$y0 - 0.2}] [expr {$b0 + 0.2}] [expr {$y1 + 0.2}]}
     if {$kind ne "p"} {rect pwell [expr {$a0 - 0.1}] [expr {$y0 - 0.1}] [expr {$b0 + 0.1}] [expr {$y1 + 0.1}]}
-    if {[dict get $xmax $n] < $a} {dict set xmax $n $a}
+    if {![dict exists $xmax $n] || [dict get $xmax $n] < $a} {dict set xmax $n $a}
   }
   set left [expr {[lindex [lindex $rings 0] 0] - 0.34}]
   # ---- pockets: deep n-well over the groups, n-well frame and n-well between them
@@ -497,6 +497,16 @@ proc stack {name rowlist} {
     set ox [expr {$X0 - $left}]
     box values 0 0 0 0
     getcell $r child 0 0 parent [um $ox] [um $oy]
+    # two PMOS rows one on the other: their n-wells (0.1 um in from the bars' left end, the
+    # row's box elsewhere) join across the gap where both are
+    set kind [lindex [dict get $RKIND $r] 0]
+    set nw [list [expr {$ox + $left + 0.1}] $y [expr {$ox + [lindex $bb 2]}] [expr {$y + [lindex $bb 3] - [lindex $bb 1]}]]
+    if {$kind eq "p" && [info exists lastnw] && $lastkind eq "p"} {
+      rect nwell [expr {max([lindex $lastnw 0], [lindex $nw 0])}] [lindex $lastnw 3] \
+          [expr {min([lindex $lastnw 2], [lindex $nw 2])}] [lindex $nw 1]
+    }
+    set lastkind $kind
+    set lastnw $nw
     if {![info exists ROWY($r)]} {set ROWY($r) $oy}
     lappend PLACED [list $r $map $ox $oy $y $bb]
     foreach {n by} [dict get $R($r) bars] {
