@@ -234,28 +234,18 @@ set PORTS {iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf 
 trunks $PORTS [list * vss {vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf}]
 finish pbias $PORTS
 
-# centroids of the matched devices against the middle of their array (um): in x against the
-# mean of the rows' middles, in y (each finger at its row's height) against the middle of the
-# array's extent
+# centroids of the matched devices (um), each finger at its place in x and at its row's height
+# in y, against the first device's (the core copy MP1, the core's MN1): the rows are mirrored
+# in x, so a residue in x comes from rows of unlike width (an odd finger's breaks), one in y from
+# rows of unlike height (a net more or less among the bars)
 foreach {arr devs} [list $PMORDER {MP1 MP2 MP3 MP4 MPD0 MPD1 MPD2 MPD3 MPD4} $NKORDER {MN1 MN2 MNV}] {
-  set mids {}
-  foreach r $arr {
-    set xs {}
-    foreach d $devs {if {[info exists FX($r,$d)]} {lappend xs {*}$FX($r,$d)}}
-    lappend mids [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-  }
-  set xm [expr {[::tcl::mathop::+ {*}$mids] / [llength $mids]}]
-  foreach p $PLACED {
-    lassign $p r map ox oy y bb
-    if {$r eq [lindex $arr 0]} {set y0 $y}
-    if {$r eq [lindex $arr end]} {set y1 [expr {$y + [lindex $bb 3] - [lindex $bb 1]}]}
-  }
-  set ym [expr {($y0 + $y1) / 2.0}]
-  puts -nonewline "centroids [lindex $arr 0]..[lindex $arr end]:"
-  foreach d $devs {
+  set ref [lindex $devs 0]
+  set xr [centroid $arr $ref]
+  set yr [ycentroid $arr $ref]
+  puts -nonewline "centroids [lindex $arr 0]..[lindex $arr end] against $ref:"
+  foreach d [lrange $devs 1 end] {
     set rs [lmap r $arr {expr {[info exists FX($r,$d)] ? $r : [continue]}}]
-    set fw [expr {double([lindex $D($d) 1]) / [lindex $D($d) 3]}]
-    puts -nonewline [format " %s %+.2f,%+.2f" $d [expr {[centroid $rs $d] - $xm}] [expr {[ycentroid $rs $d] + $fw / 2.0 - $ym}]]
+    puts -nonewline [format " %s %+.2f,%+.2f" $d [expr {[centroid $rs $d] - $xr}] [expr {[ycentroid $rs $d] - $yr}]]
   }
   puts ""
 }
