@@ -497,11 +497,13 @@ proc stack {name rowlist} {
     set ox [expr {$X0 - $left}]
     box values 0 0 0 0
     getcell $r child 0 0 parent [um $ox] [um $oy]
-    # two PMOS rows one on the other: their n-wells (0.1 um in from the bars' left end, the
-    # row's box elsewhere) join across the gap where both are
+    # two PMOS rows one on the other with their wells on one net: their n-wells (0.1 um in from
+    # the bars' left end, the row's box elsewhere) join across the gap where both are (a PMOS row
+    # on a well of its own needs a row of another kind on each side)
     set kind [lindex [dict get $RKIND $r] 0]
+    set kind "$kind:[lindex [dict get $RKIND $r] 1]"
     set nw [list [expr {$ox + $left + 0.1}] $y [expr {$ox + [lindex $bb 2]}] [expr {$y + [lindex $bb 3] - [lindex $bb 1]}]]
-    if {$kind eq "p" && [info exists lastnw] && $lastkind eq "p"} {
+    if {[string match p:* $kind] && [info exists lastnw] && $lastkind eq $kind} {
       rect nwell [expr {max([lindex $lastnw 0], [lindex $nw 0])}] [lindex $lastnw 3] \
           [expr {min([lindex $lastnw 2], [lindex $nw 2])}] [lindex $nw 1]
     }

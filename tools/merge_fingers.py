@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Join the parallel fingers of the extracted CDTA into multi-finger devices, with the junctions
-the drawn fingers have (make extract).
+"""Join the parallel fingers of an extracted drawn cell (cdta, pbias, qref) into multi-finger
+devices, with the junctions the drawn fingers have (make extract).
 
 Magic extracts one transistor for each finger that the layout script draws: about 950 for
 one CDTA, against about 80 multi-finger devices in the schematic, and a transient of the
@@ -13,8 +13,8 @@ scales with the total area. Every net, port and capacitor of Magic's netlist is 
 
 Junctions. Magic gives a net's diffusion to the devices on it as it finds them: the n-tap
 rings on vdd land on one idle finger (hundreds of um2, a junction the chip lacks). So the
-junctions written here are the fingers' own, from the table that layout/cdta.tcl writes
-(build/layout/cdta.fingers): each finger's diffusion each side of its gate, whole at a
+junctions written here are the fingers' own, from the table that the cell's layout script writes
+(build/layout/CELL.fingers, layout/common.tcl): each finger's diffusion each side of its gate, whole at a
 diffusion's end and half where a neighbour shares the contact. The merge fails, naming the
 device, when an extracted device's fingers are not all in that table (or drawn fingers are
 missing from the extraction), and when a device's junction as written exceeds what its
@@ -22,7 +22,7 @@ fingers can have (both diffusions of every finger whole). Where Magic's own figu
 device exceeds that bound, the surplus is printed by net, beside the tap diffusion drawn on
 that net, and not written.
 
-The pockets' p-well to deep n-well junctions (nodes a and b of each quad, cathode vdd) and
+The pockets' p-well to deep n-well junctions (nodes a and b of each quad, qref's a; cathode vdd) and
 the deep n-well to substrate junction are not devices in the C extraction. They are written
 into OUT as capacitors, as Magic writes every other parasitic: each one the capacitance of the
 kit's diode (sky130_fd_pr__model__parasitic__diode_pw2dn, ..._ps2dn) with the drawn well's
@@ -102,7 +102,7 @@ def junction_caps(wells, work):
     """The capacitance of each well junction: the kit's diode alone, tt, 27 C, reverse biased."""
     os.makedirs(work, exist_ok=True)
     kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
-    lines = ["* well junctions of the drawn cdta (tools/merge_fingers.py)",
+    lines = [f"* well junctions of {os.path.basename(work).replace('junctions_', '')} (tools/merge_fingers.py)",
              f".lib {kit}/sky130.lib.spice tt", ".temp 27", "vc c 0 1.8"]
     for k, (_, _, _, model, area, perim) in enumerate(wells):
         bias = 0.4 if model == PW2DN else 0.0
@@ -227,7 +227,7 @@ def main():
     wells = [(f"Cwell{k}", net, "vdd", PW2DN, a, p) for k, (net, (a, p)) in enumerate(sorted(pwell.items()))]
     if dnwell[0] > 0:
         wells.append((f"Cwell{len(pwell)}", "vss", "vdd", PS2DN, dnwell[0], dnwell[1]))
-    caps = junction_caps(wells, os.path.join(os.path.dirname(out) or ".", "junctions"))
+    caps = junction_caps(wells, os.path.join(os.path.dirname(out) or ".", "junctions_" + os.path.basename(out).rsplit(".", 1)[0]))
     diodes = [f"{name} {a} {c} {cap:.4e}" for (name, a, c, _, _, _), cap in zip(wells, caps)]
     for item in body:
         if isinstance(item, tuple):
