@@ -464,3 +464,23 @@ Runs named by their UTC time on 2026-12-23/24; "schematic" and "extracted" say w
     devices, so another netlist is another set of 30 samples; with a DC-gain sigma near 0.2 dB and
     a cutoff spread near +-10 %, the rows sit at their edges. Fix: the MIMs 1 % larger (f3db over
     mismatch 3.548-6.460 MHz); dc_gain_mismatch is back on signoff/pending.
+70. The first drawn qref failed DRC (signoff run signoff/qref.toml, 2026-12-24 03:34 UTC): nwell.7 (deep
+    n-well to n-well under 4.5 um), nwell.2a and hvi.5 between the replica's pocket and the PMOS row on it;
+    m1.4/m1.5 at the resistor guard ring's contact strip; m3.6 at the resistor's via stacks. Causes: the
+    pocket lay directly under a PMOS row (the cdta parts them with NMOS rows); the strip was placed from the
+    resistor cell's fixed box, not its ring; via2 and via3 pads alone leave 0.16 um2 of metal3. Fix: the NMOS
+    row between the pocket and the PMOS row, the strip on the measured ring, 0.4 x 0.8 um of metal3 at each
+    stack: DRC 0 (03:35).
+71. The drawn pbias failed LVS at once: "the schematic holds ideal elements" (Cw1-Cw8, the estimated wire
+    loads of pbias.sch; 03:38). Cause: a drawn cell keeps no wire loads. Fix: make netlists writes
+    build/netlists/pbias_drawn.spice without them, against which pbias is judged and extracted, until the
+    schematic drops them.
+72. The first drawn pbias failed DRC (03:38): nwell.2a and hvi.5 between PMOS rows stacked on one another,
+    their n-wells 0.2 um apart (the cdta never stacks two PMOS rows), and LU.3 (p-diffusion over 15 um from
+    an n-tap) in a PMOS row with 13 bars under its fingers. Fix: the column joins the n-wells of two PMOS
+    rows on one net across the gap; the small PMOS devices in two rows. DRC 0 (03:39).
+73. A mirrored row of pbias's mirror array came out 11 um narrower than its original (make layout, 03:37).
+    Cause: after a diffusion break the row turns a pair D S S D, so every later pair breaks too; an odd
+    finger in mid row broke the run one way and not the other. Fix: the pairs run between idle fingers on
+    the common source, and an odd finger sits at a row's end between idle fingers on its drain and on the
+    source: every contact shared, mirrored rows as wide as their originals.

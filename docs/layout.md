@@ -5,8 +5,11 @@
 fingers, tails of 10 units, cascoded NMOS mirror with its phase-lead MIM; cdu with the wider
 PMOS output cascode). It places the kit's device generators (one finger a
 cell), its own finger orders, and its own wires. `make layout` runs it and writes
-`build/layout/cdta.gds` and `.mag`, and `build/layout/cdta.fingers`, the table of every
-drawn finger's diffusion, the taps and the wells that `make extract` reads.
+`build/layout/cdta.gds` (its Magic cells in `build/layout/cdta/`), and `build/layout/cdta.fingers`,
+the table of every drawn finger's diffusion, the taps and the wells that `make extract` reads.
+What the drawn cells share (the finger, the row, the column, the trunks, the ports) is in
+`layout/common.tcl`, which `cdta.tcl`, `qref.tcl` and `pbias.tcl` source; the bias cells are
+described at the end of this page.
 `signoff/cdta.toml` judges the cell alone: DRC, LVS, extraction and one row at every
 locked corner.
 
@@ -290,3 +293,135 @@ and the bias at one end, -4.2 % at a 600 um pitch, -0.01 % with the bias in the 
 row (2026-12-23 09:40 UTC, cells of the second pass). Placement rule: the four CDTAs in one
 row, ladder order, same orientation, at the cell's own pitch, with pbias and qref at the
 middle of the row and the bias lines run alongside.
+
+# The drawn bias cells: qref and pbias
+
+`layout/qref.tcl` and `layout/pbias.tcl` draw the two bias cells in the manner of the cdta: a
+device table at the top, the kit's generators one finger a cell, the cell's own finger orders
+and matching arrays, rows stacked in one column with their bars to a metal3 channel on the
+left, ports labelled on metal3 at the top of their trunks. They source `layout/common.tcl` as
+`cdta.tcl` does (the cdta draws the same cells as before the move: every Magic cell equal but
+its timestamp, and `signoff/cdta.toml` SIGNOFF PASS at 47,997 um2). `make layout` draws all
+three, `make extract` extracts all three (build/pex/CELL.spice, tools/merge_fingers.py), and
+`signoff/qref.toml` and `signoff/pbias.toml` judge each cell alone (kind analog, the copied
+`signoff/cdta.limits.toml`: the lock's corners for a drawn cell).
+
+## qref
+
+![The drawn qref](qref_layout.png)
+
+**Area:** 89.2 um x 169.2 um = 15,101 um2 (`make layout`; signoff's figure `qref.area_um2` =
+15,108).
+
+**Rows, bottom up.** The vzq decoupling MOS capacitors MC1 and MC2 (8 fingers of 25 um x 20 um
+each) in four rows of four fingers (84.5 um x 28.7 um), MC3 on vzqo (4 fingers of 14 um x 20 um)
+in the fifth; then the three small rows at the left: the replica's pocket qQ (29.8 um x 14.3 um),
+the tail replica qN, the vbp copies qP. The poly arm RF (res_high_po_1p41, L = 9.8 um, in the
+generator's own p-tap guard ring, tied to vss) sits right of the small rows; its two ends and
+its ring reach their trunks on metal4 over the rows (which hold metal1 and metal2 only).
+
+**The replica MR is matched to the quads it copies.** It is the quads' small device drawn as
+they are in the cdta: nfet_01v8_lvt at L = 2, body on its source node a, in an isolated p-well
+of its own in deep n-well, with a p-tap ring on a, an n-well frame around it tapped to vdd at
+both ends, and an idle finger on its drain net (vzq) at each end, so every one of its 8 fingers
+has a neighbour on each side, as the quads' fingers have. The finger is 5.2 um wide against
+the quads' 2.6 um (M1, M2) and 2.63 um (M3, M4): the schematic's nf = 8 keeps the rest density
+(41.6 um at 40 uA = 5.2 um at 5 uA) in wider fingers. MB, the tail's headroom replica, is drawn
+in the tails' own finger (W = 4, L = 4) between idle fingers on vss, as the tails are; MP1 in
+the x ports' vbp unit finger (W = 2, L = 2) between idle fingers on vdd. The NMOS row qN parts
+the pocket's deep n-well from the PMOS row's n-well (4.5 um at least).
+
+**Wells in the extraction.** The pocket's p-well (304.8 um2, 76.1 um) is a junction from a to
+vdd, written as 98 fF into `build/pex/qref.spice`; the deep n-well (387.5 um2) 66 fF from vss to
+vdd, as the cdta's (tools/merge_fingers.py).
+
+**DRC and LVS.** 0 errors in the kit's KLayout deck and in Magic's full rules, an LVS match by
+netgen against `build/netlists/qref.spice` (`signoff run signoff/qref.toml`, 2026-12-24 03:40 UTC,
+SIGNOFF PASS).
+
+**Row `qref_replica_a`** (bench `benches/blocks/qref_rest.sp`): the extracted qref with the
+project's pbias (code 16) and one x port (quad + xmirror from the schematic) on the same bias
+lines, z held at vzq and x at vcm: the quad at rest, M1 and M3 at one gate voltage, so M1 runs at
+its share of the tail, the density that MR copies. Figure: V(a) of the quad less V(a) of qref's
+replica, that is VGS(MR) less VGS(M1 at rest). The limit, +-20 mV, is a fifth of the quad's
+100 mV linear range (the bound of `quad_linear_range`): the replica sets V(a) at the tail's Vdsat
+plus half the z window, and an error in a moves every tail's VDS by as much.
+
+| corner | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| a_err_mv (extracted qref, 03:40 UTC run) | -6.29 | -8.90 | -11.19 | -6.22 |
+| V(a) quad / replica, mV | 400.0 / 406.3 | 303.1 / 312.0 | 446.1 / 457.3 | 325.7 / 331.9 |
+| vzq, V | 0.973 | 0.907 | 1.026 | 0.895 |
+
+## pbias
+
+![The drawn pbias](pbias_layout.png)
+
+**Area:** 213.5 um x 355.7 um = 75,943 um2 (`make layout`; `pbias.area_um2` = 75,949). The sum
+of the rows' own boxes is 46,404 um2; the channel (35 tracks) and the ragged right edge take the
+rest. Narrower, taller arrays (12 mirror rows, 8 core rows) came to 79,573 um2 (03:43 UTC): every
+row carries its own bars, so more rows cost more height than the width they save.
+
+**Matching arrays.** Two arrays are drawn mirrored: the upper half of the array is its lower
+half in the opposite order, each row drawn right to left (`marray` in the script), so that every
+device of the array has its centroid at the array's middle. Each device's fingers are spread
+over the lower half's rows in pairs (the row least filled first), and in each row the devices
+are interleaved pair by pair, each device's pairs at even shares of the row (`mix`). Every row
+begins and ends with an idle finger on the common source (vdd or vss), so that every contact is
+shared (idle, D D, S S, ..., idle); a device's odd finger sits at a row's end between an idle
+finger on its drain and one on the source, which keeps a mirrored row as wide as its original.
+- **The mirror on pa** (pfet_01v8, W = 1, L = 4 fingers): the core copies MP1, MP2, MP3, MP4 and
+  the binary-weighted coded legs MPD0 (bit 0, 2 fingers) to MPD4 (32 fingers), 318 fingers in
+  eight rows (pM0-pM3 and their mirrors, 183.7-188.5 um x 10.5-12.1 um). Each lower row holds 8
+  fingers of MP1 and MP2, 14 of MP3, 2 of MP4, 2 of MPD3 and 4 of MPD4; MPD0's one finger lies in
+  pM0, MPD1's pair in pM1, MPD2's pairs in pM2 and pM3.
+- **The PTAT core's NMOS** (nfet_01v8, W = 11.5, L = 2 fingers): MN1 and MN2 (1 : 8, 32 and 256
+  fingers) and MNV, in four rows (nK0, nK1 and their mirrors): 8 MN1 and 64 MN2 fingers a row,
+  MNV's odd finger in nK0.
+- **Residues** (`make layout`, `build/layout/pbias.log`, against the core copy MP1 and against
+  MN1, in um, x then y): MP2, MP3, MP4, MPD3, MPD4 0.00, 0.00; MPD0 +1.82, -0.60; MPD1 and MPD2
+  -0.61, +0.20; MN2 0.00, 0.00; MNV +1.86, -0.20. The x residue comes from the one row pair with
+  an odd finger (4.8 um wider than the others), the y residue from rows one bar taller. At the
+  0.5 mV per 100 um threshold gradient of design review R8 that is under 0.01 mV.
+
+**Other rows.** The cascodes in runs of one device each (pC1: MPC1, MPC2; pC2: MPC3, MP4C; pC3:
+the legs' MPDC0-MPDC4, the replica MBC2 and MBC1, the bit switches MSW0-MSW4); the iref mirror
+(MRI, MR2, MPF2, MAS, MPF interleaved between idle fingers) with the vbp diode MPP and the
+vbpc/vbpcf triodes (pS1); the cascode replicas, the start-up pull-ups and the code inverters'
+PMOS (pS2); the NMOS rows nC (MN2C, MR), nS (MD1, MS2-MS4, the inverters' NMOS), nQ (the vbq
+units MQ, MQ2, MQ3, MQR interleaved between idle fingers; their cascodes; MA; the vbnf units)
+and the MOS capacitors on the eight bias lines (nCap, pCap). Two PMOS rows stacked on one well
+net have their n-wells joined across the gap (`stack` in common.tcl).
+
+**The schematic it matches.** `build/netlists/pbias_drawn.spice`: pbias.sch as xschem writes it
+less its estimated wire loads Cw1-Cw8 (a drawn cell loses its wire loads; LVS refuses them as
+ideal elements, and the extraction brings the real ones).
+
+**DRC and LVS.** 0 errors in the kit's KLayout deck and in Magic's full rules, an LVS match
+(`signoff run signoff/pbias.toml`, 2026-12-24 03:42 UTC, SIGNOFF PASS).
+
+**Row `pbias_code16_step`** (bench `benches/blocks/pbias_step.sp`): two extracted pbias cells,
+one at code 16 (10000) and one at code 15 (01111), the carry through every bit; each vbq line
+drives one unit copy (W = 4, L = 4) with its drain at vcm. Figure: (I16 - I15) / (I16 / 16), the
+step in LSB of the code-16 current; limits 0.5 to 1.5 LSB, a DNL within +-0.5 LSB, so that the
+cutoff rises with the code as the datasheet states.
+
+| corner | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| step_lsb (extracted pbias, 03:42 UTC run) | 1.011 | 1.049 | 1.033 | 0.980 |
+| I16 of one unit copy, uA | 5.42 | 3.68 | 6.00 | 4.38 |
+
+**Fault `pbias_bit4_pair_on_bit3`** (`tests/faults/pbias_bit4_pair_on_bit3.patch`): in the lowest
+row of the mirror array (and so in its mirror, the top row) a pair of bit 4's fingers is drawn as
+a pair of bit 3's. LVS refuses it: "XMPD3 is pfet_01v8 W=16 L=4 in the schematic and W=20 L=4 in
+the layout; XMPD4 ... W=32 ... W=28" (faults check of the 03:42 UTC run).
+
+## The bias cells in the filter
+
+`signoff/pawl_ladder.toml` lists cdta, pbias and qref as cells with their layouts, parasitics
+"c" and their extractions, so every row runs on the three extracted cells. ac at tt
+(`signoff sim signoff/pawl_ladder.toml ac --corner tt`, 03:43 UTC, extracted cdta, pbias and
+qref): f3db 5.164 MHz, DC gain -0.139 dB, 20 MHz attenuation 45.07 dB, peak 0.166 dB, shape
+0.738 dB, floor -56.63 dB; with pbias and qref from the schematic (main's configuration, same
+time) 5.166 MHz, -0.139 dB, 45.04 dB, 0.165 dB, 0.733 dB, -56.56 dB. The placement rule above
+(pbias and qref at the middle of the row of CDTAs, bias lines alongside) stands.
