@@ -69,6 +69,8 @@ pytest:
 
 signoff: netlists layout extract model
 	signoff run signoff/cdta.toml
+	signoff run signoff/qref.toml
+	signoff run signoff/pbias.toml
 	signoff run $(CONFIG)
 
 test: netlists layout extract model pytest signoff
