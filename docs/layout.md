@@ -416,6 +416,20 @@ row of the mirror array (and so in its mirror, the top row) a pair of bit 4's fi
 a pair of bit 3's. LVS refuses it: "XMPD3 is pfet_01v8 W=16 L=4 in the schematic and W=20 L=4 in
 the layout; XMPD4 ... W=32 ... W=28" (faults check of the 03:42 UTC run).
 
+## Re-drawing the bias cells on a new schematic
+
+1. Edit the device table at the top of `layout/qref.tcl` or `layout/pbias.tcl` (name, kind, W, L,
+   nf, drain, gate, source, as the schematic's netlist gives them). A new device goes into one
+   row's groups (`ROWSPEC`, `ROWSPEC2`; a device of the mirror on pa or of the core's NMOS into
+   the device list of its `marray` call, which spreads it over the array). A PMOS whose body is
+   not vdd gets a row of its own whose tap ring is on its body net, between NMOS rows (n-wells on
+   two nets need 1.27 um apart).
+2. `make netlists layout extract`: the log line `CELL: W x H um, area um2`, the centroid
+   residues in `build/layout/pbias.log`, and the LVS match (`signoff extract`, in seconds).
+3. `signoff run signoff/CELL.toml -j 2`, and the picture with `klayout -zz -r
+   tools/layout_png.py -rd gds=build/layout/CELL.gds -rd cell=CELL -rd png=docs/CELL_layout.png
+   -rd width=500`.
+
 ## The bias cells in the filter
 
 `signoff/pawl_ladder.toml` lists cdta, pbias and qref as cells with their layouts, parasitics
