@@ -199,11 +199,11 @@ proc row {name kind groups ringnets {pocket 0}} {
           lassign [fnets $grp [expr {$i + 1}]] _ _ _ _ ndn _ nsn
           if {$sn eq $nsn || $sn eq $ndn} {set lc $dn; set rc $sn}
         }
-        lappend contacts [list [expr {$xc - $cx}] $lc]
+        lappend contacts [list [expr {$xc - $cx}] $lc $fw]
       }
       getcell f_$key child 0 0 parent [um $xc] [um [expr {$fw / 2.0}]]
       if {[lindex [lindex $grp $i] 0] ne "dummy"} {lappend ::FX($name,[lindex $grp $i]) $xc}
-      lappend contacts [list [expr {$xc + $cx}] $rc]
+      lappend contacts [list [expr {$xc + $cx}] $rc $fw]
       # the finger's junctions (make extract): its diffusion each side of the gate, half of it
       # where a neighbour shares the contact; dummies have drain, source and gate on one net
       set dev [lindex $grp $i]
@@ -271,10 +271,12 @@ proc row {name kind groups ringnets {pocket 0}} {
   set xr [expr {$x + 0.6}]
   # contact stripes down to their bars
   set xmax [dict create]
+  # (a stripe ends 0.3 um up, or at the contact's own metal1 top, fw - 0.155, on a finger under
+  # 0.455 um wide, so that it keeps 0.14 um from the gate pad)
   foreach c $contacts {
-    lassign $c cx n
+    lassign $c cx n cfw
     set y [dict get $by $n]
-    rect m1 [expr {$cx - 0.115}] [expr {$y - 0.16}] [expr {$cx + 0.115}] 0.3
+    rect m1 [expr {$cx - 0.115}] [expr {$y - 0.16}] [expr {$cx + 0.115}] [expr {min(0.3, $cfw - 0.155)}]
     via 1 $cx $y
     if {![dict exists $xmax $n] || [dict get $xmax $n] < $cx} {dict set xmax $n $cx}
   }
