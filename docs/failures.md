@@ -464,22 +464,69 @@ Runs named by their UTC time on 2026-12-23/24; "schematic" and "extracted" say w
     devices, so another netlist is another set of 30 samples; with a DC-gain sigma near 0.2 dB and
     a cutoff spread near +-10 %, the rows sit at their edges. Fix: the MIMs 1 % larger (f3db over
     mismatch 3.548-6.460 MHz); dc_gain_mismatch is back on signoff/pending.
-70. The first drawn qref failed DRC (signoff run signoff/qref.toml, 2026-12-24 03:34 UTC): nwell.7 (deep
+
+## pbias, fifth pass: the vbp generator, power-down, the start-up assist (design review R11, R12)
+
+Runs of 2026-12-24 on the schematic cdta (operating points of the whole filter, and signoff sim runs).
+
+70. The common-gate vbp generator put vbp at 16 mV at ss_hot (operating point, about 03:36 UTC).
+    - Cause: the common gate MCG's body on vdd raised its VSG (body effect) and held MPP's drain at
+      1.28 V, leaving MPP 0.34 V: MPP in triode, the loop drove vbp to the rail.
+    - Fix: MCG's body on its source (an n-well of its own): the drain sits at 0.92-1.31 V.
+71. The x mirror's diode/tail ratio fell from 1.39 to 1.26 over the codes at tt (about 03:38 UTC).
+    - Cause: MPP's drain was held at a fixed level while the x mirrors' da rises with the code
+      (VGS of MN1): MP1's VSD fell from 1.0 to 0.55 V against MPP's fixed 0.8 V (L = 2).
+    - Fix: MCG at W=4 L=2, whose VSG grows with its coded current as da does.
+72. The ratio fell by 10 % more at ff_cold, code 31 (about 03:40 UTC).
+    - Cause: the vbq diode's cascode (W=4) squeezed the diode's VDS to 0.16 V at code 31, while the
+      tails sit at 0.42 V: the tails ran 10 % above the unit current.
+    - Fix: the cascode at W=16 (MQ2C scaled with it).
+73. Power-up took 4.9 us at ss_cold (startup bench, prototype, about 03:42 UTC).
+    - Cause: vbp starts at vdd and only MQ0 (0.6 of a unit) pulled it down: 0.2 V/us on 20 pF.
+    - Fix: a slew aid (MKI, MKU, MKD) pulls vbp down while MPP's drain is low: 2.5-4.0 us.
+74. The filter settled at 6.2 mA with vbp at 8 mV (about 03:44 UTC).
+    - Cause: the slew aid's node was named ns, the core's source node: the aid shorted the core.
+    - Fix: the node renamed (nk). Every new net name is now checked against the cell's nets.
+75. With the diode current at 1.37 times the tail, the cutoff folded at ss_hot above code 17 (trim,
+    ss_hot, 03:47 UTC): 4.44 MHz at most, THD at the trimmed code 1.19 %.
+    - Cause: at 1.62 V, 85 C the x mirror's MP1 leaves saturation (its VSD is vdd - VGS(MN1)); in
+      triode it shunts da and the port's two paths part. The old generator starved there and so
+      kept MP1 saturated by accident.
+    - Fix: a headroom limiter (MPR, MXD, MLF) that lowers the ratio where MP1 nears the edge of
+      saturation: the cutoff rises with every code (ratio_min 1.0107), THD 0.50 % at the trimmed code.
+76. A limiter that fed vbp limited nothing (about 03:50 UTC).
+    - Cause: at equilibrium MPP carries MQ2's and MQ0's currents whatever else feeds vbp.
+    - Fix: the limiter feeds MQ2 beside its cascode (drain on nq2), so MPP is asked for less.
+77. A limiter on 4 vbp units was too weak (trim, ss_hot, 03:58 UTC): THD 0.92 % at the trimmed code.
+    - Cause: the replica's current (4 units) bounds what the limiter can take from MQ2.
+    - Fix: 8 units (MPR W=16) and MXD W=2.5: THD 0.50-0.53 % at the trimmed code at ss_hot.
+78. With MXD at W=2.5 the quad's linear range at 85 C, 1.62 V fell to 97.9-98.3 mV (rows
+    quad_linear_range_lowhot, limit 100; quad bench, signoff sim of 04:46-04:52 UTC).
+    - Cause: at 1.62 V, 85 C and code 16 the limiter had not acted yet, so the x mirror's MP1 ran at
+      1.37 x the tail with little VSD left, and qref's vzq rose 14 mV with the vbp current; a swing
+      of z then took MP1 to the edge sooner.
+    - Fix: MXD W=2, so the limiter acts one step earlier: 103.2-103.9 mV (as before this pass).
+79. With MXD at W=2 the quad's linear range at fast, 85 C, 1.62 V came to 99.7 mV (quad, ff_cold at
+    85 C 1.62 V, signoff sim of 05:22-05:25 UTC; 100.2 with W=2.5, 100.4 before this pass).
+    - Cause: there the limiter already acts at code 16 and took the diode current to 1.055 x the tail
+      (1.073 before this pass); the range's end at fast, hot is set by the diode current, not by MP1.
+    - Fix: MXD W=2.25: 101.8 (ff), 101.7 (tt), 103.2 mV (ss) at 85 C, 1.62 V (05:31-05:34 UTC).
+80. The first drawn qref failed DRC (signoff run signoff/qref.toml, 2026-12-24 03:34 UTC): nwell.7 (deep
     n-well to n-well under 4.5 um), nwell.2a and hvi.5 between the replica's pocket and the PMOS row on it;
     m1.4/m1.5 at the resistor guard ring's contact strip; m3.6 at the resistor's via stacks. Causes: the
     pocket lay directly under a PMOS row (the cdta parts them with NMOS rows); the strip was placed from the
     resistor cell's fixed box, not its ring; via2 and via3 pads alone leave 0.16 um2 of metal3. Fix: the NMOS
     row between the pocket and the PMOS row, the strip on the measured ring, 0.4 x 0.8 um of metal3 at each
     stack: DRC 0 (03:35).
-71. The drawn pbias failed LVS at once: "the schematic holds ideal elements" (Cw1-Cw8, the estimated wire
+81. The drawn pbias failed LVS at once: "the schematic holds ideal elements" (Cw1-Cw8, the estimated wire
     loads of pbias.sch; 03:38). Cause: a drawn cell keeps no wire loads. Fix: make netlists writes
     build/netlists/pbias_drawn.spice without them, against which pbias is judged and extracted, until the
     schematic drops them.
-72. The first drawn pbias failed DRC (03:38): nwell.2a and hvi.5 between PMOS rows stacked on one another,
+82. The first drawn pbias failed DRC (03:38): nwell.2a and hvi.5 between PMOS rows stacked on one another,
     their n-wells 0.2 um apart (the cdta never stacks two PMOS rows), and LU.3 (p-diffusion over 15 um from
     an n-tap) in a PMOS row with 13 bars under its fingers. Fix: the column joins the n-wells of two PMOS
     rows on one net across the gap; the small PMOS devices in two rows. DRC 0 (03:39).
-73. A mirrored row of pbias's mirror array came out 11 um narrower than its original (make layout, 03:37).
+83. A mirrored row of pbias's mirror array came out 11 um narrower than its original (make layout, 03:37).
     Cause: after a diffusion break the row turns a pair D S S D, so every later pair breaks too; an odd
     finger in mid row broke the run one way and not the other. Fix: the pairs run between idle fingers on
     the common source, and an odd finger sits at a row's end between idle fingers on its drain and on the
