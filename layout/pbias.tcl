@@ -23,8 +23,9 @@ source [file join [file dirname [info script]] common.tcl]
 startcell pbias
 
 # ---------------------------------------------------------------- device table
-# name   kind  W(total) L   nf    drain gate source  (kind: n nfet_01v8, p pfet_01v8; bodies at
-# vss and vdd). W, L and nf are the schematic's (xschem/pbias.sch); a finger is W/nf wide.
+# name   kind  W(total) L   nf    drain gate source  (kind: n nfet_01v8, p pfet_01v8). W, L and nf
+# are the schematic's (xschem/pbias.sch); a finger is W/nf wide. Bodies are the rows' tap rings:
+# vss and vdd, but vx for MCG and dr for MLF, each in an n-well of its own.
 set DEVICES {
   MP1      p   64     4     64   nc1   pa    vdd
   MP2      p   64     4     64   nc2p  pa    vdd
@@ -57,17 +58,17 @@ set DEVICES {
   MIP3     p   1      0.15  1    cb3   code3 vdd
   MIP4     p   1      0.15  1    cb4   code4 vdd
   MS1      p   0.42   20    1    nx    vss   nx1
-  MS1B     p   0.42   20    1    nx1   vss   vdd
-  MPP      p   8      2     4    vbp   vbp   vdd
+  MS1B     p   0.42   20    1    nx1   vss   nx2
+  MPP      p   16     2     8    vx    vbp   vdd
   MB1P     p   4      2     2    np3   vbpc  vdd
   MB1PF    p   2      2     1    nf5   vbpcf vdd
   MB2P     p   8      0.5   2    vbpc  vbpc  np3
   MPFC     p   4      0.5   1    vbpf  vbpcf nf3
   MB2PF    p   4      0.5   1    vbpcf vbpcf nf5
-  MRI      p   64     1     16   iref  iref  vdd
-  MR2      p   16     1     4    vbnf  iref  vdd
-  MPF2     p   16     1     4    vbncf iref  vdd
-  MAS      p   4      1     1    na    iref  vdd
+  MRI      p   64     1     16   ird   ird   vdd
+  MR2      p   16     1     4    vbnf  ird   vdd
+  MPF2     p   16     1     4    vbncf ird   vdd
+  MAS      p   2      2     1    na    ird   vdd
   MPF      p   4      1     1    nf3   vbpf  vdd
   MC_vbp   p   40     10    4    vdd   vbp   vdd
   MC_vbpc  p   10     10    1    vdd   vbpc  vdd
@@ -88,11 +89,11 @@ set DEVICES {
   MIN3     n   0.5    0.15  1    cb3   code3 vss
   MIN4     n   0.5    0.15  1    cb4   code4 vss
   MQ       n   8      4     2    nq1   vbq   vss
-  MQ2      n   16     4     4    nq2   vbq   vss
+  MQ2      n   32     4     8    nq2   vbq   vss
   MQ3      n   8      4     2    nq3   vbq   vss
-  MQR      n   4      4     1    na    vbq   vss
-  MQC      n   4      0.5   2    vbq   vbnc  nq1
-  MQ2C     n   8      0.5   4    vbp   vbnc  nq2
+  MQR      n   32     4     8    na    vbq   vss
+  MQC      n   16     0.5   8    vbq   vbnc  nq1
+  MQ2C     n   64     0.5   32   vx    vbnc  nq2
   MQ3C     n   4      0.5   2    vbpc  vbnc  nq3
   MB2N     n   2      0.5   1    vbnc  vbnc  nn4
   MFC      n   2      0.5   1    vbnf  vbncf nf1
@@ -109,6 +110,45 @@ set DEVICES {
   MC_vbnc  n   10     10    1    vss   vbnc  vss
   MC_vbnf  n   10     10    1    vss   vbnf  vss
   MC_vbncf n   10     10    1    vss   vbncf vss
+  MCG      p   4      2     1    vbp   vss   vx
+  MQ0      n   2.5    4     1    vbp   vbq   vss
+  MKI      n   1      1     1    nk    vx    vss
+  MKU      p   0.42   10    1    nk    pd    vdd
+  MKD      n   1      0.5   1    vbp   nk    vss
+  MTN      n   8      0.15  2    ird   en    iref
+  MTP      p   8      0.15  2    ird   pd    iref
+  MSE      p   0.42   1     1    nx2   pd    vdd
+  MG0      p   1      0.15  1    g1    code0 vdd
+  MG1      p   1      0.15  1    g2    code1 g1
+  MG2      p   1      0.15  1    g3    code2 g2
+  MG3      p   1      0.15  1    g4    code3 g3
+  MG4      p   1      0.15  1    pd    code4 g4
+  MH0      n   0.42   0.15  1    pd    code0 vss
+  MH1      n   0.42   0.15  1    pd    code1 vss
+  MH2      n   0.42   0.15  1    pd    code2 vss
+  MH3      n   0.42   0.15  1    pd    code3 vss
+  MH4      n   0.42   0.15  1    pd    code4 vss
+  MEP      p   1      0.15  1    en    pd    vdd
+  MEN      n   0.42   0.15  1    en    pd    vss
+  MZPA     p   1      0.15  1    pa    en    vdd
+  MZNB     n   1      0.15  1    nb    pd    vss
+  MZNG     n   1      0.15  1    ng    pd    vss
+  MZNX     n   1      0.15  1    nx    pd    vss
+  MZQ      n   1      0.15  1    vbq   pd    vss
+  MZNC     n   1      0.15  1    vbnc  pd    vss
+  MZP      p   1      0.15  1    vbp   en    vdd
+  MZX      p   1      0.15  1    vx    en    vdd
+  MZPC     p   1      0.15  1    vbpc  en    vdd
+  MZIR     p   1      0.15  1    ird   en    vdd
+  MZI      n   4      0.15  1    iref  pd    vss
+  MZNF     n   1      0.15  1    vbnf  pd    vss
+  MZNCF    n   1      0.15  1    vbncf pd    vss
+  MZPF     p   1      0.15  1    vbpf  en    vdd
+  MZPCF    p   1      0.15  1    vbpcf en    vdd
+  MZNA     n   1      0.15  1    na    pd    vss
+  MPR      p   16     2     8    dr    vbp   vdd
+  MXD      n   2.25   2     1    dr    dr    vss
+  MLF      p   16     0.5   4    nq2   vbp   dr
 }
 devices $DEVICES
 
@@ -198,15 +238,20 @@ lassign [marray pM p {MP1 MP2 MP3 MP4 MPD0 MPD1 MPD2 MPD3 MPD4} 4 vdd] PMSPEC PM
 lassign [marray nK n {MN1 MN2 MNV} 2 vss] NKSPEC NKORDER
 
 # ---------------------------------------------------------------- the other rows
-# name kind groups ringnets
+# name kind groups ringnets. Fingers of L = 0.15 (the logic of the code and of the power-down)
+# stand in groups of their own: side by side, their gate pads come closer than poly may.
 set ROWSPEC {
-  nCap n  { {concat [seq MC_vbq $D(MC_vbq,nf)] MC_vbnc MC_vbnf MC_vbncf} } {vss}
-  nQ   n  { {concat {{dummy vss}} [mix {MQ 2 MQ2 4 MQ3 2 MQR 1} vss] {{dummy vss}}}
-            {concat MQC MQC MQ2C MQ2C MQ2C MQ2C MQ3C MQ3C MB2N MFC MF2C MF3C MB2NF}
-            {seq MA 1} {concat MF MF2 MF3} {concat MB1N MB1NF} } {vss}
-  nS   n  { {seq MD1 $D(MD1,nf)} {seq MS2 $D(MS2,nf)} {seq MS3 1} {seq MS4 1}
-            {seq MIN0 1} {seq MIN1 1} {seq MIN2 1} {seq MIN3 1} {seq MIN4 1} } {vss}
   nC   n  { {seq MN2C $D(MN2C,nf)} {seq MR $D(MR,nf)} } {vss}
+  nS   n  { {seq MD1 $D(MD1,nf)} {seq MS2 $D(MS2,nf)} {seq MS3 1} {seq MS4 1} {seq MXD 1} {seq MKI 1} {seq MKD 1} } {vss}
+  nQ   n  { {concat {{dummy vss}} [mix {MQ 2 MQ2 8 MQ3 2 MQR 8} vss] {{dummy vss}}} {seq MQ0 1}
+            {concat [seq MQC $D(MQC,nf)] [seq MQ2C $D(MQ2C,nf)] MQ3C MQ3C MB2N MFC MF2C MF3C MB2NF}
+            {seq MA 1} {concat MF MF2 MF3} {concat MB1N MB1NF} } {vss}
+  pX   p  { {seq MCG 1} } {vx}
+  nZ   n  { {seq MZNB 1} {seq MZNG 1} {seq MZNX 1} {seq MZQ 1} {seq MZNC 1} {seq MZNF 1} {seq MZNCF 1} {seq MZNA 1}
+            {seq MH0 1} {seq MH1 1} {seq MH2 1} {seq MH3 1} {seq MH4 1} {seq MEN 1} {seq MZI 1} {seq MTN 1} {seq MTN 1}
+            {seq MIN0 1} {seq MIN1 1} {seq MIN2 1} {seq MIN3 1} {seq MIN4 1} } {vss}
+  pD   p  { {seq MLF $D(MLF,nf)} } {dr}
+  nCap n  { {concat [seq MC_vbq $D(MC_vbq,nf)] MC_vbnc MC_vbnf MC_vbncf} } {vss}
 }
 set ROWSPEC2 {
   pC1  p  { {seq MPC1 $D(MPC1,nf)} {seq MPC2 $D(MPC2,nf)} } {vdd}
@@ -214,17 +259,20 @@ set ROWSPEC2 {
   pC3  p  { {concat [seq MPDC0 $D(MPDC0,nf)] [seq MPDC1 $D(MPDC1,nf)] [seq MPDC2 $D(MPDC2,nf)] [seq MPDC3 $D(MPDC3,nf)] [seq MPDC4 $D(MPDC4,nf)]}
             {seq MBC2 $D(MBC2,nf)} {seq MBC1 1}
             {concat MSW0 MSW1 MSW2 MSW3 [seq MSW4 $D(MSW4,nf)]} } {vdd}
-  pS1  p  { {concat {{dummy vdd}} [mix {MRI 16 MR2 4 MPF2 4 MAS 1 MPF 1} vdd] {{dummy vdd}}}
-            {concat [seq MPP $D(MPP,nf)] [seq MB1P $D(MB1P,nf)] MB1PF} } {vdd}
-  pS2  p  { {concat MB2P MB2P MPFC MB2PF} {concat MS1 MS1B}
+  pS1  p  { {concat {{dummy vdd}} [mix {MRI 16 MR2 4 MPF2 4 MPF 1} vdd] {{dummy vdd}}}
+            {concat {{dummy vdd}} [mix {MPP 8 MPR 8 MB1P 2 MB1PF 1 MAS 1} vdd] {{dummy vdd}}} } {vdd}
+  pS2  p  { {concat MB2P MB2P MPFC MB2PF} {concat MS1 MS1B} {seq MSE 1} {seq MKU 1} {seq MTP 1} {seq MTP 1} } {vdd}
+  pS3  p  { {seq MZPA 1} {seq MZP 1} {seq MZX 1} {seq MZPC 1} {seq MZIR 1} {seq MZPF 1} {seq MZPCF 1} {seq MEP 1}
+            {seq MG0 1} {seq MG1 1} {seq MG2 1} {seq MG3 1} {seq MG4 1}
             {seq MIP0 1} {seq MIP1 1} {seq MIP2 1} {seq MIP3 1} {seq MIP4 1} } {vdd}
   pCap p  { {concat [seq MC_vbp $D(MC_vbp,nf)] MC_vbpc MC_vbpf MC_vbpcf} } {vdd}
 }
 rows [concat $NKSPEC $ROWSPEC $PMSPEC $ROWSPEC2]
 
 # ---------------------------------------------------------------- the column, bottom up
+# the PMOS rows on wells of their own (pX on vx, pD on dr) between NMOS rows
 load pbias -silent
-set ORDER [concat $NKORDER {nC nS nQ nCap} $PMORDER {pC1 pC2 pC3 pS1 pS2 pCap}]
+set ORDER [concat $NKORDER {nC nS nQ pX nZ pD nCap} $PMORDER {pC1 pC2 pC3 pS1 pS2 pS3 pCap}]
 stack pbias [lmap r $ORDER {list $r {}}]
 
 # ---------------------------------------------------------------- trunks and ports

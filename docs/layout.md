@@ -336,11 +336,11 @@ vdd, written as 98 fF into `build/pex/qref.spice`; the deep n-well (387.5 um2) 6
 vdd, as the cdta's (tools/merge_fingers.py).
 
 **DRC and LVS.** 0 errors in the kit's KLayout deck and in Magic's full rules, an LVS match by
-netgen against `build/netlists/qref.spice` (`signoff run signoff/qref.toml`, 2026-12-24 03:40 UTC,
-SIGNOFF PASS).
+netgen against `build/netlists/qref.spice` (`signoff run signoff/qref.toml -j 2`, 2026-12-24
+03:40 UTC and again 05:43 UTC with pbias of 96c321d, SIGNOFF PASS both).
 
 **Row `qref_replica_a`** (bench `benches/blocks/qref_rest.sp`): the extracted qref with the
-project's pbias (code 16) and one x port (quad + xmirror from the schematic) on the same bias
+project's pbias (schematic, code 16) and one x port (quad + xmirror from the schematic) on the same bias
 lines, z held at vzq and x at vcm: the quad at rest, M1 and M3 at one gate voltage, so M1 runs at
 its share of the tail, the density that MR copies. Figure: V(a) of the quad less V(a) of qref's
 replica, that is VGS(MR) less VGS(M1 at rest). The limit, +-20 mV, is a fifth of the quad's
@@ -349,18 +349,24 @@ plus half the z window, and an error in a moves every tail's VDS by as much.
 
 | corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| a_err_mv (extracted qref, 03:40 UTC run) | -6.29 | -8.90 | -11.19 | -6.22 |
-| V(a) quad / replica, mV | 400.0 / 406.3 | 303.1 / 312.0 | 446.1 / 457.3 | 325.7 / 331.9 |
-| vzq, V | 0.973 | 0.907 | 1.026 | 0.895 |
+| a_err_mv (extracted qref, pbias of 96c321d, 05:43 UTC run) | +0.13 | -2.76 | -10.12 | -0.92 |
+| V(a) quad / replica, mV | 419.9 / 419.8 | 319.9 / 322.7 | 448.6 / 458.7 | 339.9 / 340.8 |
+| vzq, V | 0.992 | 0.924 | 1.028 | 0.909 |
+| a_err_mv (pbias of main's 2720b34, 03:40 UTC run) | -6.29 | -8.90 | -11.19 | -6.22 |
 
 ## pbias
 
 ![The drawn pbias](pbias_layout.png)
 
-**Area:** 213.5 um x 355.7 um = 75,943 um2 (`make layout`; `pbias.area_um2` = 75,949). The sum
-of the rows' own boxes is 46,404 um2; the channel (35 tracks) and the ragged right edge take the
-rest. Narrower, taller arrays (12 mirror rows, 8 core rows) came to 79,573 um2 (03:43 UTC): every
-row carries its own bars, so more rows cost more height than the width they save.
+Drawn to pbias.sch of commit 96c321d (the fifth pass: the vbp generator with its common-gate hold
+MCG and headroom limiter, power-down at code 0, the weaker start-up assist).
+
+**Area:** 218.4 um x 420.2 um = 91,778 um2 (`make layout`, 05:42 UTC; signoff's `pbias.area_um2`
+below). The sum of the rows' own boxes is 50,577 um2; the channel (42 tracks) and the ragged right
+edge take the rest. On main's schematic (2720b34) the cell was 213.5 um x 355.7 um = 75,943 um2.
+Narrower, taller arrays (12 mirror rows, 8 core rows) came to 79,573 um2 on that schematic
+(03:43 UTC): every row carries its own bars, so more rows cost more height than the width they
+save.
 
 **Matching arrays.** Two arrays are drawn mirrored: the upper half of the array is its lower
 half in the opposite order, each row drawn right to left (`marray` in the script), so that every
@@ -384,21 +390,29 @@ finger on its drain and one on the source, which keeps a mirrored row as wide as
   an odd finger (4.8 um wider than the others), the y residue from rows one bar taller. At the
   0.5 mV per 100 um threshold gradient of design review R8 that is under 0.01 mV.
 
+**Wells of their own.** MCG (body vx) and MLF (body dr) are PMOS whose bodies sit on their
+sources: each is drawn in a PMOS row of its own whose n-tap ring is on that net (pX on vx, pD on
+dr), between NMOS rows, so that no other n-well comes within 1.27 um.
+
 **Other rows.** The cascodes in runs of one device each (pC1: MPC1, MPC2; pC2: MPC3, MP4C; pC3:
 the legs' MPDC0-MPDC4, the replica MBC2 and MBC1, the bit switches MSW0-MSW4); the iref mirror
-(MRI, MR2, MPF2, MAS, MPF interleaved between idle fingers) with the vbp diode MPP and the
-vbpc/vbpcf triodes (pS1); the cascode replicas, the start-up pull-ups and the code inverters'
-PMOS (pS2); the NMOS rows nC (MN2C, MR), nS (MD1, MS2-MS4, the inverters' NMOS), nQ (the vbq
-units MQ, MQ2, MQ3, MQR interleaved between idle fingers; their cascodes; MA; the vbnf units)
-and the MOS capacitors on the eight bias lines (nCap, pCap). Two PMOS rows stacked on one well
-net have their n-wells joined across the gap (`stack` in common.tcl).
+(MRI, MR2, MPF2, MPF interleaved between idle fingers) and the 2 um x 2 um PMOS (MPP, MPR, MB1P,
+MB1PF, MAS interleaved) in pS1; the cascode replicas, the start-up pull-ups, MSE, MKU and the iref
+switch's MTP in pS2; the power-down logic and clamps on the PMOS side (pS3: MZPA ... MZPCF, MEP,
+the NOR's MG0-MG4, the code inverters' MIP0-MIP4); the NMOS rows nC (MN2C, MR), nS (MD1, MS2-MS4,
+MXD, MKI, MKD), nQ (the vbq units MQ, MQ2, MQ3, MQR interleaved between idle fingers, MQ0; their
+cascodes; MA; the vbnf units), nZ (the clamps MZNB ... MZNA, MZI, MTN, the NOR's MH0-MH4, MEN,
+MIN0-MIN4) and the MOS capacitors on the eight bias lines (nCap, pCap). Fingers of L = 0.15 stand
+in groups of their own (side by side their gate pads come closer than poly may). Two PMOS rows
+stacked on one well net have their n-wells joined across the gap (`stack` in common.tcl).
 
 **The schematic it matches.** `build/netlists/pbias_drawn.spice`: pbias.sch as xschem writes it
 less its estimated wire loads Cw1-Cw8 (a drawn cell loses its wire loads; LVS refuses them as
 ideal elements, and the extraction brings the real ones).
 
 **DRC and LVS.** 0 errors in the kit's KLayout deck and in Magic's full rules, an LVS match
-(`signoff run signoff/pbias.toml`, 2026-12-24 03:42 UTC, SIGNOFF PASS).
+(`signoff run signoff/pbias.toml -j 2`, 2026-12-24 05:42-05:43 UTC, SIGNOFF PASS, `pbias.area_um2`
+= 91,784; on main's schematic the 03:42 UTC run, also SIGNOFF PASS).
 
 **Row `pbias_code16_step`** (bench `benches/blocks/pbias_step.sp`): two extracted pbias cells,
 one at code 16 (10000) and one at code 15 (01111), the carry through every bit; each vbq line
@@ -408,13 +422,16 @@ cutoff rises with the code as the datasheet states.
 
 | corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| step_lsb (extracted pbias, 03:42 UTC run) | 1.011 | 1.049 | 1.033 | 0.980 |
-| I16 of one unit copy, uA | 5.42 | 3.68 | 6.00 | 4.38 |
+| step_lsb (extracted pbias of 96c321d, 05:43 UTC run) | 1.001 | 1.038 | 1.027 | 0.960 |
+| I16 of one unit copy, uA | 5.38 | 3.65 | 5.96 | 4.32 |
+| step_lsb (extracted pbias of main's 2720b34, 03:42 UTC run) | 1.011 | 1.049 | 1.033 | 0.980 |
+
+The fault's catch is the same on the final schematic (faults check of the 05:43 UTC run).
 
 **Fault `pbias_bit4_pair_on_bit3`** (`tests/faults/pbias_bit4_pair_on_bit3.patch`): in the lowest
 row of the mirror array (and so in its mirror, the top row) a pair of bit 4's fingers is drawn as
 a pair of bit 3's. LVS refuses it: "XMPD3 is pfet_01v8 W=16 L=4 in the schematic and W=20 L=4 in
-the layout; XMPD4 ... W=32 ... W=28" (faults check of the 03:42 UTC run).
+the layout; XMPD4 ... W=32 ... W=28" (faults check of the 03:42 UTC run, main's schematic).
 
 ## Re-drawing the bias cells on a new schematic
 
