@@ -531,3 +531,8 @@ Runs of 2026-12-24 on the schematic cdta (operating points of the whole filter, 
     finger in mid row broke the run one way and not the other. Fix: the pairs run between idle fingers on
     the common source, and an odd finger sits at a row's end between idle fingers on its drain and on the
     source: every contact shared, mirrored rows as wide as their originals.
+84. pbias drawn to its fifth-pass schematic failed DRC (2026-12-24 04:15 UTC): poly.2 and li.3 on runs of
+    L = 0.15 fingers side by side (their gate pads closer than 0.21 um), and m1.2 on the 0.42 um fingers
+    (each contact's metal1 stripe rose to 0.3 um, 0.125 um under the gate pad). Fix: each L = 0.15 finger in
+    a group of its own; on fingers under 0.455 um wide the stripe stops at the contact's own metal1
+    (fw - 0.155); no finger of the cdta is that narrow, so its cells are unchanged. DRC 0 (04:19).
