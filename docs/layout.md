@@ -450,9 +450,21 @@ the layout; XMPD4 ... W=32 ... W=28" (faults check of the 03:42 UTC run, main's 
 ## The bias cells in the filter
 
 `signoff/pawl_ladder.toml` lists cdta, pbias and qref as cells with their layouts, parasitics
-"c" and their extractions, so every row runs on the three extracted cells. ac at tt
-(`signoff sim signoff/pawl_ladder.toml ac --corner tt`, 03:43 UTC, extracted cdta, pbias and
-qref): f3db 5.164 MHz, DC gain -0.139 dB, 20 MHz attenuation 45.07 dB, peak 0.166 dB, shape
-0.738 dB, floor -56.63 dB; with pbias and qref from the schematic (main's configuration, same
-time) 5.166 MHz, -0.139 dB, 45.04 dB, 0.165 dB, 0.733 dB, -56.56 dB. The placement rule above
-(pbias and qref at the middle of the row of CDTAs, bias lines alongside) stands.
+"c" and their extractions (`[library] cells` is empty), so every row runs on the three extracted
+cells. Checks on them (`signoff sim signoff/pawl_ladder.toml BENCH --corner C --samples 0`):
+- final pbias (96c321d), 05:44-05:49 UTC, tt: ac f3db 5.116 MHz, DC gain -0.146 dB, 20 MHz
+  attenuation 45.25 dB, peak 0.147 dB, shape 0.705 dB, floor -56.49 dB, every ac row met; pdown
+  idd_off 0.102 uA (0.351 uA at 85 C), vcm_off 0.0067 uA; wake 3 us. The schematic pbias gave
+  idd_off 0.0004-0.016 uA at the four corners (wip-pbias notes, 04:16 UTC): the drawn cell's
+  junctions leak more. At ff_cold (05:51 UTC): idd_off 0.030 uA, and 1.41 uA at ff, 1.98 V, 85 C
+  (limit 2 uA; the schematic pbias gave 0.41 uA there): the margin left on the extracted cells is
+  0.6 uA, and where the extra 1 uA flows is not yet traced.
+- main's pbias (2720b34), 03:43 UTC, tt: ac f3db 5.164 MHz with the three extracted cells, 5.166
+  MHz with pbias and qref from the schematic (same time): the bias cells' extraction moves the
+  cutoff by 0.03 %. Then startup ss_cold 4.53 us, power ss_cold 4.89 mW, trim ss_hot code 20 at
+  1.363 % (03:45-03:52 UTC), and the whole `signoff run signoff/pawl_ladder.toml -j 2` (04:27-05:26
+  UTC): SIGNOFF OPEN, every row met but the two on signoff/pending (dc_gain_mismatch -0.604 dB at
+  tt sample 2, dynamic_range 48.53 dB at ss_hot), both faults caught.
+
+The placement rule above (pbias and qref at the middle of the row of CDTAs, bias lines alongside)
+stands.
