@@ -456,9 +456,11 @@ cells. Checks on them (`signoff sim signoff/pawl_ladder.toml BENCH --corner C --
   attenuation 45.25 dB, peak 0.147 dB, shape 0.705 dB, floor -56.49 dB, every ac row met; pdown
   idd_off 0.102 uA (0.351 uA at 85 C), vcm_off 0.0067 uA; wake 3 us. The schematic pbias gave
   idd_off 0.0004-0.016 uA at the four corners (wip-pbias notes, 04:16 UTC): the drawn cell's
-  junctions leak more. At ff_cold (05:51 UTC): idd_off 0.030 uA, and 1.41 uA at ff, 1.98 V, 85 C
-  (limit 2 uA; the schematic pbias gave 0.41 uA there): the margin left on the extracted cells is
-  0.6 uA, and where the extra 1 uA flows is not yet traced.
+  junctions leak more. At ff_cold (05:50 UTC): idd_off 0.030 uA, and 1.412 uA at ff, 1.98 V, 85 C
+  (limit 2 uA; 0.41 uA with the schematic cdta, pbias and qref). With pbias and qref from the
+  schematic and the extracted cdta it is 1.406 uA (05:50 UTC, the configuration with pbias and qref
+  as [library] cells): the extra 1 uA comes from the extracted cdta (its drawn junctions and idle
+  fingers), 0.006 uA from the drawn bias cells; the margin at that corner is 0.6 uA.
 - main's pbias (2720b34), 03:43 UTC, tt: ac f3db 5.164 MHz with the three extracted cells, 5.166
   MHz with pbias and qref from the schematic (same time): the bias cells' extraction moves the
   cutoff by 0.03 %. Then startup ss_cold 4.53 us, power ss_cold 4.89 mW, trim ss_hot code 20 at
