@@ -455,7 +455,7 @@ cells. Checks on them (`signoff sim signoff/pawl_ladder.toml BENCH --corner C --
 - final pbias (96c321d), 05:44-05:49 UTC, tt: ac f3db 5.116 MHz, DC gain -0.146 dB, 20 MHz
   attenuation 45.25 dB, peak 0.147 dB, shape 0.705 dB, floor -56.49 dB, every ac row met; pdown
   idd_off 0.102 uA (0.351 uA at 85 C), vcm_off 0.0067 uA; wake 3 us. The schematic pbias gave
-  idd_off 0.0004-0.016 uA at the four corners (wip-pbias notes, 04:16 UTC): the drawn cell's
+  idd_off 0.0004-0.016 uA at the four corners (pdown on the schematic cells, 04:16 UTC): the drawn cell's
   junctions leak more. At ff_cold (05:50 UTC): idd_off 0.030 uA, and 1.412 uA at ff, 1.98 V, 85 C
   (limit 2 uA; 0.41 uA with the schematic cdta, pbias and qref). With pbias and qref from the
   schematic and the extracted cdta it is 1.406 uA (05:50 UTC, the configuration with pbias and qref
