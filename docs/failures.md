@@ -540,27 +540,27 @@ Runs of 2026-12-24 on the schematic cdta (operating points of the whole filter, 
     - Cause: there the limiter already acts at code 16 and took the diode current to 1.055 x the tail
       (1.073 before this pass); the range's end at fast, hot is set by the diode current, not by MP1.
     - Fix: MXD W=2.25: 101.8 (ff), 101.7 (tt), 103.2 mV (ss) at 85 C, 1.62 V (05:31-05:34 UTC).
-80. The first drawn qref failed DRC (signoff run signoff/qref.toml, 2026-12-24 03:34 UTC): nwell.7 (deep
+84. The first drawn qref failed DRC (signoff run signoff/qref.toml, 2026-12-24 03:34 UTC): nwell.7 (deep
     n-well to n-well under 4.5 um), nwell.2a and hvi.5 between the replica's pocket and the PMOS row on it;
     m1.4/m1.5 at the resistor guard ring's contact strip; m3.6 at the resistor's via stacks. Causes: the
     pocket lay directly under a PMOS row (the cdta parts them with NMOS rows); the strip was placed from the
     resistor cell's fixed box, not its ring; via2 and via3 pads alone leave 0.16 um2 of metal3. Fix: the NMOS
     row between the pocket and the PMOS row, the strip on the measured ring, 0.4 x 0.8 um of metal3 at each
     stack: DRC 0 (03:35).
-81. The drawn pbias failed LVS at once: "the schematic holds ideal elements" (Cw1-Cw8, the estimated wire
+85. The drawn pbias failed LVS at once: "the schematic holds ideal elements" (Cw1-Cw8, the estimated wire
     loads of pbias.sch; 03:38). Cause: a drawn cell keeps no wire loads. Fix: make netlists writes
     build/netlists/pbias_drawn.spice without them, against which pbias is judged and extracted, until the
     schematic drops them.
-82. The first drawn pbias failed DRC (03:38): nwell.2a and hvi.5 between PMOS rows stacked on one another,
+86. The first drawn pbias failed DRC (03:38): nwell.2a and hvi.5 between PMOS rows stacked on one another,
     their n-wells 0.2 um apart (the cdta never stacks two PMOS rows), and LU.3 (p-diffusion over 15 um from
     an n-tap) in a PMOS row with 13 bars under its fingers. Fix: the column joins the n-wells of two PMOS
     rows on one net across the gap; the small PMOS devices in two rows. DRC 0 (03:39).
-83. A mirrored row of pbias's mirror array came out 11 um narrower than its original (make layout, 03:37).
+87. A mirrored row of pbias's mirror array came out 11 um narrower than its original (make layout, 03:37).
     Cause: after a diffusion break the row turns a pair D S S D, so every later pair breaks too; an odd
     finger in mid row broke the run one way and not the other. Fix: the pairs run between idle fingers on
     the common source, and an odd finger sits at a row's end between idle fingers on its drain and on the
     source: every contact shared, mirrored rows as wide as their originals.
-84. pbias drawn to its fifth-pass schematic failed DRC (2026-12-24 04:15 UTC): poly.2 and li.3 on runs of
+88. pbias drawn to its fifth-pass schematic failed DRC (2026-12-24 04:15 UTC): poly.2 and li.3 on runs of
     L = 0.15 fingers side by side (their gate pads closer than 0.21 um), and m1.2 on the 0.42 um fingers
     (each contact's metal1 stripe rose to 0.3 um, 0.125 um under the gate pad). Fix: each L = 0.15 finger in
     a group of its own; on fingers under 0.455 um wide the stripe stops at the contact's own metal1
