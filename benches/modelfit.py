@@ -92,7 +92,7 @@ def _source(node, name, current=None):
 
 def fit_deck():
     body = cb.sources(NOMINAL)
-    body += ["xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias",
+    body += ["xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 vcm vcmi pbias",
              "xqr vzq vbp vdd 0 vzqo qref",
              # the z hold: zq at vzq (set from the operating point), vzh the offset u
              "vzq0 zq 0 dc 0.9",
@@ -337,6 +337,8 @@ def ladder(par):
                 card.update({f"gm{k}": f["k1"], f"g2{k}": f["k2"], f"g3{k}": f["k3"], f"ro{k}": ro,
                              f"kx{k}": dy["kx"], f"tm{k}": dy["tm"], f"cc{k}": dy["cc"], f"rg{k}": dy["rg"]})
             models.append(f".model {name} cdta " + " ".join(f"{k}={v:.6g}" for k, v in card.items()))
+            # vcmi is vcm through pbias's power-down switch; the model's ladder has no pbias
+            m["vcm"] = "vcm" if m["vcm"] == "vcmi" else m["vcm"]
             nodes = " ".join(m[k] for k in ("p", "n", "z", "x1", "x2", "xo1", "xo2", "vcm"))
             out.append(f"n{tok[0][1:]} {nodes} {name}")
         elif tok[-1] in ("pbias", "qref"):

@@ -6,7 +6,7 @@
 * listed cell, so the bench reads the leaf netlists itself.
 .include ../build/netlists/quad.spice
 .include ../build/netlists/xmirror.spice
-xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias
+xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 vcm vcmi pbias
 xqr vzq vbp vdd 0 vzqo qref
 xq z vzq da x vbq vdd 0 quad
 xm da x vbp vdd 0 z xmirror

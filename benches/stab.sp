@@ -13,7 +13,7 @@ vc3 code3 0 0
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
-xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias
+xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 vcm vcmi pbias
 xqr vzq vbp vdd 0 vzqo qref
 xa p n za n pa vdd vdd vbq vbp 0 vdd vzq vzq vcm vbpf vbpcf vbnf vbncf vdd 0 cdta
 xb pb nb zb n pc vdd vdd vbq vbp 0 vdd vzq vzq vcm vbpf vbpcf vbnf vbncf vdd 0 cdta

@@ -141,6 +141,9 @@ set DEVICES {
   MZPC     p   1      0.15  1    vbpc  en    vdd
   MZIR     p   1      0.15  1    ird   en    vdd
   MZI      n   4      0.15  1    iref  pd    vss
+  MVN      n   40     0.15  8    vcmi  en    vcm
+  MVP      p   40     0.15  8    vcmi  pd    vcm
+  MVZ      n   1      0.15  1    vcmi  pd    vss
   MZNF     n   1      0.15  1    vbnf  pd    vss
   MZNCF    n   1      0.15  1    vbncf pd    vss
   MZPF     p   1      0.15  1    vbpf  en    vdd
@@ -248,7 +251,7 @@ set ROWSPEC {
             {seq MA 1} {concat MF MF2 MF3} {concat MB1N MB1NF} } {vss}
   pX   p  { {seq MCG 1} } {vx}
   nZ   n  { {seq MZNB 1} {seq MZNG 1} {seq MZNX 1} {seq MZQ 1} {seq MZNC 1} {seq MZNF 1} {seq MZNCF 1} {seq MZNA 1}
-            {seq MH0 1} {seq MH1 1} {seq MH2 1} {seq MH3 1} {seq MH4 1} {seq MEN 1} {seq MZI 1} {seq MTN 1} {seq MTN 1}
+            {seq MH0 1} {seq MH1 1} {seq MH2 1} {seq MH3 1} {seq MH4 1} {seq MEN 1} {seq MZI 1} {seq MTN 1} {seq MTN 1} {seq MVN 1} {seq MVN 1} {seq MVN 1} {seq MVN 1} {seq MVN 1} {seq MVN 1} {seq MVN 1} {seq MVN 1} {seq MVZ 1}
             {seq MIN0 1} {seq MIN1 1} {seq MIN2 1} {seq MIN3 1} {seq MIN4 1} } {vss}
   pD   p  { {seq MLF $D(MLF,nf)} } {dr}
   nCap n  { {concat [seq MC_vbq $D(MC_vbq,nf)] MC_vbnc MC_vbnf MC_vbncf} } {vss}
@@ -264,7 +267,7 @@ set ROWSPEC2 {
   pS2  p  { {concat MB2P MB2P MPFC MB2PF} {concat MS1 MS1B} {seq MSE 1} {seq MKU 1} {seq MTP 1} {seq MTP 1} } {vdd}
   pS3  p  { {seq MZPA 1} {seq MZP 1} {seq MZX 1} {seq MZPC 1} {seq MZIR 1} {seq MZPF 1} {seq MZPCF 1} {seq MEP 1}
             {seq MG0 1} {seq MG1 1} {seq MG2 1} {seq MG3 1} {seq MG4 1}
-            {seq MIP0 1} {seq MIP1 1} {seq MIP2 1} {seq MIP3 1} {seq MIP4 1} } {vdd}
+            {seq MIP0 1} {seq MIP1 1} {seq MIP2 1} {seq MIP3 1} {seq MIP4 1} {seq MVP 1} {seq MVP 1} {seq MVP 1} {seq MVP 1} {seq MVP 1} {seq MVP 1} {seq MVP 1} {seq MVP 1} } {vdd}
   pCap p  { {concat [seq MC_vbp $D(MC_vbp,nf)] MC_vbpc MC_vbpf MC_vbpcf} } {vdd}
 }
 rows [concat $NKSPEC $ROWSPEC $PMSPEC $ROWSPEC2]
@@ -278,7 +281,7 @@ stack pbias [lmap r $ORDER {list $r {}}]
 # ---------------------------------------------------------------- trunks and ports
 # ports in the order of the schematic's subcircuit; the local nets next to the column, then
 # vss alone, then the bias lines that leave the cell
-set PORTS {iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd vss}
+set PORTS {iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd vss vcm vcmi}
 trunks $PORTS [list * vss {vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf}]
 finish pbias $PORTS
 

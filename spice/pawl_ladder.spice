@@ -13,17 +13,19 @@
 * iout with its output pair (2 gm) to scale to 0 dB.
 *
 .subckt pawl_ladder iin iout vcm iref code4 code3 code2 code1 code0 vdd vss
-* bias: coded, temperature-sloped lines for the x ports, fixed lines for the cdu
-xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd vss pbias
+* bias: coded, temperature-sloped lines for the x ports, fixed lines for the cdu; vcmi is vcm
+* through pbias's switch, taken to vss at code 0 (power-down: the cdus' level-shift sources, whose
+* gates are on vcm, go off with it)
+xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd vss vcm vcmi pbias
 * the quads' reference gate voltage, one replica for all four CDTAs
 * vzqo: the output pair's own line (CDTA4 xo1, xo2), vzq through qref's lowpass arm: the z ripple
 * that the other quads couple into vzq does not reach iout
 xqr vzq vbp vdd vss vzqo qref
 *      p    n    z   x1   x2   xo1   xo2   vbq vbp vbqo vbpo vzq vzqo  vcm vbpf vbpcf vbnf vbncf vdd vss
-xc1   iin   n1   z1  n1   p2   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcm vbpf vbpcf vbnf vbncf vdd vss cdta
-xc2   p2    n2   z2  n1   p3   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcm vbpf vbpcf vbnf vbncf vdd vss cdta
-xc3   p3    n3   z3  n2   p4   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcm vbpf vbpcf vbnf vbncf vdd vss cdta
-xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vzq vzqo  vcm vbpf vbpcf vbnf vbncf vdd vss cdta
+xc1   iin   n1   z1  n1   p2   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcmi vbpf vbpcf vbnf vbncf vdd vss cdta
+xc2   p2    n2   z2  n1   p3   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcmi vbpf vbpcf vbnf vbncf vdd vss cdta
+xc3   p3    n3   z3  n2   p4   vdd   vdd   vbq vbp vss  vdd  vzq vzq   vcmi vbpf vbpcf vbnf vbncf vdd vss cdta
+xc4   p4    n4   z4  n3   n4   iout  iout  vbq vbp vbq  vbp  vzq vzqo  vcmi vbpf vbpcf vbnf vbncf vdd vss cdta
 * integrating capacitors: MIM, top plate on z, bottom plate to vss.
 * Textbook values at gm = 250 uS: C1 = C4 = 0.7654 gm/wc, C2 = C3 = 1.8478 gm/wc.
 * Here, MIM alone: C1 = C4 = 4.50 pF, C2 = C3 = 12.84 pF. Each z node adds its own capacitance: the

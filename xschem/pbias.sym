@@ -61,3 +61,9 @@ T {vdd} -55 284 0 0 0.2 0.2 {}
 L 7 -80 310 -60 310 {}
 B 5 -82.5 307.5 -77.5 312.5 {name=vss dir=inout}
 T {vss} -55 304 0 0 0.2 0.2 {}
+L 7 -80 330 -60 330 {}
+B 5 -82.5 327.5 -77.5 332.5 {name=vcm dir=inout}
+T {vcm} -55 324 0 0 0.2 0.2 {}
+L 7 -80 350 -60 350 {}
+B 5 -82.5 347.5 -77.5 352.5 {name=vcmi dir=inout}
+T {vcmi} -55 344 0 0 0.2 0.2 {}

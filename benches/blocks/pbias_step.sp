@@ -10,8 +10,8 @@ vdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
 ir16 iref16 0 20u
 ir15 iref15 0 20u
-xp16 iref16 vdd 0 0 0 0 vbq16 vbp16 vbpc16 vbnc16 vbnf16 vbpf16 vbncf16 vbpcf16 vdd 0 pbias
-xp15 iref15 0 vdd vdd vdd vdd vbq15 vbp15 vbpc15 vbnc15 vbnf15 vbpf15 vbncf15 vbpcf15 vdd 0 pbias
+xp16 iref16 vdd 0 0 0 0 vbq16 vbp16 vbpc16 vbnc16 vbnf16 vbpf16 vbncf16 vbpcf16 vdd 0 vcm vcmi16 pbias
+xp15 iref15 0 vdd vdd vdd vdd vbq15 vbp15 vbpc15 vbnc15 vbnf15 vbpf15 vbncf15 vbpcf15 vdd 0 vcm vcmi15 pbias
 xu16 d16 vbq16 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xu15 d15 vbq15 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vs16 vcm d16 0

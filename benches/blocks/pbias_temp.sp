@@ -12,7 +12,7 @@ Vc3 code3 0 {c3*vsup}
 Vc2 code2 0 {c2*vsup}
 Vc1 code1 0 {c1*vsup}
 Vc0 code0 0 {c0*vsup}
-Xb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd vss pbias
+Xb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd vss vcm vcmi pbias
 * gate loads of the blocks: 20 pF on vbq and vbp, 5 pF on the others
 Cq vbq 0 45p
 Cp vbp vdd 20p

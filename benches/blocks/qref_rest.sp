@@ -16,7 +16,7 @@ vc3 code3 0 0
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
-xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias
+xpb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 vcm vcmi pbias
 xqr vzq vbp vdd 0 vzqo qref
 * the x port at rest: z at vzq, x at vcm through a 0 V sense
 vd z vzq dc 0

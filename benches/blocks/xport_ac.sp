@@ -16,7 +16,7 @@ Vc3 code3 0 0
 Vc2 code2 0 0
 Vc1 code1 0 0
 Vc0 code0 0 0
-Xb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias
+Xb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 vcm vcmi pbias
 Xr vzq vbp vdd 0 vzqo qref
 * z at vzq for DC, 1 V ac
 Vz z vzq dc 0 ac 1

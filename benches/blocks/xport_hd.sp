@@ -25,7 +25,7 @@ Vc3 code3 0 0
 Vc2 code2 0 0
 Vc1 code1 0 0
 Vc0 code0 0 0
-Xb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 pbias
+Xb iref code4 code3 code2 code1 code0 vbq vbp vbpc vbnc vbnf vbpf vbncf vbpcf vdd 0 vcm vcmi pbias
 Xr vzq vbp vdd 0 vzqo qref
 * the drive: vzq plus the sine (amplitude set in .control), through 1 kOhm
 Ez zs0 0 vzq 0 1
