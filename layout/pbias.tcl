@@ -141,7 +141,7 @@ set DEVICES {
   MZPC     p   1      0.15  1    vbpc  en    vdd
   MZIR     p   1      0.15  1    ird   en    vdd
   MZI      n   4      0.15  1    iref  pd    vss
-  MVN      n   40     0.15  8    vcmi  en    vcm
+  MVN      nl  40     0.15  8    vcmi  en    vcm
   MVP      p   40     0.15  8    vcmi  pd    vcm
   MVZ      n   1      0.15  1    vcmi  pd    vss
   MZNF     n   1      0.15  1    vbnf  pd    vss

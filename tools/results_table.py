@@ -1,7 +1,7 @@
 """Print the results table of README and the datasheet from a signoff run's spec/values.csv.
 
 Each row says where its figures come from: "extracted" (the filter on the extracted cdta,
-pbias and qref from the schematic), "schematic" (the quad bench's x port from the schematic)
+pbias and qref), "schematic" (the quad bench's x port from the schematic)
 or "model" (the Verilog-A CDTA model; model_f3db sets it against the extracted filter).
 
 usage: python3 tools/results_table.py build/signoff/pawl_ladder/spec/values.csv "RUN NAME"
@@ -33,8 +33,8 @@ def main(path, run):
         for r in csv.DictReader(fh):
             vals.setdefault(r["row"], []).append(r)
     print(f"Figures from the {run}. The column 'from' gives each row's view: extracted (the filter "
-          "on the extracted cdta, Magic, C only, with pbias and qref from the schematic), schematic "
-          "(the quad rows, whose bench holds one x port from the schematic) or model (the Verilog-A "
+          "on the extracted cdta, pbias and qref, Magic, C only), schematic "
+          "(the quad rows, whose bench holds one x port from the schematic, with pbias and qref extracted) or model (the Verilog-A "
           "CDTA model in the ladder, fitted at the corner; model_f3db sets it against the extracted "
           "filter). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.")
     print()

@@ -45,7 +45,7 @@ Subcircuit `pawl_ladder iin iout vcm iref code4 code3 code2 code1 code0 vdd vss`
 |---|---|---|---|
 | iin | current in | rests at vcm within +-30 mV (row iin_rest); signal 30 uA peak at 1 MHz for the THD row | the mixer's output current, source impedance 20 kOhm \|\| 0.5 pF to vcm; enters CDTA1's p input (a flipped-voltage-follower cell) |
 | iout | current out | current into a load at vcm; DC current gain 0 dB (row dc_gain, +-0.5 dB) | the next stage's input, 1 kOhm \|\| 0.5 pF to vcm; driven by CDTA4's output pair xo1 + xo2 |
-| vcm | voltage in | vdd/2: 0.81 V at 1.62 V, 0.9 V at 1.8 V, 0.99 V at 1.98 V | a mid-rail source off the IP; inside, the gates of each cdu's level-shift sources and the sources of its follower-gate replica, whose bias current it carries; the source and load impedances at iin and iout return to it |
+| vcm | voltage in | vdd/2: 0.81 V at 1.62 V, 0.9 V at 1.8 V, 0.99 V at 1.98 V | a mid-rail source off the IP; inside, through pbias's switch (a W=40 transmission gate, open at code 0, when vcmi goes to vss), the gates of each cdu's level-shift sources and the sources of its follower-gate replica, whose bias current it carries; the source and load impedances at iin and iout return to it |
 | iref | current, drawn out | 20 uA; the pin sits at vdd - VSG less a series switch's drop, at least 0.4 V (0.4365 V at ss_cold, 4 mV under the diode; schematic operating point, 2026-12-24); at code 0 the switch opens and an NMOS holds the pin at vss (-3 to -6 mV with the 20 uA sink), so the sink's current comes from vss, not vdd | an external 20 uA sink to vss; loads it with pbias's PMOS diode to vdd (16 fingers at 1.25 uA), the reference of the fixed lines (5 uA a unit) |
 | code4..code0 | logic in, static | vss or vdd; code 16 (10000) is nominal; every code from 1 to 31 sets the current, and the cutoff rises with every code from 4 to 31 at every corner (smallest step fc(k+1)/fc(k) 1.012-1.024; THD at the trimmed code 0.35-0.66 %; trim bench on the schematic cdta, 2026-12-24, 05:06-05:11 UTC). Code 0 is power-down: supply current 0.0004-0.016 uA at the four corners and 0.016-0.41 uA with each taken to 85 C (fast, 1.98 V, 85 C the most), the current from vcm below 0.005 uA (pdown bench, schematic, 05:15-05:16 UTC); from code 0 to code 16 the 1 MHz gain is back within 1 dB in 1-3 us (wake bench, schematic, 05:16-05:19 UTC) | static levels from off the IP; loads: the gates of pbias's bit switches and its code-0 detector (a 5-input static NOR); the coded lines are code/16 x 5 uA a unit x t(T), t from a MOS-only PTAT core |
 | vdd | supply | 1.62 to 1.98 V | the supply; at most 8 mW at 1.8 V, 27 C (row power) |

@@ -565,3 +565,20 @@ Runs of 2026-12-24 on the schematic cdta (operating points of the whole filter, 
     (each contact's metal1 stripe rose to 0.3 um, 0.125 um under the gate pad). Fix: each L = 0.15 finger in
     a group of its own; on fingers under 0.455 um wide the stripe stops at the contact's own metal1
     (fw - 0.155); no finger of the cdta is that narrow, so its cells are unchanged. DRC 0 (04:19).
+
+## Power-down in the steady state
+
+89. At code 0 the filter drew 20.0 uA at fast, 1.98 V, 85 C (pdown, transient, signoff run of
+    2026-12-24, 05:54-06:16 UTC, the three extracted cells; 4.2 uA at typical, 85 C), and at the
+    operating point 56.9 uA there, 33.9 uA at tt and 12.2 uA at ss_cold (06:20 UTC): the 20 us
+    transient had not reached the steady state, so the schematic's 0.4 uA and the first rows hid it.
+    - Cause: each cdu's level-shift sources MKp, MKn have their gates on vcm, which stays at vdd/2
+      when the code goes to 0. In CDTA1, whose p input rests at vcm through the source's 20 kOhm,
+      the follower M1p cannot pull dp below vcm, and the off MTp's leakage charges dp up: the level
+      shift MLp turns on into MKp (56.5 uA of the 56.9).
+    - Fix: the cdus' vcm (vcmi) comes through a transmission gate in pbias (MVN, MVP) that opens at
+      code 0, and MVZ takes vcmi to vss: 0.36 uA at the operating point at fast, 1.98 V, 85 C, 4 nA
+      at tt (06:27 UTC). A first switch at W=4 took iin_rest to -30.2 mV at ss_cold (the replica's
+      return current across it) and the stopband floor at tt from -56.6 to -50.5 dB (z ripple into
+      vcmi); at W=40 they are -4.2 mV and -55.6 dB (ac, 06:24 UTC). The pdown bench now prints the
+      operating-point current too (rows idd_off_dc, idd_off_dc_hot).
