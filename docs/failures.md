@@ -581,4 +581,7 @@ Runs of 2026-12-24 on the schematic cdta (operating points of the whole filter, 
       at tt (06:27 UTC). A first switch at W=4 took iin_rest to -30.2 mV at ss_cold (the replica's
       return current across it) and the stopband floor at tt from -56.6 to -50.5 dB (z ripple into
       vcmi); at W=40 they are -4.2 mV and -55.6 dB (ac, 06:24 UTC). The pdown bench now prints the
-      operating-point current too (rows idd_off_dc, idd_off_dc_hot).
+      operating-point current too (rows idd_off_dc, idd_off_dc_hot). With MVN a standard NMOS the
+      signoff run of 06:29-06:50 UTC gave psr_10k 9.48 uA/V at ss_cold (limit 5; 1.79 before the
+      switch): there MVN's VGS is only vdd - vcm = 0.81 V, and the replica's supply-dependent current
+      across the switch moved vcmi. MVN lvt: 2.55 uA/V (psr, ss_cold, 06:55 UTC).

@@ -363,7 +363,8 @@ plus half the z window, and an error in a moves every tail's VDS by as much.
 Drawn to pbias.sch of commit 96c321d (the fifth pass: the vbp generator with its common-gate hold
 MCG and headroom limiter, power-down at code 0, the weaker start-up assist).
 
-**Area:** 218.4 um x 420.2 um = 91,778 um2 (`make layout`, 05:42 UTC; signoff's `pbias.area_um2`
+**Area:** 219.8 um x 428.4 um = 94,169 um2 (`make layout`, 06:55 UTC, with the vcm switch MVN, MVP, MVZ
+added after failure 89; 218.4 um x 420.2 um = 91,778 um2 before it, 05:42 UTC; signoff's `pbias.area_um2`
 below). The sum of the rows' own boxes is 50,577 um2; the channel (42 tracks) and the ragged right
 edge take the rest. On main's schematic (2720b34) the cell was 213.5 um x 355.7 um = 75,943 um2.
 Narrower, taller arrays (12 mirror rows, 8 core rows) came to 79,573 um2 on that schematic
@@ -404,7 +405,7 @@ switch's MTP in pS2; the power-down logic and clamps on the PMOS side (pS3: MZPA
 the NOR's MG0-MG4, the code inverters' MIP0-MIP4); the NMOS rows nC (MN2C, MR), nS (MD1, MS2-MS4,
 MXD, MKI, MKD), nQ (the vbq units MQ, MQ2, MQ3, MQR interleaved between idle fingers, MQ0; their
 cascodes; MA; the vbnf units), nZ (the clamps MZNB ... MZNA, MZI, MTN, the NOR's MH0-MH4, MEN,
-MIN0-MIN4) and the MOS capacitors on the eight bias lines (nCap, pCap). Fingers of L = 0.15 stand
+MIN0-MIN4, the vcm switch's MVN (lvt) and MVZ; its MVP in pS3) and the MOS capacitors on the eight bias lines (nCap, pCap). Fingers of L = 0.15 stand
 in groups of their own (side by side their gate pads come closer than poly may). Two PMOS rows
 stacked on one well net have their n-wells joined across the gap (`stack` in common.tcl).
 
@@ -413,8 +414,9 @@ less its estimated wire loads Cw1-Cw8 (a drawn cell loses its wire loads; LVS re
 ideal elements, and the extraction brings the real ones).
 
 **DRC and LVS.** 0 errors in the kit's KLayout deck and in Magic's full rules, an LVS match
-(`signoff run signoff/pbias.toml -j 2`, 2026-12-24 05:42-05:43 UTC, SIGNOFF PASS, `pbias.area_um2`
-= 91,784; on main's schematic the 03:42 UTC run, also SIGNOFF PASS).
+(`signoff run signoff/pbias.toml`, 2026-12-24 06:55-06:56 UTC, SIGNOFF PASS, with the vcm switch;
+05:42-05:43 UTC before it, `pbias.area_um2` = 91,784; on the earlier schematic the 03:42 UTC run, also
+SIGNOFF PASS).
 
 **Row `pbias_code16_step`** (bench `benches/blocks/pbias_step.sp`): two extracted pbias cells,
 one at code 16 (10000) and one at code 15 (01111), the carry through every bit; each vbq line
@@ -424,7 +426,7 @@ cutoff rises with the code as the datasheet states.
 
 | corner | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| step_lsb (extracted pbias of 96c321d, 05:43 UTC run) | 1.001 | 1.038 | 1.027 | 0.960 |
+| step_lsb (extracted pbias of 96c321d, 05:43 UTC run; the same with the vcm switch, 06:55 UTC run) | 1.001 | 1.038 | 1.027 | 0.960 |
 | I16 of one unit copy, uA | 5.38 | 3.65 | 5.96 | 4.32 |
 | step_lsb (extracted pbias of main's 2720b34, 03:42 UTC run) | 1.011 | 1.049 | 1.033 | 0.980 |
 
