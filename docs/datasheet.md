@@ -47,7 +47,7 @@ Subcircuit `pawl_ladder iin iout vcm iref code4 code3 code2 code1 code0 vdd vss`
 | iout | current out | current into a load at vcm; DC current gain 0 dB (row dc_gain, +-0.5 dB) | the next stage's input, 1 kOhm \|\| 0.5 pF to vcm; driven by CDTA4's output pair xo1 + xo2 |
 | vcm | voltage in | vdd/2: 0.81 V at 1.62 V, 0.9 V at 1.8 V, 0.99 V at 1.98 V | a mid-rail source off the IP; inside, through pbias's switch (a W=40 transmission gate, open at code 0, when vcmi goes to vss), the gates of each cdu's level-shift sources and the sources of its follower-gate replica, whose bias current it carries; the source and load impedances at iin and iout return to it |
 | iref | current, drawn out | 20 uA; the pin sits at vdd - VSG less a series switch's drop, at least 0.4 V (0.4365 V at ss_cold, 4 mV under the diode; schematic operating point, 2026-12-24); at code 0 the switch opens and an NMOS holds the pin at vss (-3 to -6 mV with the 20 uA sink), so the sink's current comes from vss, not vdd | an external 20 uA sink to vss; loads it with pbias's PMOS diode to vdd (16 fingers at 1.25 uA), the reference of the fixed lines (5 uA a unit) |
-| code4..code0 | logic in, static | vss or vdd; code 16 (10000) is nominal; every code from 1 to 31 sets the current, and the cutoff rises with every code from 4 to 31 at every corner (smallest step fc(k+1)/fc(k) 1.012-1.024; THD at the trimmed code 0.35-0.66 %; trim bench on the schematic cdta, 2026-12-24, 05:06-05:11 UTC). Code 0 is power-down: supply current 0.0004-0.016 uA at the four corners and 0.016-0.41 uA with each taken to 85 C (fast, 1.98 V, 85 C the most), the current from vcm below 0.005 uA (pdown bench, schematic, 05:15-05:16 UTC); from code 0 to code 16 the 1 MHz gain is back within 1 dB in 1-3 us (wake bench, schematic, 05:16-05:19 UTC) | static levels from off the IP; loads: the gates of pbias's bit switches and its code-0 detector (a 5-input static NOR); the coded lines are code/16 x 5 uA a unit x t(T), t from a MOS-only PTAT core |
+| code4..code0 | logic in, static | vss or vdd; code 16 (10000) is nominal; every code from 1 to 31 sets the current, and the cutoff rises with every code from 4 to 31 at every corner (rows code_monotonic and thd_trimmed; fc at every code and corner, the usable codes and the trimmed one in docs/fc_vs_code.md, from the trim bench of the run named in the results table, extracted). Code 0 is power-down: supply current at most 2 uA at every corner and with each taken to 85 C, from a transient and at the operating point (rows idd_off, idd_off_hot, idd_off_dc, idd_off_dc_hot; 0.36-0.60 uA at fast, 1.98 V, 85 C, pdown sim of 06:55 UTC, extracted); the current from vcm under 0.06 uA (vcm_off); from code 0 to code 16 the 1 MHz gain is back within 1 dB in 2-4 us (row wake) | static levels from off the IP; loads: the gates of pbias's bit switches and its code-0 detector (a 5-input static NOR); the coded lines are code/16 x 5 uA a unit x t(T), t from a MOS-only PTAT core |
 | vdd | supply | 1.62 to 1.98 V | the supply; at most 8 mW at 1.8 V, 27 C (row power) |
 | vss | ground | 0 V | the MIMs' bottom plates and the substrate |
 
@@ -187,27 +187,28 @@ model_f3db). The model carries no dynamic distortion, no noise and no offsets (m
 
 ## Not met
 
-From the signoff run of 2026-12-24, 02:41-02:51 UTC unless named. Each is on `signoff/pending` with its figure:
+From the signoff run of CI on a clean clone (2026-12-24, named in the table above; the same netlist
+as the signoff run of 06:57-07:13 UTC, which gave the same misses), extracted cdta, pbias and qref,
+unless named. Each is on `signoff/pending` with its figure:
 
-- **dynamic_range** (limit 54 dB): 54.77 dB at ss_cold (met), 53.54 ff_cold, 50.73 tt, 48.53
-  ss_hot, extracted. The noise is 88-104 nA rms against a 75 nA budget; the 1%-THD amplitude is
-  39 (ss_hot, the quad's HD3) to 68 uA. Three recorded attempts on this design (docs/attempts,
-  docs/dr-budget.md).
-  The supply-rejection change (MLn W=65, dn brought to dp) takes ss_cold to 50.60 dB and ss_hot
-  to 47.60 dB (sim runs of 04:25-04:40 UTC, extracted; noise 87.3 and 103.9 nA, 1%-THD amplitude
-  41.8 and 35.2 uA): the HD2 at the slow corners that MTn's larger conductance used to offset
-  (docs/failures.md, item 71). MLn at W=40 keeps the figures above and misses psr_10k at ss_cold.
-- **psr_1m** (limit 5 uA/V): 10.18 (ss_cold), 18.98 (ss_hot), 6.67 (tt), 6.26 uA/V (ff_cold),
-  extracted (sim runs of 04:18 UTC). pbias's vbp line moves 0.05-0.17 V per volt of vdd against vdd,
-  into vzq through qref and into the x mirrors (with vbp ideal, 0.9 and 2.4 uA/V at ss_cold and
-  ss_hot, schematic); on the drawn cell the pockets' well junctions to the deep n-well on vdd and
-  the wiring to vdd add about 4-5 uA/V (docs/failures.md, item 72).
-- **dc_gain_mismatch** (limit +-0.5 dB): -0.628 to +0.284 dB over 30 samples at tt, 1 outside,
-  extracted.
-- **Crossings outside the locked corners** (`make crossings`, 2026-12-24, 01:41-01:55 UTC,
-  extracted; docs/crossings.md): fast at 85 C, 1.62 V: passband peak 0.512 dB (project limit 0.5),
-  Butterworth shape 1.451 dB (project limit 1); the passives against the transistors at 85 C:
-  shape 1.043 dB (fast, high R and C, 1.98 V) and 1.284 dB (slow, low R and C, 1.62 V).
+- **dynamic_range** (limit 54 dB): 47.6 (ss_hot) to 53.7 dB, no corner met. The supply-rejection
+  change to the cdu (MLn W=65, which brings dn to dp) took ss_cold from 54.8 to 50.6 dB: the
+  near-triode conductance of MTn that it removed had offset the slow corners' HD2 (docs/failures.md,
+  item 71); MLn at W=40 keeps that corner and misses psr_10k at ss_cold (21.6 uA/V). Hot, the quad's
+  HD3 sets the 1%-THD amplitude; the x mirror's NMOS pair is the largest noise role (docs/dr-budget.md).
+- **psr_1m** (limit 5 uA/V): 8.42 (ss_cold), 17.04 (ss_hot), 6.75 (tt), 6.15 uA/V (ff_cold) (psr
+  sims of 06:55 UTC on the same netlist). At ss_hot pbias's headroom limiter makes vbp follow vdd -
+  VGS(MN1), 0.15 V per volt of vdd, into vzq through qref and into the x mirrors; with every bias line
+  held still the rest enters inside the cells, and the output pairs' well junctions add 2.2 uA/V at
+  tt (docs/attempts/cdu.txt, N22). psr_10k is met: 1.08-2.55 uA/V.
+- **dc_gain_mismatch** (limit +-0.5 dB): -0.635 to +0.140 dB over 30 samples at tt, 2 outside; a run
+  with one device fewer in pbias had all 30 inside (-0.497 at worst): the draws follow the netlist's
+  devices, and sigma is about 0.2 dB.
+- **Crossings outside the locked corners** (`make crossings`, 2026-12-24, 01:41-01:55 UTC, before
+  this pass's bias and cdu changes, extracted cdta; docs/crossings.md, not run again): fast at 85 C,
+  1.62 V: passband peak 0.512 dB (project limit 0.5), Butterworth shape 1.451 dB (project limit 1);
+  the passives against the transistors at 85 C: shape 1.043 dB (fast, high R and C, 1.98 V) and
+  1.284 dB (slow, low R and C, 1.62 V).
 
 Not met, and gated by no row:
 

@@ -50,14 +50,14 @@ extracted cdta (pbias and qref from the schematic), unless another run is named.
 
 ## The review of the built filter (findings R9-R14)
 
-Figures from the signoff run named in README.md's table (extracted cdta with the wells' junctions,
-pbias and qref from the schematic) unless another run is named.
+Figures from the signoff run named in README.md's table (the extracted cdta with the wells' junctions,
+and from R11 on the extracted pbias and qref) unless another run is named.
 
 | finding | run or row that answers it | status |
 |---|---|---|
 | R9 the x ports' HD2 comes from their two paths | benches/blocks/xport_hd.sp (one x port's HD2 and HD3 at 30 and 60 uA, 1 MHz, beside the same port with both paths ideal); thd and dr at every corner, HD2 and HD3 apart | fixed: the quads are cross-summed (M1 and M4 into the mirror, M2 and M3 straight to x), so each path carries IB plus a term odd in Vz and a path mismatch gives a gain error but no HD2. Block bench, ss_cold, schematic (2026-12-24 00:04 UTC): HD2 0.246 % at 30 uA against 0.291 % with both paths ideal (0.60 % for the old port); the mirror path's gain error -0.37 %, phase -0.97 deg at 2 MHz. In the filter thd_1m at ss_cold 0.96 -> 0.34 %, the 1%-THD amplitude at ss_cold 31 -> 68 uA |
 | R10 the x mirror is not the specified one | xschem/xmirror.sch; dc_gain at every corner and dc_gain_hot; thd; dr | fixed: a cascoded NMOS unity-gain negative mirror (low-voltage cascode MN1C/MN2C, diode and copy at the same VDS), its cascode gate from the port's own vbp unit into a long diode (no new cdta port) |
-| R11 vbp's headroom over the code range | trim bench at every corner (fc at every code, THD at the trimmed code) | the fold is gone with the cascoded mirror: fc rises with every code from 4 to 31 at every corner (smallest step ratio 1.021, ss_cold), THD at the trimmed code 0.42-0.68 %, trim bench of the signoff run of 2026-12-24, 02:41-02:51 UTC. vbp's generator is unchanged; its headroom at 1.62 V, 85 C and the project rows for it are the next piece of work |
-| R12 code 0 is no power-down | none yet | open: the start-up assist is unchanged; a row for supply current at code 0 is the next piece of work |
-| R13 supply rejection at 1.62 V cold | none yet | open: the cdu's follower-gate replica is unchanged (VSD 97 mV at ss_cold); a supply-rejection row is the next piece of work |
+| R11 vbp's headroom over the code range | trim bench at every corner: project rows code_monotonic (smallest fc(k+1)/fc(k) over codes 4-31, above 1) and thd_trimmed (THD at 30 uA, 1 MHz at the code the trim picks, at most 1 %); benches/blocks/pbias_xratio.sp (each x mirror's diode current against its quad's tail at every code, schematic operating points); docs/fc_vs_code.md (fc at every code and corner, the usable codes) | rows met (trim bench of the signoff run of 2026-12-24, 06:57-07:13 UTC, extracted cdta, pbias and qref; table and figures in docs/fc_vs_code.md and README). vbp's generator now holds its NMOS copy's drain with a common gate (MPP, MCG), so the vbp current follows the code; a headroom limiter (MPR, MXD, MLF) lowers the ratio where the x mirror's MP1 nears the edge of saturation. Not met in full: the diode current at least 1.3 times the tail holds at ff_cold over codes 1-31, ss_cold 2-30, tt up to code 21 and ss_hot up to code 11 (schematic, 05:37 UTC): at 1.62 V, 85 C the x mirror's own headroom (MP1's VSD = vdd - VGS(MN1)) ends it, and holding the ratio there folded the cutoff (docs/failures.md items 79-83; datasheet, Not met) |
+| R12 code 0 is no power-down | pdown bench (supply current at code 0 from a transient after the ramp, and at the operating point; current from vcm): rows idd_off, idd_off_hot, idd_off_dc, idd_off_dc_hot (at most 2 uA), vcm_off; wake bench (code 0 to 16 with a 1 MHz tone): row wake (at most 20 us); trim bench: every code from 1 to 31 distinct | fixed: a static NOR of the code pins takes every bias line to its off rail, opens the start-up chain and the iref diode's path (the pin to vss), and switches the cdus' vcm (vcmi) off; the assist acts only far below one unit at code 1. Supply current at code 0 0.36-0.60 uA at fast, 1.98 V, 85 C (transient and operating point), wake 2-4 us (signoff run of 06:57-07:13 UTC and pdown sim of 06:55 UTC, extracted). The first power-down met the transient rows and drew 12-57 uA at the operating point (docs/failures.md item 89) |
+| R13 supply rejection at 1.62 V cold | psr bench (load current per volt of vdd, ac on the supply, drive and load as in every bench): rows psr_10k and psr_1m (at most 5 uA/V) | 10 kHz fixed: the replica's feed MRT in weak inversion from its own diode (saturated at every corner) and the p and n cells' MT at one VSD: 1.08-2.55 uA/V at every corner (was 26.7 at ss_cold). 1 MHz open: 6.15-17.04 uA/V (psr sims of 06:55 UTC, extracted; on signoff/pending with attempts N14-N22 in docs/attempts/cdu.txt). The replica's gate cannot come 0.25 V under vdd (vcm + VGS(M1)); the fix costs the slow corners' HD2 (docs/failures.md item 71) |
 | R14 junctions the chip lacks, and the wells it has | tools/merge_fingers.py (each device's ad/as/pd/ps from its drawn fingers; `make extract` fails on a junction its fingers cannot have); the wells' junctions in the simulated extraction; every row on that extraction | fixed: the largest junction written is 37.7 um2 (a real 160 um device) where Magic put 479 um2 on one idle finger; each a and b node carries its p-well junction (0.177 pF) and vdd the deep n-well's (0.592 pF), as capacitors from the kit's diode models, because signoff's pex check refuses the diodes and the kit's diode gives a wrong operating point in this netlist (docs/layout.md, docs/failures.md item 65); the junctions' voltage dependence and corner spread are left out |
