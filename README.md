@@ -75,23 +75,29 @@ Figures from the signoff run of 2026-12-24, 02:41-02:51 UTC. The column 'from' g
 
 ![Load current over source current at the four corners](docs/ac_response.png)
 
-The curves come from the same run's ac bench (extracted cdta, drawn by `tools/plot_ac.py` through `make plots`). The extracted cdta carries each device's junctions from its drawn fingers and the quads' well junctions as capacitors (docs/layout.md). The drawn cdta is 48,811 um2 (0.049 mm2, `signoff run signoff/cdta.toml` of 2026-12-24, 04:17-04:18 UTC: SIGNOFF PASS).
+The curves come from the same run's ac bench (drawn by `tools/plot_ac.py` through `make plots`). Every row runs on the three drawn cells' extractions: cdta, pbias and qref, each with its devices' junctions from its drawn fingers (tools/merge_fingers.py) and the quads' well junctions as capacitors (docs/layout.md).
 
-Open (`signoff/pending`, with figures; from the same run, extracted, unless named):
+| cell | schematic | layout | extracted | model |
+|---|---|---|---|---|
+| cdta (cdu, 4 x quad + xmirror) | xschem leaves, `make netlists` | layout/cdta.tcl, 133.5 x 365.7 um = 48,811 um2, DRC 0, LVS match (`signoff run signoff/cdta.toml`, 2026-12-24 06:56 UTC, SIGNOFF PASS) | in every row of the filter | model/cdta.va, row model_f3db |
+| pbias | xschem/pbias.sch | layout/pbias.tcl, 219.8 x 428.4 um = 94,169 um2, DRC 0, LVS match, row pbias_code16_step (`signoff run signoff/pbias.toml`, 06:55 UTC, SIGNOFF PASS, planted fault caught) | in every row of the filter | - |
+| qref | xschem/qref.sch | layout/qref.tcl, 89.2 x 169.2 um = 15,108 um2, DRC 0, LVS match, row qref_replica_a (`signoff run signoff/qref.toml`, 06:56 UTC, SIGNOFF PASS) | in every row of the filter | - |
 
-- **Dynamic range:** 54.8 dB at ss_cold (met), 53.5 ff_cold, 50.7 tt and 48.5 ss_hot, against
-  54 (docs/dr-budget.md). Hot, the quad's HD3 sets the 1%-THD amplitude (39 uA); the x mirror's
-  NMOS pair is the largest noise role.
-- **DC gain over mismatch:** -0.63 to +0.28 dB, 1 of 30 samples outside +-0.5 dB (sample 4); an
-  earlier run of the same design before a layout change had all 30 inside (-0.49 dB at worst).
-- **Crossings outside the locked corners** (`make crossings`, 2026-12-24, 01:41-01:55 UTC,
-  docs/crossings.md): fast transistors at 85 C, 1.62 V miss the passband peak (0.512 dB) and the
-  Butterworth shape (1.451 dB); at 85 C with the passives against the transistors the shape
-  misses (1.043 and 1.284 dB). The old miss at slow, low capacitance, -40 C now holds.
+Modes (rows of the same run): code 0 is power-down (supply current at most 2 uA from a transient and at the operating point, every corner and every corner at 85 C; wake to within 1 dB of the 1 MHz gain in 2-4 us from code 0 to 16); the cutoff rises with every code from 4 to 31 at every corner, and THD at the trimmed code is within 1 % (docs/fc_vs_code.md, the table of fc against code and the usable codes); the load current per volt of vdd is 1.08-2.55 uA/V at 10 kHz (met) and 6.15-17.04 uA/V at 1 MHz (not met).
 
-Met since the last release: atten_20m_mismatch (38.47 dB at worst over 30 samples at ff_cold),
-the drawn cell's area, and the cutoff's fold at ss_hot (fc now rises with every code from 4 to 31
-at every corner, THD at the trimmed code 0.42-0.68 %, trim bench of the signoff run of 2026-12-24, 02:41-02:51 UTC).
+Open (`signoff/pending`, with figures):
+
+- **Dynamic range:** 47.6 (ss_hot) to 53.7 dB against 54, no corner met. The supply-rejection
+  change to the cdu took ss_cold from 54.8 to 50.6 dB: the near-triode conductance it removed had
+  offset the slow corners' HD2 (docs/failures.md, item 71; docs/dr-budget.md).
+- **Supply rejection at 1 MHz:** 6.15-17.04 uA/V against 5 (ss_hot worst: pbias's headroom limiter
+  makes vbp follow vdd; docs/attempts/cdu.txt N14-N22).
+- **DC gain over mismatch:** -0.635 to +0.140 dB, 2 of 30 samples outside +-0.5 dB; a run with one
+  device fewer had all 30 inside (sigma about 0.2 dB).
+- **Crossings outside the locked corners** (`make crossings`, 2026-12-24, 01:41-01:55 UTC, before
+  this pass's changes, docs/crossings.md): fast transistors at 85 C, 1.62 V miss the passband peak
+  (0.512 dB) and the Butterworth shape (1.451 dB); at 85 C with the passives against the transistors
+  the shape misses (1.043 and 1.284 dB). Not run again on this pass.
 
 The Verilog-A model (model/README.md) agrees with the transistor filter's cutoff within 0.24 to
 0.96 % at every corner (model against extracted, the same run). Its x ports carry the mirror's
@@ -102,6 +108,9 @@ planted circuit fault is a slip in the filter's level, CDTA2's quad tails on vbn
 
 Not met, though no row gates them:
 
+- **The x mirrors' diode current against the tail:** at least 1.3 times the tail at ff_cold over
+  codes 1-31, ss_cold 2-30, tt up to code 21, ss_hot up to code 11 (schematic operating points,
+  2026-12-24, 05:37 UTC): the x mirror's own headroom at 1.62 V, 85 C ends it (datasheet, Not met).
 - **The bias core's mismatch:** 4.1-7.9 % sigma against a 3 % budget (block bench, schematic;
   docs/attempts/pbias.txt).
 - **Noise against its budget:** 88-104 nA against 75 nA (docs/dr-budget.md).
