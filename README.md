@@ -36,40 +36,50 @@ mirror's output cascode gives each port the phase lead that the loops need.
 The datasheet, [docs/datasheet.md](docs/datasheet.md), gives the pins, operating conditions,
 curves, placement rule and everything not met. Its table is this one.
 
-Figures from the signoff run of 2026-12-24, 02:41-02:51 UTC. The column 'from' gives each row's view: extracted (the filter on the extracted cdta, Magic, C only, with pbias and qref from the schematic), schematic (the quad rows, whose bench holds one x port from the schematic) or model (the Verilog-A CDTA model in the ladder, fitted at the corner; model_f3db sets it against the extracted filter). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
+Figures from the signoff run of CI on a clean clone of e848c1f, 2026-12-24, 07:29-07:47 UTC. The column 'from' gives each row's view: extracted (the filter on the extracted cdta, pbias and qref, Magic, C only), schematic (the quad rows, whose bench holds one x port from the schematic, with pbias and qref extracted) or model (the Verilog-A CDTA model in the ladder, fitted at the corner; model_f3db sets it against the extracted filter). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
 
 | row | from | limit | unit | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|---|
-| f3db | extracted | >= 3.5, <= 6.5 | MHz | 5.166 | 3.885 | 4.371 | 5.794 | yes |
-| dc_gain | extracted | >= -0.5, <= 0.5 | dB | -0.1389 | 0.0126 | -0.1149 | -0.115 | yes |
-| dc_gain_mismatch | extracted | >= -0.5, <= 0.5 | dB | -0.6279 to 0.2843 | - | - | - | no |
-| atten_20m | extracted | >= 38 | dB | 45.04 | 49.87 | 48.92 | 41.3 | yes |
-| thd_1m | extracted | <= 1.0 | % | 0.5382 | 0.351 | 0.6416 | 0.4924 | yes |
-| dynamic_range | extracted | >= 54 | dB | 50.73 | 54.77 | 48.53 | 53.54 | no |
-| power | extracted | <= 8 | mW | 7.32 | - | - | - | yes |
-| function_tt | extracted | >= -1, <= 1 | dB | -0.1085 | - | - | - | yes |
-| function | extracted | >= -1, <= 1 | dB | -0.1085 | -0.0127 | -0.0836 | -0.105 | yes |
-| fvf_stability | extracted | <= 10 | % | 6.793 | 8.215 | 6.889 | 8.957 | yes |
-| startup | extracted | <= 20 | us | 2.651 | 3.193 | 2.863 | 3.016 | yes |
-| model_f3db | model vs extracted | <= 5 | % | 0.242 | 0.307 | 0.58 | 0.96 | yes |
-| im3 | model | <= -46 (stretch) | dBc | -63.22 | -71.07 | -57.59 | -76.52 | yes |
-| trim | extracted | <= 5 (stretch) | % | 1.558 | 0.325 | 1.35 | 2.116 | yes |
-| passband_peak | extracted | <= 0.5 | dB | 0.1645 | 0.0132 | 0.2624 | 0.0502 | yes |
-| iin_rest | extracted | >= -30, <= 30 | mV | 2.882 | -3.873 | 2.102 | -0.692 | yes |
-| func_spur | extracted | <= -30 | dBc | -39.22 | -44.41 | -43.03 | -35.75 | yes |
-| fvf_peaking | extracted | <= 0.5 | dB | 0.1868 | 0.4312 | 0.3068 | 0.3052 | yes |
+| f3db | extracted | >= 3.5, <= 6.5 | MHz | 5.133 | 3.87 | 4.371 | 5.734 | yes |
+| dc_gain | extracted | >= -0.5, <= 0.5 | dB | -0.1581 | -0.1745 | -0.2123 | -0.1241 | yes |
+| dc_gain_mismatch | extracted | >= -0.5, <= 0.5 | dB | -0.6351 to 0.1396 | - | - | - | no |
+| atten_20m | extracted | >= 38 | dB | 45.12 | 49.74 | 48.78 | 41.69 | yes |
+| thd_1m | extracted | <= 1.0 | % | 0.5441 | 0.6774 | 0.7761 | 0.4765 | yes |
+| dynamic_range | extracted | >= 54 | dB | 50.54 | 50.59 | 47.6 | 53.69 | no |
+| power | extracted | <= 8 | mW | 7.827 | - | - | - | yes |
+| function_tt | extracted | >= -1, <= 1 | dB | -0.1301 | - | - | - | yes |
+| function | extracted | >= -1, <= 1 | dB | -0.1301 | -0.2027 | -0.1848 | -0.1163 | yes |
+| fvf_stability | extracted | <= 10 | % | 5.699 | 7.071 | 6.873 | 8.065 | yes |
+| startup | extracted | <= 20 | us | 3.126 | 4.128 | 3.36 | 3.251 | yes |
+| model_f3db | model vs extracted | <= 5 | % | 0.141 | 0.341 | 0.598 | 0.801 | yes |
+| im3 | model | <= -46 (stretch) | dBc | -63.08 | -73.71 | -57.86 | -77.26 | yes |
+| trim | extracted | <= 5 (stretch) | % | 2.128 | 0.885 | 0.789 | 2.896 | yes |
+| passband_peak | extracted | <= 0.5 | dB | 0.165 | 0.0144 | 0.2831 | 0.0474 | yes |
+| iin_rest | extracted | >= -30, <= 30 | mV | 1.702 | 0.943 | 4.726 | -2.522 | yes |
+| func_spur | extracted | <= -30 | dBc | -39.3 | -44.11 | -41.29 | -36.08 | yes |
+| fvf_peaking | extracted | <= 0.5 | dB | 0.1167 | 0.372 | 0.3078 | 0.2562 | yes |
 | quad_monotonic | schematic | >= 1 |  | 1 | 1 | 1 | 1 | yes |
-| quad_linear_range | schematic | >= 100 | mV | 263.7 | 213.2 | 103.2 | 216.7 | yes |
-| quad_linear_range_lowhot | schematic | >= 100 | mV | 103.5 | 103.2 | 103.2 | 100.4 | yes |
-| quad_gm_temp | schematic | <= 1.15 |  | 0.9706 | 0.9509 | 0.9509 | 0.9915 | yes |
-| f3db_mismatch | extracted | >= 3.5, <= 6.5 | MHz | 4.987 to 5.489 | - | - | - | yes |
-| dc_gain_hot | extracted | >= -0.5, <= 0.5 | dB | -0.1496 | -0.1149 | -0.1149 | -0.1231 | yes |
-| passband_peak_hot | extracted | <= 0.5 | dB | 0.307 | 0.2624 | 0.2624 | 0.4112 | yes |
-| thd_hot | extracted | <= 1.0 | % | 0.5276 | 0.6416 | 0.6416 | 0.385 | yes |
-| butterworth_shape | extracted | <= 1.0 | dB | 0.733 | 0.9006 | 0.9135 | 0.4524 | yes |
-| stopband_floor | extracted | <= -50 | dB | -56.56 | -58.32 | -58.4 | -53.29 | yes |
-| f3db_mismatch_outer | extracted | >= 3.5, <= 6.5 | MHz | - | 3.548 to 4.399 | - | 5.372 to 6.46 | yes |
-| atten_20m_mismatch | extracted | >= 38 | dB | - | - | - | 38.47 to 43.67 | yes |
+| quad_linear_range | schematic | >= 100 | mV | 274.7 | 215 | 103.1 | 217.8 | yes |
+| quad_linear_range_lowhot | schematic | >= 100 | mV | 101.6 | 103.1 | 103.1 | 101.7 | yes |
+| quad_gm_temp | schematic | <= 1.15 |  | 0.9677 | 0.9475 | 0.9475 | 0.9885 | yes |
+| f3db_mismatch | extracted | >= 3.5, <= 6.5 | MHz | 4.951 to 5.294 | - | - | - | yes |
+| dc_gain_hot | extracted | >= -0.5, <= 0.5 | dB | -0.1682 | -0.2123 | -0.2123 | -0.1362 | yes |
+| passband_peak_hot | extracted | <= 0.5 | dB | 0.3178 | 0.2831 | 0.2831 | 0.4213 | yes |
+| thd_hot | extracted | <= 1.0 | % | 0.5437 | 0.7761 | 0.7761 | 0.3972 | yes |
+| butterworth_shape | extracted | <= 1.0 | dB | 0.7474 | 0.7633 | 0.9411 | 0.4884 | yes |
+| stopband_floor | extracted | <= -50 | dB | -56.21 | -57.45 | -58.11 | -53.46 | yes |
+| f3db_mismatch_outer | extracted | >= 3.5, <= 6.5 | MHz | - | 3.578 to 4.135 | - | 5.365 to 6.063 | yes |
+| atten_20m_mismatch | extracted | >= 38 | dB | - | - | - | 40.48 to 43.28 | yes |
+| psr_10k | extracted | <= 5 | uA/V | 1.08 to 1.08 | 2.546 | 1.871 to 1.871 | 1.294 to 1.294 | yes |
+| psr_1m | extracted | <= 5 | uA/V | 6.751 to 6.751 | 8.425 to 8.425 | 17.04 to 17.04 | 6.151 to 6.151 | no |
+| idd_off | extracted | <= 2 | uA | 0.1103 | 0.003995 | 0.1867 | 0.0345 | yes |
+| idd_off_hot | extracted | <= 2 | uA | 0.2553 | 0.1867 | 0.1867 | 0.6002 | yes |
+| idd_off_dc | extracted | <= 2 | uA | 0.004059 | 0.0005306 | 0.01015 | 0.002161 | yes |
+| idd_off_dc_hot | extracted | <= 2 | uA | 0.04261 | 0.01015 | 0.01015 | 0.3607 | yes |
+| vcm_off | extracted | <= 10 | uA | 0.006669 | 9.327e-05 | 0.02075 | 0.001004 | yes |
+| wake | extracted | <= 20 | us | 2 | 4 | 4 | 2 | yes |
+| code_monotonic | extracted | >= 1.001 |  | 1.02 | 1.024 | 1.012 | 1.025 | yes |
+| thd_trimmed | extracted | <= 1.0 | % | 0.5813 | 0.5871 | 0.6543 | 0.6495 | yes |
 
 `tools/results_table.py` wrote this table from the run's `spec/values.csv`. A row marked "no" is on `signoff/pending` with its reason.
 
@@ -99,8 +109,8 @@ Open (`signoff/pending`, with figures):
   (0.512 dB) and the Butterworth shape (1.451 dB); at 85 C with the passives against the transistors
   the shape misses (1.043 and 1.284 dB). Not run again on this pass.
 
-The Verilog-A model (model/README.md) agrees with the transistor filter's cutoff within 0.24 to
-0.96 % at every corner (model against extracted, the same run). Its x ports carry the mirror's
+The Verilog-A model (model/README.md) agrees with the transistor filter's cutoff within 0.14 to
+0.80 % at every corner (model against extracted, the same run). Its x ports carry the mirror's
 pole and the phase-lead MIM, fitted at each corner. It gives the im3 stretch row, and the records
 too long for CI (docs/records.md, `make records` of 2026-12-24, 02:21-02:31 UTC). The second
 planted circuit fault is a slip in the filter's level, CDTA2's quad tails on vbnf, which the model
@@ -114,11 +124,12 @@ Not met, though no row gates them:
 - **The bias core's mismatch:** 4.1-7.9 % sigma against a 3 % budget (block bench, schematic;
   docs/attempts/pbias.txt).
 - **Noise against its budget:** 88-104 nA against 75 nA (docs/dr-budget.md).
-- **Thin margins** on the same run: quad_linear_range_lowhot 100.4 mV at fast, 85 C (limit 100),
-  f3db over mismatch 3.548 MHz at ss_cold (3.5), atten_20m over mismatch 38.47 dB (38),
-  fvf_stability and the Butterworth shape within about 10 % of their limits.
+- **Thin margins** on the same run: quad_linear_range_lowhot 101.6 mV at tt, 85 C, 1.62 V (limit 100),
+  f3db over mismatch 3.578 MHz at ss_cold (3.5), the Butterworth shape 0.94 dB at ss_hot (1), power
+  7.83 mW (8).
 
-Power is 7.32 mW at tt (under the 7.8 mW budget and the 8 mW limit).
+Power is 7.83 mW at tt (over the 7.8 mW budget, under the 8 mW limit: the x mirrors' diode current
+now runs at 1.37 times the tail).
 
 ## Set-up
 

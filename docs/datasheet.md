@@ -67,40 +67,50 @@ rows", section "Four corners"). Every row runs at each of them unless it names i
 
 ## Results at every corner
 
-Figures from the signoff run of 2026-12-24, 02:41-02:51 UTC. The column 'from' gives each row's view: extracted (the filter on the extracted cdta, Magic, C only, with pbias and qref from the schematic), schematic (the quad rows, whose bench holds one x port from the schematic) or model (the Verilog-A CDTA model in the ladder, fitted at the corner; model_f3db sets it against the extracted filter). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
+Figures from the signoff run of CI on a clean clone of e848c1f, 2026-12-24, 07:29-07:47 UTC. The column 'from' gives each row's view: extracted (the filter on the extracted cdta, pbias and qref, Magic, C only), schematic (the quad rows, whose bench holds one x port from the schematic, with pbias and qref extracted) or model (the Verilog-A CDTA model in the ladder, fitted at the corner; model_f3db sets it against the extracted filter). Worst of 30 samples for the mismatch rows; 'hot' rows take every corner to 85 C.
 
 | row | from | limit | unit | tt | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|---|---|
-| f3db | extracted | >= 3.5, <= 6.5 | MHz | 5.166 | 3.885 | 4.371 | 5.794 | yes |
-| dc_gain | extracted | >= -0.5, <= 0.5 | dB | -0.1389 | 0.0126 | -0.1149 | -0.115 | yes |
-| dc_gain_mismatch | extracted | >= -0.5, <= 0.5 | dB | -0.6279 to 0.2843 | - | - | - | no |
-| atten_20m | extracted | >= 38 | dB | 45.04 | 49.87 | 48.92 | 41.3 | yes |
-| thd_1m | extracted | <= 1.0 | % | 0.5382 | 0.351 | 0.6416 | 0.4924 | yes |
-| dynamic_range | extracted | >= 54 | dB | 50.73 | 54.77 | 48.53 | 53.54 | no |
-| power | extracted | <= 8 | mW | 7.32 | - | - | - | yes |
-| function_tt | extracted | >= -1, <= 1 | dB | -0.1085 | - | - | - | yes |
-| function | extracted | >= -1, <= 1 | dB | -0.1085 | -0.0127 | -0.0836 | -0.105 | yes |
-| fvf_stability | extracted | <= 10 | % | 6.793 | 8.215 | 6.889 | 8.957 | yes |
-| startup | extracted | <= 20 | us | 2.651 | 3.193 | 2.863 | 3.016 | yes |
-| model_f3db | model vs extracted | <= 5 | % | 0.242 | 0.307 | 0.58 | 0.96 | yes |
-| im3 | model | <= -46 (stretch) | dBc | -63.22 | -71.07 | -57.59 | -76.52 | yes |
-| trim | extracted | <= 5 (stretch) | % | 1.558 | 0.325 | 1.35 | 2.116 | yes |
-| passband_peak | extracted | <= 0.5 | dB | 0.1645 | 0.0132 | 0.2624 | 0.0502 | yes |
-| iin_rest | extracted | >= -30, <= 30 | mV | 2.882 | -3.873 | 2.102 | -0.692 | yes |
-| func_spur | extracted | <= -30 | dBc | -39.22 | -44.41 | -43.03 | -35.75 | yes |
-| fvf_peaking | extracted | <= 0.5 | dB | 0.1868 | 0.4312 | 0.3068 | 0.3052 | yes |
+| f3db | extracted | >= 3.5, <= 6.5 | MHz | 5.133 | 3.87 | 4.371 | 5.734 | yes |
+| dc_gain | extracted | >= -0.5, <= 0.5 | dB | -0.1581 | -0.1745 | -0.2123 | -0.1241 | yes |
+| dc_gain_mismatch | extracted | >= -0.5, <= 0.5 | dB | -0.6351 to 0.1396 | - | - | - | no |
+| atten_20m | extracted | >= 38 | dB | 45.12 | 49.74 | 48.78 | 41.69 | yes |
+| thd_1m | extracted | <= 1.0 | % | 0.5441 | 0.6774 | 0.7761 | 0.4765 | yes |
+| dynamic_range | extracted | >= 54 | dB | 50.54 | 50.59 | 47.6 | 53.69 | no |
+| power | extracted | <= 8 | mW | 7.827 | - | - | - | yes |
+| function_tt | extracted | >= -1, <= 1 | dB | -0.1301 | - | - | - | yes |
+| function | extracted | >= -1, <= 1 | dB | -0.1301 | -0.2027 | -0.1848 | -0.1163 | yes |
+| fvf_stability | extracted | <= 10 | % | 5.699 | 7.071 | 6.873 | 8.065 | yes |
+| startup | extracted | <= 20 | us | 3.126 | 4.128 | 3.36 | 3.251 | yes |
+| model_f3db | model vs extracted | <= 5 | % | 0.141 | 0.341 | 0.598 | 0.801 | yes |
+| im3 | model | <= -46 (stretch) | dBc | -63.08 | -73.71 | -57.86 | -77.26 | yes |
+| trim | extracted | <= 5 (stretch) | % | 2.128 | 0.885 | 0.789 | 2.896 | yes |
+| passband_peak | extracted | <= 0.5 | dB | 0.165 | 0.0144 | 0.2831 | 0.0474 | yes |
+| iin_rest | extracted | >= -30, <= 30 | mV | 1.702 | 0.943 | 4.726 | -2.522 | yes |
+| func_spur | extracted | <= -30 | dBc | -39.3 | -44.11 | -41.29 | -36.08 | yes |
+| fvf_peaking | extracted | <= 0.5 | dB | 0.1167 | 0.372 | 0.3078 | 0.2562 | yes |
 | quad_monotonic | schematic | >= 1 |  | 1 | 1 | 1 | 1 | yes |
-| quad_linear_range | schematic | >= 100 | mV | 263.7 | 213.2 | 103.2 | 216.7 | yes |
-| quad_linear_range_lowhot | schematic | >= 100 | mV | 103.5 | 103.2 | 103.2 | 100.4 | yes |
-| quad_gm_temp | schematic | <= 1.15 |  | 0.9706 | 0.9509 | 0.9509 | 0.9915 | yes |
-| f3db_mismatch | extracted | >= 3.5, <= 6.5 | MHz | 4.987 to 5.489 | - | - | - | yes |
-| dc_gain_hot | extracted | >= -0.5, <= 0.5 | dB | -0.1496 | -0.1149 | -0.1149 | -0.1231 | yes |
-| passband_peak_hot | extracted | <= 0.5 | dB | 0.307 | 0.2624 | 0.2624 | 0.4112 | yes |
-| thd_hot | extracted | <= 1.0 | % | 0.5276 | 0.6416 | 0.6416 | 0.385 | yes |
-| butterworth_shape | extracted | <= 1.0 | dB | 0.733 | 0.9006 | 0.9135 | 0.4524 | yes |
-| stopband_floor | extracted | <= -50 | dB | -56.56 | -58.32 | -58.4 | -53.29 | yes |
-| f3db_mismatch_outer | extracted | >= 3.5, <= 6.5 | MHz | - | 3.548 to 4.399 | - | 5.372 to 6.46 | yes |
-| atten_20m_mismatch | extracted | >= 38 | dB | - | - | - | 38.47 to 43.67 | yes |
+| quad_linear_range | schematic | >= 100 | mV | 274.7 | 215 | 103.1 | 217.8 | yes |
+| quad_linear_range_lowhot | schematic | >= 100 | mV | 101.6 | 103.1 | 103.1 | 101.7 | yes |
+| quad_gm_temp | schematic | <= 1.15 |  | 0.9677 | 0.9475 | 0.9475 | 0.9885 | yes |
+| f3db_mismatch | extracted | >= 3.5, <= 6.5 | MHz | 4.951 to 5.294 | - | - | - | yes |
+| dc_gain_hot | extracted | >= -0.5, <= 0.5 | dB | -0.1682 | -0.2123 | -0.2123 | -0.1362 | yes |
+| passband_peak_hot | extracted | <= 0.5 | dB | 0.3178 | 0.2831 | 0.2831 | 0.4213 | yes |
+| thd_hot | extracted | <= 1.0 | % | 0.5437 | 0.7761 | 0.7761 | 0.3972 | yes |
+| butterworth_shape | extracted | <= 1.0 | dB | 0.7474 | 0.7633 | 0.9411 | 0.4884 | yes |
+| stopband_floor | extracted | <= -50 | dB | -56.21 | -57.45 | -58.11 | -53.46 | yes |
+| f3db_mismatch_outer | extracted | >= 3.5, <= 6.5 | MHz | - | 3.578 to 4.135 | - | 5.365 to 6.063 | yes |
+| atten_20m_mismatch | extracted | >= 38 | dB | - | - | - | 40.48 to 43.28 | yes |
+| psr_10k | extracted | <= 5 | uA/V | 1.08 to 1.08 | 2.546 | 1.871 to 1.871 | 1.294 to 1.294 | yes |
+| psr_1m | extracted | <= 5 | uA/V | 6.751 to 6.751 | 8.425 to 8.425 | 17.04 to 17.04 | 6.151 to 6.151 | no |
+| idd_off | extracted | <= 2 | uA | 0.1103 | 0.003995 | 0.1867 | 0.0345 | yes |
+| idd_off_hot | extracted | <= 2 | uA | 0.2553 | 0.1867 | 0.1867 | 0.6002 | yes |
+| idd_off_dc | extracted | <= 2 | uA | 0.004059 | 0.0005306 | 0.01015 | 0.002161 | yes |
+| idd_off_dc_hot | extracted | <= 2 | uA | 0.04261 | 0.01015 | 0.01015 | 0.3607 | yes |
+| vcm_off | extracted | <= 10 | uA | 0.006669 | 9.327e-05 | 0.02075 | 0.001004 | yes |
+| wake | extracted | <= 20 | us | 2 | 4 | 4 | 2 | yes |
+| code_monotonic | extracted | >= 1.001 |  | 1.02 | 1.024 | 1.012 | 1.025 | yes |
+| thd_trimmed | extracted | <= 1.0 | % | 0.5813 | 0.5871 | 0.6543 | 0.6495 | yes |
 
 Each row's figure is the worst over its corner's runs. `tools/results_table.py` wrote this
 table from the run's `spec/values.csv`; README's table is the same. A "no" row is listed under
@@ -110,22 +120,24 @@ Key figures at tt from the same run:
 
 | figure | value | from |
 |---|---|---|
-| -3 dB frequency | 5.17 MHz (3.89 to 5.79 over the corners) | extracted |
-| DC current gain | -0.14 dB | extracted |
-| attenuation at 20 MHz | 45.0 dB (41.3 at ff_cold) | extracted |
-| THD, 30 uA peak at 1 MHz | 0.54 % (0.35 % at ss_cold, 0.64 % at ss_hot) | extracted |
-| output noise, 10 kHz-5 MHz | 100 nA rms (88-104 over the corners) | extracted (.noise) |
-| dynamic range | 50.7 dB (54.8 at ss_cold, 48.5 at ss_hot); the limit is 54 | extracted |
-| power at 1.8 V, 27 C | 7.32 mW | extracted |
-| start-up from a supply ramp | 2.7-3.2 us | extracted |
+| -3 dB frequency | 5.13 MHz (3.87 to 5.73 over the corners) | extracted |
+| DC current gain | -0.16 dB (-0.21 to -0.12 over the corners) | extracted |
+| attenuation at 20 MHz | 45.1 dB (41.7 at ff_cold) | extracted |
+| THD, 30 uA peak at 1 MHz | 0.54 % (0.68 % at ss_cold, 0.78 % at ss_hot) | extracted |
+| output noise, 10 kHz-5 MHz | 102 nA rms (90-104 over the corners) | extracted (.noise) |
+| dynamic range | 50.5 dB (47.6 at ss_hot, 53.7 at ff_cold); the limit is 54 | extracted |
+| power at 1.8 V, 27 C | 7.83 mW | extracted |
+| start-up from a supply ramp | 3.1-4.1 us | extracted |
+| supply current at code 0 | 0.004-0.19 uA; 0.60 uA at fast, 1.98 V, 85 C | extracted |
+| load current per volt of vdd | 1.08-2.55 uA/V at 10 kHz, 6.15-17.04 at 1 MHz | extracted |
 | two-tone IM3, 15 uA each at 0.9 and 1.1 MHz | see the table's im3 row | model |
-| model's cutoff against the transistors' | 0.24-0.96 % over the corners | model vs extracted |
+| model's cutoff against the transistors' | 0.14-0.80 % over the corners | model vs extracted |
 
 ## Curves
 
 ![Load current over source current at the four corners](ac_response.png)
 
-`tools/plot_ac.py` from the ac bench of the signoff run of 2026-12-24, 02:41-02:51 UTC (`make plots`); extracted cdta, pbias and qref from the schematic.
+`tools/plot_ac.py` from the ac bench of the signoff run of CI on a clean clone of e848c1f, 2026-12-24, 07:29-07:47 UTC (`make plots`); extracted cdta, pbias and qref.
 
 ![THD against input amplitude at 1 MHz](thd_amplitude.png)
 
@@ -133,11 +145,11 @@ Key figures at tt from the same run:
 
 ![Output noise current density at the four corners](noise_density.png)
 
-`tools/plot_noise.py` from the dr bench of the signoff run of 2026-12-24, 02:41-02:51 UTC (`make plots`); extracted cdta, pbias and qref from the schematic; .noise on the load current.
+`tools/plot_noise.py` from the dr bench of the signoff run of CI on a clean clone of e848c1f, 2026-12-24, 07:29-07:47 UTC (`make plots`); extracted cdta, pbias and qref; .noise on the load current.
 
 ![-3 dB frequency against the bias code at the four corners](fc_vs_code.png)
 
-`tools/plot_trim.py` from the trim bench of the signoff run of 2026-12-24, 02:41-02:51 UTC (`make plots`); extracted cdta, pbias and qref from the schematic. The cutoff rises with every code from 4 to 31 at every corner.
+`tools/plot_trim.py` from the trim bench of the signoff run of CI on a clean clone of e848c1f, 2026-12-24, 07:29-07:47 UTC (`make plots`); extracted cdta, pbias and qref. The cutoff rises with every code from 4 to 31 at every corner (smallest step ratio 1.012, ss_hot); the table of fc at every code and corner with the usable codes is docs/fc_vs_code.md, written by the same tool.
 
 ![The model's two-tone spectra at the four corners](two_tone.png)
 
@@ -145,12 +157,12 @@ Key figures at tt from the same run:
 
 ![Load current per volt of vdd at the four corners](psr.png)
 
-`tools/plot_psr.py` from the psr bench of the sim runs of 2026-12-24, 04:18 UTC (`signoff sim ... psr`, one corner a
-run), extracted cdta, pbias and qref from the schematic: the load current per volt of ripple on vdd, code 16, the
-source (20 kOhm || 0.5 pF) and the load (1 kOhm || 0.5 pF) as in every bench, vcm and iref quiet. Rows psr_10k and
-psr_1m (at most 5 uA/V): 10 kHz 1.92 (ss_cold), 2.00 (ss_hot), 1.10 (tt), 1.30 uA/V (ff_cold), met; 1 MHz 10.18,
-18.98, 6.67, 6.26 uA/V, not met (below). Before the replica's feed and MLn were changed (extracted, same bench, runs
-of 04:06 UTC): 10 kHz 26.8 (ss_cold), 8.62 (ss_hot), 0.46 (tt), 0.79 uA/V (ff_cold); 1 MHz 31.5, 26.8, 7.89, 6.95.
+`tools/plot_psr.py` from the psr bench of the signoff run of CI on a clean clone of e848c1f, 2026-12-24, 07:29-07:47 UTC (`make plots`), extracted cdta, pbias and qref: the load
+current per volt of ripple on vdd, code 16, the source (20 kOhm || 0.5 pF) and the load (1 kOhm || 0.5 pF) as in
+every bench, vcm and iref quiet. Rows psr_10k and psr_1m (at most 5 uA/V): 10 kHz 2.55 (ss_cold), 1.87 (ss_hot),
+1.08 (tt), 1.29 uA/V (ff_cold), met; 1 MHz 8.42, 17.04, 6.75, 6.15 uA/V, not met (below). Before the replica's
+feed and MLn were changed (extracted, same bench, runs of 04:06 UTC): 10 kHz 26.8 (ss_cold), 8.62 (ss_hot), 0.46
+(tt), 0.79 uA/V (ff_cold); 1 MHz 31.5, 26.8, 7.89, 6.95.
 
 ![The drawn CDTA](cdta_layout.png)
 
@@ -187,17 +199,16 @@ model_f3db). The model carries no dynamic distortion, no noise and no offsets (m
 
 ## Not met
 
-From the signoff run of CI on a clean clone (2026-12-24, named in the table above; the same netlist
-as the signoff run of 06:57-07:13 UTC, which gave the same misses), extracted cdta, pbias and qref,
-unless named. Each is on `signoff/pending` with its figure:
+From the signoff run of CI on a clean clone of e848c1f, 2026-12-24, 07:29-07:47 UTC (the same misses as the signoff run of 06:57-07:13 UTC on the same netlist), extracted
+cdta, pbias and qref, unless named. Each is on `signoff/pending` with its figure:
 
-- **dynamic_range** (limit 54 dB): 47.6 (ss_hot) to 53.7 dB, no corner met. The supply-rejection
+- **dynamic_range** (limit 54 dB): 50.54 (tt), 50.59 (ss_cold), 47.60 (ss_hot), 53.69 dB (ff_cold), no corner
+  met; noise 90-104 nA, 1%-THD amplitude 35 (ss_hot) to 63 uA (ff_cold). The supply-rejection
   change to the cdu (MLn W=65, which brings dn to dp) took ss_cold from 54.8 to 50.6 dB: the
   near-triode conductance of MTn that it removed had offset the slow corners' HD2 (docs/failures.md,
   item 71); MLn at W=40 keeps that corner and misses psr_10k at ss_cold (21.6 uA/V). Hot, the quad's
   HD3 sets the 1%-THD amplitude; the x mirror's NMOS pair is the largest noise role (docs/dr-budget.md).
-- **psr_1m** (limit 5 uA/V): 8.42 (ss_cold), 17.04 (ss_hot), 6.75 (tt), 6.15 uA/V (ff_cold) (psr
-  sims of 06:55 UTC on the same netlist). At ss_hot pbias's headroom limiter makes vbp follow vdd -
+- **psr_1m** (limit 5 uA/V): 8.42 (ss_cold), 17.04 (ss_hot), 6.75 (tt), 6.15 uA/V (ff_cold). At ss_hot pbias's headroom limiter makes vbp follow vdd -
   VGS(MN1), 0.15 V per volt of vdd, into vzq through qref and into the x mirrors; with every bias line
   held still the rest enters inside the cells, and the output pairs' well junctions add 2.2 uA/V at
   tt (docs/attempts/cdu.txt, N22). psr_10k is met: 1.08-2.55 uA/V.
