@@ -114,7 +114,7 @@ The Verilog-A model (model/README.md) agrees with the transistor filter's cutoff
 pole and the phase-lead MIM, fitted at each corner. It gives the im3 stretch row, and the records
 too long for CI (docs/records.md, `make records` of 2026-12-24, 02:21-02:31 UTC). The second
 planted circuit fault is a slip in the filter's level, CDTA2's quad tails on vbnf, which the model
-(fitted on the cell as it is meant to be hooked) does not follow: model_f3db 9.3 % at tt (model bench on a patched copy, model/README.md).
+(fitted on the cell as it is meant to be hooked) does not follow: model_f3db 9.11 % at tt, 14.17 % at ss_hot (the faults check of the signoff run of 2026-12-24, 07:19-07:20 UTC, extracted cells).
 
 Not met, though no row gates them:
 

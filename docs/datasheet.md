@@ -45,7 +45,7 @@ Subcircuit `pawl_ladder iin iout vcm iref code4 code3 code2 code1 code0 vdd vss`
 |---|---|---|---|
 | iin | current in | rests at vcm within +-30 mV (row iin_rest); signal 30 uA peak at 1 MHz for the THD row | the mixer's output current, source impedance 20 kOhm \|\| 0.5 pF to vcm; enters CDTA1's p input (a flipped-voltage-follower cell) |
 | iout | current out | current into a load at vcm; DC current gain 0 dB (row dc_gain, +-0.5 dB) | the next stage's input, 1 kOhm \|\| 0.5 pF to vcm; driven by CDTA4's output pair xo1 + xo2 |
-| vcm | voltage in | vdd/2: 0.81 V at 1.62 V, 0.9 V at 1.8 V, 0.99 V at 1.98 V | a mid-rail source off the IP; inside, through pbias's switch (a W=40 transmission gate, open at code 0, when vcmi goes to vss), the gates of each cdu's level-shift sources and the sources of its follower-gate replica, whose bias current it carries; the source and load impedances at iin and iout return to it |
+| vcm | voltage in | vdd/2: 0.81 V at 1.62 V, 0.9 V at 1.8 V, 0.99 V at 1.98 V | a mid-rail source off the IP; inside, through pbias's switch (a W=40 transmission gate of MVN, a low-threshold nfet_01v8_lvt that keeps its VGS with vcm at 0.81 V and vdd at 1.62 V, and MVP, a pfet_01v8; open at code 0, when vcmi goes to vss), the gates of each cdu's level-shift sources and the sources of its follower-gate replica, whose bias current it carries; the source and load impedances at iin and iout return to it |
 | iref | current, drawn out | 20 uA; the pin sits at vdd - VSG less a series switch's drop, at least 0.4 V (0.4365 V at ss_cold, 4 mV under the diode; schematic operating point, 2026-12-24); at code 0 the switch opens and an NMOS holds the pin at vss (-3 to -6 mV with the 20 uA sink), so the sink's current comes from vss, not vdd | an external 20 uA sink to vss; loads it with pbias's PMOS diode to vdd (16 fingers at 1.25 uA), the reference of the fixed lines (5 uA a unit) |
 | code4..code0 | logic in, static | vss or vdd; code 16 (10000) is nominal; every code from 1 to 31 sets the current, and the cutoff rises with every code from 4 to 31 at every corner (rows code_monotonic and thd_trimmed; fc at every code and corner, the usable codes and the trimmed one in docs/fc_vs_code.md, from the trim bench of the run named in the results table, extracted). Code 0 is power-down: supply current at most 2 uA at every corner and with each taken to 85 C, from a transient and at the operating point (rows idd_off, idd_off_hot, idd_off_dc, idd_off_dc_hot; 0.36-0.60 uA at fast, 1.98 V, 85 C, pdown sim of 06:55 UTC, extracted); the current from vcm under 0.06 uA (vcm_off); from code 0 to code 16 the 1 MHz gain is back within 1 dB in 2-4 us (row wake) | static levels from off the IP; loads: the gates of pbias's bit switches and its code-0 detector (a 5-input static NOR); the coded lines are code/16 x 5 uA a unit x t(T), t from a MOS-only PTAT core |
 | vdd | supply | 1.62 to 1.98 V | the supply; at most 8 mW at 1.8 V, 27 C (row power) |

@@ -54,6 +54,7 @@ is left out at tt: the quads of the off output pair no longer leak (66 fF a quad
 | agreement (row model_f3db, limit 5 %) | met: 0.158 % tt (model 4.964 against 4.956 MHz), 0.638 % ss_cold (3.689 / 3.712), 0.637 % ss_hot (4.165 / 4.192), 1.076 % ff_cold (5.614 / 5.554); the model's peak 0.15 dB at tt (transistors 0.13) | the same runs |
 | before the x ports' dynamics | 6.687 % at tt, the model high (5.288 MHz) with a 0.82 dB peak | run base_tt, 01:14 UTC |
 | planted fault | `xc2_tail_bias`: model_f3db 9.26 % tt, 8.92 % ss_cold, 14.01 % ss_hot, 0.02 % ff_cold (below) | runs b1_*, 01:34-01:36 UTC |
+| planted fault, on the cells with pbias and qref extracted | `xc2_tail_bias`: model_f3db 9.114 % tt (transistors 4.711, model 5.141 MHz), 8.895 % ss_cold (4.234, 3.857), 14.169 % ss_hot (3.805, 4.345), 0.698 % ff_cold (5.820, 5.779) | the faults check of the signoff run of 2026-12-24, 07:19-07:20 UTC |
 | im3 (stretch row, limit -46 dBc) | met from the model: -62.94 dBc tt, -71.05 ss_cold, -57.28 ss_hot, -76.33 ff_cold | runs i2_*, 2026-12-24, 01:36-01:39 UTC |
 | records | THD against amplitude and a long two-tone run from the model (docs/records.md), made with the static x ports; not made again | `make records`, 2026-12-23, 20:51-20:55 UTC |
 | schematic, layout, extracted | the model is fitted on the extracted cdta, the view the filter's rows simulate; it has no layout of its own | - |
