@@ -1,6 +1,6 @@
 # pawl-ladder: netlists from the xschem leaf cells, the typical run, the tests.
 SHELL := /bin/bash
-CELLS    := cdu quad xmirror qref pbias
+CELLS    := cdu quad xmirror qref pbias tclk
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 CONFIG   := signoff/pawl_ladder.toml
 XSCHEM   := xschem --rcfile xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
