@@ -585,3 +585,16 @@ Runs of 2026-12-24 on the schematic cdta (operating points of the whole filter, 
       signoff run of 06:29-06:50 UTC gave psr_10k 9.48 uA/V at ss_cold (limit 5; 1.79 before the
       switch): there MVN's VGS is only vdd - vcm = 0.81 V, and the replica's supply-dependent current
       across the switch moved vcmi. MVN lvt: 2.55 uA/V (psr, ss_cold, 06:55 UTC).
+
+## tclk: the tuned mode's phase generator and clock detector (schematic, benches/blocks/tclk.sp)
+
+90. The non-overlap was 0.79 ns at fast, 1.98 V, -40 C in the first cut (limit 1 ns). Cause: the
+    feedback delay, three inverters at L = 0.5, shrinks with fast devices. Fix: feedback inverters
+    at L = 1.25, giving 1.57 ns at ff -40 C; the phase-high time stays 21.4 ns at ss 85 C.
+91. The clock detector fell 136 ns after the last edge at tt, too close to the 100 ns between edges
+    at a 10 MHz clock. Cause: the detector's source PMOS, W = 0.42 L = 10 with its gate at vss,
+    gives 1.3 uA. Fix: L = 20 (0.54 uA at tt) and a 15 x 15 um MIM, giving 0.36-1.02 us over the
+    corners (run T6, 14:01-14:04 UTC).
+92. A PMOS of W = 0.42 and L = 25 or 40 failed in ngspice with "could not find a valid
+    modelname". Cause: the kit's pfet_01v8 has no bin beyond L = 20 at that width. Fix: L = 20
+    and a larger MIM.
