@@ -95,6 +95,8 @@ The curves come from the same run's ac bench (drawn by `tools/plot_ac.py` throug
 
 Modes (rows of the same run): code 0 is power-down (supply current at most 2 uA from a transient and at the operating point, every corner and every corner at 85 C; wake to within 1 dB of the 1 MHz gain in 2-4 us from code 0 to 16); the cutoff rises with every code from 4 to 31 at every corner, and THD at the trimmed code is within 1 % (docs/fc_vs_code.md, the table of fc against code and the usable codes); the load current per volt of vdd is 1.08-2.55 uA/V at 10 kHz (met) and 6.15-17.04 uA/V at 1 MHz (not met).
 
+Tuned mode (a continuous tuning loop against a switched-capacitor reference integrator) is not built yet: only its phase generator and clock detector, tclk, exist as a schematic with a block bench (docs/tuning.md, schematic, run T6 of 2026-12-24, 14:01-14:04 UTC); the filter has no pins tune and clk, and every tuned-mode row is in signoff/pending as not built.
+
 Open (`signoff/pending`, with figures):
 
 - **Dynamic range:** 47.6 (ss_hot) to 53.7 dB against 54, no corner met. The supply-rejection
