@@ -26,7 +26,7 @@ built.
   - In code mode MD1 drives ng as today, through a transmission gate that carries no DC
     current. The integrator's MIM then holds the code-mode value, so the loop starts from it.
 - **The clock:** f_clk = 20 MHz, four times fc.
-  - The clock and its sidebands fall where the filter attenuates 38 dB or more.
+  - The clock and its 1 MHz sidebands fall near 20 MHz, in the stopband. The row atten_20m holds at least 38 dB at 20 MHz; the 19 MHz sideband gets somewhat less.
   - Cs = gm/f_clk is about 6.3 pF.
   - Below 40 MHz, the non-overlap and the switches' settling take a small share of the period.
 - **The loop's settling:** its unity gain is 30-100 kHz, below the poles of pbias's lines. It
@@ -42,6 +42,7 @@ by tools/tclk/gen_sch.py from the device table tools/tclk/devices.py.
   tmode = tune and en and (clk has edges).
 
 Block bench: benches/blocks/tclk.sp, run over the four corners by benches/blocks/tclk.sh.
+tclk.sh repeats the locked corners' process, supply and temperature in its own table. When the cell joins the filter, that table gives way to a signoff bench, which takes the corners from the lock.
 Schematic, run T6, 2026-12-24, 14:01-14:04 UTC:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
