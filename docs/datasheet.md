@@ -12,8 +12,8 @@ integrating on a grounded MIM capacitor, with linearized cross-coupled NMOS quad
 transconductors (after Xu et al., "Low-Voltage High-Linearity Wideband Current Differencing
 Transconductance Amplifier and Its Application on Current-Mode Active Filter", Radioengineering
 2014, sections 3.2 and 5.2). The gm bias follows a 5-bit code from pins, which trims the cutoff, and
-rises with temperature to hold gm over it. The CDTA is drawn in Magic; the bias cells pbias and qref are xschem
-schematics, and the filter's level is hand-written SPICE.
+rises with temperature to hold gm over it. The CDTA, pbias and qref are drawn in Magic; the
+filter's level is hand-written SPICE.
 
 ## Block diagram
 
@@ -192,10 +192,10 @@ of metal 2). The drawn CDTA is 133.5 um x 365.7 um, 0.0488 mm2, within the 0.05 
 `model/cdta.va` is a Verilog-A model of the CDTA for OpenVAF (`make model`). It has the
 p and n input resistances, the differencing unit's gain, cubic and lag, z's resistance,
 capacitance and lossy branch, and each x port's cubic gm with its output resistance, the
-mirror's pole and the phase-lead MIM's feed-forward. The
-model bench fits it at each corner on the extracted cdta and puts four models in the
-filter's level. At every corner the cutoff is within 5 % of the transistors' (row
-model_f3db). The model carries no dynamic distortion, no noise and no offsets (model/README.md). Records that use it are in docs/records.md.
+mirror's pole and the phase-lead MIM's feed-forward. The model bench fits it at each corner
+on the extracted cdta, pbias and qref and puts four models in the filter's level; the fitted
+parameters at each corner are in the model's README, section "Key parameters". At every
+corner the cutoff is within 5 % of the transistors' (row model_f3db). The model carries no dynamic distortion, no noise and no offsets (model/README.md). Records that use it are in docs/records.md.
 
 ## Not met
 

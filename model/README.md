@@ -3,61 +3,70 @@
 `cdta.va` is the CDTA as its equations, for OpenVAF (continuous-time only). `make model`
 compiles it to `build/model/cdta.osdi`, which is never committed. The model bench
 (`benches/model.py`, with the fit in `benches/modelfit.py`) fits it at each corner on the
-cells the filter uses: the extracted cdta, with pbias and qref from the schematic. It then
-puts four models in the filter's own level, with the same MIMs, wire loads, source and load,
-and compares the -3 dB frequency with the transistor filter's in the same bench.
+cells the filter uses: the extracted cdta, pbias and qref. It then puts four models in the
+filter's own level, with the same MIMs, wire loads, source and load, and compares the -3 dB
+frequency with the transistor filter's in the same bench.
 
 ## Key parameters
 
-Fitted by the model bench at nominal code 16 on the extracted cdta (qref and pbias from the
-schematic), runs m2_tt and m2_ss_cold (2026-12-24, 01:27-01:28 UTC) and m2_ss_hot and m2_ff_cold
-(01:28-01:29 UTC), `signoff sim signoff/pawl_ladder.toml model --corner C --samples 0`.
+Fitted by the model bench at nominal code 16 on the extracted cdta, pbias and qref, runs
+m3_tt (2026-12-24, 23:09-23:10 UTC), m3_ss_cold (23:10-23:11), m3_ss_hot (23:11-23:12) and
+m3_ff_cold (23:12), `signoff sim signoff/pawl_ladder.toml model --corner C --samples 0` on the
+tree of 8cd0f5d. These are the parameters of the fit behind the agreement in "Status"; the
+defaults in `cdta.va` are placeholders. The signoff run of CI makes the same fit at each
+corner: its model_f3db figures in README.md's table (0.141, 0.341, 0.598 and 0.801 %) are
+these runs' to the printed digit. Rounded as printed here, the parameters move the model's
+cutoff by at most 0.07 % from the fit (runs m3r_*, 23:13 UTC: the ac deck of runs m3_* with
+the printed values in its cards). CDTA1-3 take one set; CDTA4 differs in z (cz, rz), in
+ono = 1 and in its x2, which takes x1's dynamics (both feed n inputs). Every cell takes
+ilim = 40 uA and ulim = 0.1 V.
 
 | parameter | what | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| rp, rn (ohm) | p and n input resistances | 38.0, 38.2 | 36.7, 41.9 | 49.4, 51.4 | 31.8, 32.1 |
-| kp1, kn1 | cdu gain Iz/Ip, Iz/In | 0.9897, 0.9914 | 0.9688, 0.9643 | 0.9767, 0.9762 | 0.9930, 0.9940 |
-| tp, tn (ns) | cdu lag, p and n paths | 1.75, 2.32 | 1.64, 1.97 | 2.10, 2.78 | 1.43, 1.76 |
-| rz (Mohm) | z's output resistance | 3.95 | 3.47 | 4.22 | 2.88 |
-| cz (pF) | z's own capacitance, CDTA1-3 | 2.45 | 1.97 | 2.65 | 2.26 |
-| czs (pF), rzs (kohm) | z's lossy branch, CDTA1-3 | none | 0.68, 27 | none | none |
-| cz (pF) | z's own capacitance, CDTA4 | 2.19 | 2.35 | 2.37 | 2.03 |
-| vzq (V) | z's rest | 0.972 | 0.907 | 1.025 | 0.895 |
-| gm (uS) | x1, x2 (into an n, a p) | 256.1 | 229.9 | 241.8 | 260.4 |
-| g3 (mA/V3) | x1, x2 | -0.355 | +0.093 | -0.422 | -0.069 |
-| gmo (uS), g3o (mA/V3) | each of the output pair | 254.1, -0.354 | 228.4, +0.088 | 239.3, -0.421 | 258.7, -0.073 |
-| ro (kohm) | x port output resistance | 244 | 308 | 182 | 303 |
-| kx | in-band share of u (x1, x2, output pair) | 1.0012 | 1.0014 | 1.0009 | 1.0017 |
-| tm (ns) | mirror pole, x1 / x2 / output pair | 0.75 / 0.77 / 0.53 | 0.70 / 0.84 / 0.96 | 0.79 / 0.83 / 0.95 | 0.75 / 0.76 / 0.73 |
-| cc (pF) | phase-lead branch, x1 / x2 / output pair | 0.56 / 0.56 / 0.40 | 0.59 / 0.62 / 0.55 | 0.59 / 0.59 / 0.51 | 0.53 / 0.52 / 0.42 |
-| rg (kohm) | its series resistance, x1 / x2 / output pair | 4.09 / 4.18 / 7.78 | 4.33 / 4.19 / 5.60 | 4.08 / 4.25 / 5.43 | 4.34 / 4.46 / 7.02 |
-|  | worst error of the port fits, 0.5-20 MHz | 0.10 % | 0.11 % | 0.20 % | 0.06 % |
-|  | the ports' own phase at 5 MHz: x1, x2, output pair (deg) | +2.5, +2.4, +1.2 | +3.3, +3.2, +1.9 | +2.9, +2.8, +1.4 | +2.2, +2.1, +0.9 |
-|  | net lead cc - gm tm (pF), x1 | 0.37 | 0.43 | 0.39 | 0.34 |
+| rp, rn (ohm) | p and n input resistances | 38.0, 38.7 | 36.7, 38.2 | 49.6, 49.6 | 31.8, 32.8 |
+| kp1, kn1 | cdu gain Iz/Ip, Iz/In | 0.9897, 0.9921 | 0.9690, 0.9726 | 0.9769, 0.9806 | 0.9930, 0.9943 |
+| kp2 (1/A), kp3 (1/A2) | cdu, Iz against Ip | -36.3, -6.58e5 | -292.6, -3.32e6 | -187.6, -2.49e6 | -34.5, -5.78e5 |
+| kn2 (1/A), kn3 (1/A2) | cdu, Iz against In | 9.94, -1.16e5 | -241.5, -2.88e6 | -122.9, -1.73e6 | -3.11, -2.17e5 |
+| tp, tn (ns) | cdu lag, p and n paths | 1.78, 2.40 | 1.67, 2.05 | 2.14, 2.90 | 1.45, 1.82 |
+| rz (Mohm) | z's output resistance, CDTA1-3 / CDTA4 | 3.95 / 3.96 | 3.48 / 3.49 | 4.23 / 4.23 | 2.89 / 2.89 |
+| cz (pF) | z's own capacitance, CDTA1-3 | 2.21 | 1.92 | 2.38 | 2.05 |
+| czs (pF), rzs (kohm) | z's lossy branch, CDTA1-3 | none | 0.45, 28.7 | none | none |
+| cz (pF) | z's own capacitance, CDTA4 (no lossy branch) | 1.97 | 2.11 | 2.10 | 1.83 |
+| vzq (V) | z's rest | 0.991 | 0.923 | 1.027 | 0.908 |
+| gm (uS) | x1, x2 (into an n, a p) | 254.5 | 228.0 | 240.7 | 257.7 |
+| g2 (mA/V2), g3 (mA/V3) | x1, x2 | -0.0004, -0.353 | +0.0020, +0.101 | +0.0025, -0.421 | +0.0007, -0.054 |
+| gmo (uS), g2o (mA/V2), g3o (mA/V3) | each of the output pair | 252.4, -0.0001, -0.352 | 226.4, +0.0019, +0.096 | 238.1, +0.0036, -0.420 | 256.0, +0.0007, -0.057 |
+| ro (kohm) | x port output resistance, each port and the output pair | 230 | 290 | 181 | 293 |
+| kx | in-band share of u (x1, x2, output pair) | 1.0014 | 1.0016 | 1.0010 | 1.0020 |
+| tm (ns) | mirror pole, x1 / x2 / output pair | 0.74 / 0.76 / 0.46 | 0.77 / 0.80 / 0.62 | 0.82 / 0.86 / 1.11 | 0.73 / 0.75 / 0.62 |
+| cc (pF) | phase-lead branch, x1 / x2 / output pair | 0.52 / 0.51 / 0.34 | 0.56 / 0.56 / 0.43 | 0.53 / 0.53 / 0.48 | 0.49 / 0.48 / 0.35 |
+| rg (kohm) | its series resistance, x1 / x2 / output pair | 4.39 / 4.49 / 9.44 | 4.27 / 4.37 / 7.48 | 4.71 / 4.90 / 5.85 | 4.61 / 4.73 / 8.52 |
+|  | worst error of the port fits, 0.5-20 MHz | 0.11 % | 0.11 % | 0.19 % | 0.07 % |
+|  | the ports' own phase at 5 MHz: x1, x2, output pair (deg) | +2.3, +2.3, +1.1 | +3.0, +3.0, +1.8 | +2.5, +2.4, +1.2 | +2.1, +2.0, +0.9 |
+|  | net lead cc - gm tm (pF), x1 | 0.33 | 0.39 | 0.33 | 0.30 |
 
 cc and tm are fitted together and lean on each other: the net lead at 5 MHz, cc - gm tm, is
-0.34-0.43 pF at every corner, near the drawn MIM (13.25 x 13.25 um, about 0.36 pF); cc alone
-is larger than the MIM because the one pole tm stands in for the mirror's and the cascode's.
+0.30-0.39 pF at every corner, near the drawn MIM (12 x 12 um, about 0.29 pF); cc alone is
+larger than the MIM because the one pole tm stands in for the mirror's and the cascode's.
 
-The other fitted parts, checked against the new cdu at tt (the fit's small-signal runs, run
-base_tt, 01:14 UTC): the one-pole lags still hold. Iz/Ip lags 3.14 deg at 5 MHz (tp 1.75 ns),
-6.35 at 10 MHz and 13.2 at 20 MHz against the pole's 6.26 and 12.3; its magnitude stays within
-0.2 % of its 100 kHz value up to 20 MHz. Iz/In lags 4.17, 8.23 and 15.9 deg (the pole: 4.17,
-8.29, 16.2). z's capacitance holds within 0.4 % from 10 kHz to 5 MHz, so the branch czs + rzs
-is left out at tt: the quads of the off output pair no longer leak (66 fF a quad).
+The other fitted parts, checked against the cell's own small-signal runs in run m3_tt: the
+one-pole lags hold. Iz/Ip lags 3.19 deg at 5 MHz (tp 1.78 ns), 6.46 at 10 MHz and 13.4 at
+20 MHz against the pole's 6.37 and 12.6; its magnitude stays within 0.16 % of its 100 kHz
+value up to 20 MHz. Iz/In lags 4.31, 8.54 and 16.6 deg (the pole: 4.31, 8.58, 16.8). z's
+capacitance holds within 1.3 % from 10 kHz to 5 MHz (2.23 pF at 10 kHz, 2.21 pF at 5 MHz), so
+the branch czs + rzs is left out at tt.
 
 ## Status
 
 | view | state | run |
 |---|---|---|
-| model | `model/cdta.va`, compiled by `make model`; fitted at every corner | runs m2_*, 2026-12-24, 01:27-01:29 UTC |
-| agreement (row model_f3db, limit 5 %) | met: 0.158 % tt (model 4.964 against 4.956 MHz), 0.638 % ss_cold (3.689 / 3.712), 0.637 % ss_hot (4.165 / 4.192), 1.076 % ff_cold (5.614 / 5.554); the model's peak 0.15 dB at tt (transistors 0.13) | the same runs |
+| model | `model/cdta.va`, compiled by `make model`; fitted at every corner | runs m3_*, 2026-12-24, 23:09-23:12 UTC |
+| agreement (row model_f3db, limit 5 %) | met: 0.141 % tt (model 5.141 against 5.133 MHz), 0.341 % ss_cold (3.857 / 3.870), 0.598 % ss_hot (4.345 / 4.371), 0.801 % ff_cold (5.779 / 5.734); the model's peak 0.22 dB at tt | the same runs |
 | before the x ports' dynamics | 6.687 % at tt, the model high (5.288 MHz) with a 0.82 dB peak | run base_tt, 01:14 UTC |
-| planted fault | `xc2_tail_bias`: model_f3db 9.26 % tt, 8.92 % ss_cold, 14.01 % ss_hot, 0.02 % ff_cold (below) | runs b1_*, 01:34-01:36 UTC |
-| planted fault, on the cells with pbias and qref extracted | `xc2_tail_bias`: model_f3db 9.114 % tt (transistors 4.711, model 5.141 MHz), 8.895 % ss_cold (4.234, 3.857), 14.169 % ss_hot (3.805, 4.345), 0.698 % ff_cold (5.820, 5.779) | the faults check of the signoff run of 2026-12-24, 07:19-07:20 UTC |
-| im3 (stretch row, limit -46 dBc) | met from the model: -62.94 dBc tt, -71.05 ss_cold, -57.28 ss_hot, -76.33 ff_cold | runs i2_*, 2026-12-24, 01:36-01:39 UTC |
-| records | THD against amplitude and a long two-tone run from the model (docs/records.md), made with the static x ports; not made again | `make records`, 2026-12-23, 20:51-20:55 UTC |
-| schematic, layout, extracted | the model is fitted on the extracted cdta, the view the filter's rows simulate; it has no layout of its own | - |
+| planted fault | `xc2_tail_bias`: model_f3db 9.114 % tt (transistors 4.711, model 5.141 MHz), 8.895 % ss_cold (4.234, 3.857), 14.169 % ss_hot (3.805, 4.345), 0.698 % ff_cold (5.820, 5.779) | the faults check of the signoff run of 2026-12-24, 07:19-07:20 UTC |
+| im3 (stretch row, limit -46 dBc) | met from the model: -63.08 dBc tt, -73.71 ss_cold, -57.86 ss_hot, -77.26 ff_cold | the signoff run of CI on a clean clone of e848c1f, 2026-12-24, 07:29-07:47 UTC |
+| records | THD against amplitude and a long two-tone run from the model (docs/records.md), fitted in that run on the extracted cdta with pbias and qref from the schematic; not made again since | `make records`, 2026-12-24, 02:21-02:31 UTC |
+| schematic, layout, extracted | the model is fitted on the extracted cdta, pbias and qref, the views the filter's rows simulate; it has no layout of its own | - |
 
 ## Equations
 
@@ -83,7 +92,8 @@ the curve goes on along its slope at the edge. The output pair xo1, xo2 is on wh
 
 The model is fitted on the cells, so a slip inside the cdta is followed by the fit. Each figure
 below is model_f3db from the model bench with the patch applied to a copy of the tree (`make
-netlists layout extract model`), extracted cdta, 2026-12-24:
+netlists layout extract model`), extracted cdta with pbias and qref from the schematic (the
+cells of that time), 2026-12-24:
 
 | fault | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -121,8 +131,8 @@ port and input is sensed by a 0 V source.
 - **The x ports' dynamics.** With z driven, each port's Ix/(Vz - Vzq) (Vzqo for the output
   pair: what its quads see) at twelve frequencies from 0.5 to 20 MHz is fitted by least squares
   with kx, tm, cc and rg, gm held at the static fit. The shared reference's own motion is divided
-  out: in the bench it follows z by 1.7-2 % above 1 MHz, driven by two cells, and in the ladder by
-  a different share and phase, driven by four (see below).
+  out: in the bench it follows z by 0.9-1.1 % from 1 to 20 MHz (run m3_tt), driven by two
+  cells, and in the ladder by a different share and phase, driven by four (see below).
 - **z's admittance.** z's admittance with the ports' loads in place
   gives rz (10 kHz), cz and the series branch czs + rzs (10 kHz and 5 MHz), taken whole.
 
@@ -131,13 +141,15 @@ port and input is sensed by a 0 V source.
 - **The filter's level as wired.** The fit hooks the cells in its own deck; a bias line wired
   wrong in spice/pawl_ladder.spice moves the transistors only (the planted fault).
 - **The shared vzq's motion.** Every quad couples its z into vzq through its gate-source
-  capacitance. In the ladder vzq follows the z nodes by about 3 % at 1-2 MHz and 0.7 % at
-  5 MHz (tt); the model holds vzq still, and fits its ports on Vz - Vzq.
-- **z's conductance above a few MHz.** The MIMs' branches make z's conductance rise with the
-  square of the frequency (1.6 uS at 5 MHz at tt against 0.25 uS at 10 kHz); z's branch fit
-  (capacitance at 10 kHz and 5 MHz) sees no fall of the capacitance and leaves it out at every
-  corner but ss_cold. The model draws no branch current from z of its own: z's admittance,
-  fitted whole, carries what the MIMs draw, and the ports' branches are transconductances.
+  capacitance. In the ladder on earlier cells vzq followed the z nodes by about 3 % at
+  1-2 MHz and 0.7 % at 5 MHz (tt); it has not been measured in the ladder on the present
+  cells. The model holds vzq still, and fits its ports on Vz - Vzq.
+- **z's conductance above a few MHz.** The MIMs' branches make z's conductance rise steeply
+  with frequency (at tt, run m3_tt: 0.25 uS at 10 kHz, 0.27 at 1 MHz, 0.36 at 2.5 MHz and
+  0.87 at 5 MHz); z's branch fit (capacitance at 10 kHz and 5 MHz) sees no fall of the
+  capacitance and leaves it out at every corner but ss_cold. The model draws no branch
+  current from z of its own: z's admittance, fitted whole, carries what the MIMs draw, and
+  the ports' branches are transconductances.
 - **CDTA4's x1 and x2** take the dynamics fitted on CDTA1-3's ports (they are not measured
   apart).
 - **Dynamic distortion.** The transistors' HD2 at 1 MHz comes from the cdu's follower-drain
