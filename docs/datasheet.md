@@ -195,7 +195,9 @@ capacitance and lossy branch, and each x port's cubic gm with its output resista
 mirror's pole and the phase-lead MIM's feed-forward. The model bench fits it at each corner
 on the extracted cdta, pbias and qref and puts four models in the filter's level; the fitted
 parameters at each corner are in the model's README, section "Key parameters". At every
-corner the cutoff is within 5 % of the transistors' (row model_f3db). The model carries no dynamic distortion, no noise and no offsets (model/README.md). Records that use it are in docs/records.md.
+corner the cutoff is within 5 % of the transistors' (row model_f3db). The model carries no
+dynamic distortion, no noise and no offsets (model/README.md). Records that use it are in
+docs/records.md.
 
 ## Not met
 

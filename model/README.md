@@ -46,8 +46,8 @@ ilim = 40 uA and ulim = 0.1 V.
 |  | net lead cc - gm tm (pF), x1 | 0.33 | 0.39 | 0.33 | 0.30 |
 
 cc and tm are fitted together and lean on each other: the net lead at 5 MHz, cc - gm tm, is
-0.30-0.39 pF at every corner, near the drawn MIM (12 x 12 um, about 0.29 pF); cc alone is
-larger than the MIM because the one pole tm stands in for the mirror's and the cascode's.
+0.30-0.39 pF at every corner, at or somewhat above the drawn MIM (12 x 12 um, about
+0.29 pF); cc alone is larger than the MIM because the one pole tm stands in for the mirror's and the cascode's.
 
 The other fitted parts, checked against the cell's own small-signal runs in run m3_tt: the
 one-pole lags hold. Iz/Ip lags 3.19 deg at 5 MHz (tp 1.78 ns), 6.46 at 10 MHz and 13.4 at
